@@ -1,0 +1,79 @@
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK = ihp-sg13g2
+export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export PYTHONPATH = $(CURDIR)
+export OMP_NUM_THREADS = 1
+
+VENV = .venv
+VENV_HDL = .venv-hdl
+PY = $(VENV)/bin/python
+PY_HDL = $(VENV_HDL)/bin/python
+
+LAYOUTS = $(wildcard cells/*/layout.py)
+SCHEMATICS = $(wildcard cells/*/schematic.py)
+ENGINE = keenlift/template.py keenlift/stick.py keenlift/layout.py
+BUILT = build/views
+
+.PHONY: all venvs gds views spice lef verilog update-views test clean
+
+all: venvs gds views
+
+# VENVS
+venvs: $(VENV)/.installed $(VENV_HDL)/.installed
+
+$(VENV)/.installed: requirements.txt
+	rm -rf $(VENV)
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+$(VENV_HDL)/.installed: requirements-hdl.txt
+	rm -rf $(VENV_HDL)
+	$(PYTHON) -m venv $(VENV_HDL)
+	$(VENV_HDL)/bin/pip install --quiet --disable-pip-version-check -r requirements-hdl.txt
+	touch $@
+
+# LAYOUT
+gds: build/gds/.drawn
+
+build/gds/.drawn: $(LAYOUTS) $(ENGINE) $(VENV)/.installed
+	$(PY) -m keenlift.layout $(LAYOUTS) --out build/gds
+	touch $@
+
+# VIEWS
+# Views are built under build/views; update-views copies them into views/ for a commit,
+# and signoff's rebuilt check compares the two.
+views: spice lef verilog
+
+spice: $(BUILT)/spice/.written
+
+$(BUILT)/spice/.written: $(SCHEMATICS) keenlift/hdl.py keenlift/netlist.py keenlift/spice.py $(VENV_HDL)/.installed
+	$(PY_HDL) -m keenlift.netlist $(SCHEMATICS) --out $(BUILT)/spice
+	touch $@
+
+lef: $(BUILT)/lef/.written
+
+$(BUILT)/lef/.written: build/gds/.drawn keenlift/lef.py keenlift/library.py
+	$(PY) -m keenlift.views lef --gds build/gds --out $(BUILT)/lef
+	touch $@
+
+verilog: $(BUILT)/verilog/.written
+
+$(BUILT)/verilog/.written: keenlift/verilog.py keenlift/library.py
+	$(PY) -m keenlift.verilog --out $(BUILT)/verilog
+	touch $@
+
+update-views: views
+	for kind in spice lef verilog; do \
+	  mkdir -p views/$$kind && cp $(BUILT)/$$kind/*.* views/$$kind/; \
+	done
+
+# TESTS AND SIGN-OFF
+test: all
+	$(PY) -m pytest -q tests
+	signoff run signoff/lift.toml
+
+clean:
+	rm -rf build
