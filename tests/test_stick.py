@@ -70,6 +70,13 @@ def test_pmos_at_side_limit_passes():
     check(inverter(strips=[pmos], poly=[]))
 
 
+def test_device_just_past_row_limit_fails(tmp_path):
+    nmos = Strip("nmos", x=0.105, y=0.100, w=0.52, nets=["VSS", "A", "Y"])
+    refused(inverter(strips=[nmos], poly=[]), tmp_path, "outside its row region")
+    nmos = Strip("nmos", x=0.105, y=0.66, w=0.525, nets=["VSS", "A", "Y"])
+    refused(inverter(strips=[nmos], poly=[]), tmp_path, "outside its row region")
+
+
 def test_device_at_row_limit_passes():
     nmos = Strip("nmos", x=0.105, y=0.105, w=round(template.NWELL_BOTTOM - 0.31 - 0.105, 3),
                  nets=["VSS", "A", "Y"])

@@ -1,0 +1,154 @@
+Design review
+=============
+
+The plan was read against the requirements before any design work, by hunting for cases
+that break ordinary operation, limits and mode changes, and the time budgets. Each row below
+is a case that was shown by reading or hand calculation, the fix that the plan took, and the
+test or run that covers it now. Where the part is not built yet, the row names the planned
+test and says that it has not run.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - signoff's abutment check stacks a shifter on a copy of itself across VSS, at any x and
+       with the VDDH pins unjoined. A single-height VDDH island ends 1.56 um above VSS, so two
+       islands on different nets face each other closer than NW.b1 (1.8 um).
+     - blocker
+     - Double-height shifters with VSS at top and bottom and VDD in the middle. The island
+       keeps 0.94 um from each VSS edge and 1.8 um from each side (1.87 um with the side
+       overhang of row 15).
+     - signoff drc and abutment of lift_shift_mirror_1 and lift_shift_cross_1. Not run yet,
+       the shifters are not drawn.
+   * - 2
+     - At ss, -40 C and VDDL 0.36 V the rival's NMOS cannot beat a long-L PMOS at 1.2 V, so
+       the rival fails logic and arcs at a 0.36 V slow corner.
+     - blocker
+     - Library corners at VDDL 0.60 V (tt, 25 C) and 0.54 V (ss, -40 C). The subthreshold
+       range is covered by the VDDL sweep.
+     - signoff logic and arcs of lift_shift_cross_1 at both corners. Not run yet.
+   * - 3
+     - The fault patches edit a stick diagram while signoff reads the built GDS, so without a
+       build step no item changes and the faults check fails.
+     - blocker
+     - Each fault has a build command that redraws only the shifter's GDS.
+     - signoff faults. Not run yet, the faults come with the shifter layout.
+   * - 4
+     - With MP3's drain cut, P floats to VDDH and MP2 turns off, so the standby current falls
+       and a 5 nA limit alone never catches it.
+     - serious
+     - The static-current figure exists only when X has settled in every state.
+     - fault feedback_drain_cut failing spec:static_current. Not run yet.
+   * - 5
+     - ORFS buffers output ports with a VDDL buffer, which undoes the shift, and routed LVS
+       still passes.
+     - serious
+     - DONT_BUFFER_PORTS = 1, X nets dont_touch, and our own test that each VDDH output port
+       is driven by a shifter's X.
+     - own test on the routed netlist. Not written yet, the block is not built.
+   * - 6
+     - The paper's inner node A shares the name of input pin A. Merged, MP3 never turns off
+       and the mirror draws current in standby.
+     - serious
+     - Inner nodes are NODE_A and NODE_B.
+     - ``tests/test_spice.py``: every committed schematic is parsed, and an inner net with a
+       pin's name (``tests/cases/pin_named_net.spice``) fails.
+   * - 7
+     - With Metal1 tracks at offset 0, the tracks at 0.42 and 2.94 um leave 0.12 um to the
+       rails, under M1.b (0.18 um).
+     - serious
+     - Metal1 tracks at 0.21 um offset, six of eight clear of the rails.
+     - ``keenlift/template.py`` and the engine's pin check (``tests/test_stick.py``); signoff
+       drc of lift_inv_1. Block routing not run yet.
+   * - 8
+     - The kit's ntap1 PCell draws nBuLay, whose NBL rules no row cell can meet.
+     - serious
+     - Ties are drawn from Activ, Cont and Metal1 by the engine.
+     - ``tests/test_stick.py`` (no row cell holds 32/0); signoff drc of lift_tap.
+   * - 9
+     - At the slow corner the feedback limits NODE_A to about 0.5 V, near MN3's threshold,
+       and a long-L MP3 only adds drop and capacitance.
+     - serious
+     - MP1 and MP3 wide and short, MN3 and MN4 sized for about 0.5 V on their gates, the
+       sizing bench reports NODE_A.
+     - sizing bench and spec lowest_vddl_slow. Not run yet.
+   * - 10
+     - With the probe's sizes a single-height shifter needs about 30 sites.
+     - serious
+     - Superseded by row 1. The long-L PMOS stand along the island's height, budget 17 to
+       19 sites.
+     - figure lift_shift_mirror_1.area_um2 of signoff lvs. Not run yet.
+   * - 11
+     - The stage budgets did not add up on 8 cores and broke the 60 minute limit on 2 cores.
+     - serious
+     - Budgets per stage on 8 and 2 cores, 3 by 3 constraint tables, bisection for the
+       lowest VDDL, stage times printed by CI.
+     - ``.ci/run`` prints each stage's time. The run pinned to two cores has not been made.
+   * - 12
+     - The input inverter's VDDL NWell piece inside a shifter has no tie, so its body is an
+       anonymous net and LVS and extraction fail.
+     - blocker
+     - A VDDL tie inside the piece.
+     - signoff lvs and pex of both shifters. Not run yet.
+   * - 13
+     - With the island 0.9 um from the top and bottom edges, an NMOS drain contact between
+       island and VSS rail misses by 0.04 um.
+     - serious
+     - Island 0.94 um from those edges, NMOS in the side strips.
+     - signoff drc and abutment of the shifters. Not run yet.
+   * - 14
+     - The detailed placer does not match a double-height cell's rails to its rows, and with
+       SYMMETRY X it could flip a shifter onto an odd row and short VDD to VSS.
+     - serious
+     - SYMMETRY Y only, shifters placed by script on even rows and fixed, and a test of the
+       routed DEF.
+     - own test on the routed DEF and signoff routed. Not run yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - A row cell whose NWell stops at its side edges is too narrow where it stands at a row
+       end or beside a shifter side with no VDDL band. lift_fill_1 has 0.48 um of NWell
+       against NW.a (0.62 um). For nand2 and buf_2 at their planned widths the PMOS PCell's
+       own NWell (0.31 um around Activ) already reaches past the cell edge, so the cell
+       breaks the plan's "no overhang" instead of NW.c.
+     - serious
+     - Every row cell's NWell band overhangs each side edge by 0.07 um, and the engine keeps
+       PMOS Activ 0.24 um from the side edges so that the PCell's NWell stays inside that
+       overhang. The shifters must keep their islands 1.87 um and their NMOS Activ 0.38 um
+       from a side edge with no band (pending row of lift_shift_mirror_1).
+     - Kit DRC (run_drc.py, no density) on a one-site cell drawn by
+       ``tests/cases/nwell_edge_probe.py``: NW.a fails with no overhang and passes with
+       0.07 um. A four-site cell with two parallel PMOS fingers showed no NW rule in either
+       case. ``tests/test_stick.py`` covers the PMOS side limit. signoff drc and abutment of
+       lift_inv_1 and lift_tap pass with the overhang.
+
+Open questions
+--------------
+
+These were outside the review and are taken up with the parts that raise them:
+
+- power-up and power-down of the shifters, with VDDL at 0 V and VDDH up
+- the latch, tie and fill cells, and their use of the six signal tracks
+- whether pdngen places a via from a stripe onto a cell's Metal2 VDDH pin
+- the tap distance where a column of shifters cuts the VDDL band of its rows
+- NW.a where a narrow fill cell stands between two shifter ends
