@@ -13,7 +13,7 @@ PY_HDL = $(VENV_HDL)/bin/python
 
 LAYOUTS = $(wildcard cells/*/layout.py)
 SCHEMATICS = $(wildcard cells/*/schematic.py)
-ENGINE = keenlift/template.py keenlift/stick.py keenlift/layout.py
+ENGINE = keenlift/template.py keenlift/stick.py keenlift/layout.py keenlift/sources.py
 BUILT = build/views
 
 .PHONY: all venvs gds views spice lef verilog update-views test clean
@@ -49,7 +49,7 @@ views: spice lef verilog
 
 spice: $(BUILT)/spice/.written
 
-$(BUILT)/spice/.written: $(SCHEMATICS) keenlift/hdl.py keenlift/netlist.py keenlift/spice.py $(VENV_HDL)/.installed
+$(BUILT)/spice/.written: $(SCHEMATICS) keenlift/hdl.py keenlift/netlist.py keenlift/spice.py keenlift/sources.py $(VENV_HDL)/.installed
 	$(PY_HDL) -m keenlift.netlist $(SCHEMATICS) --out $(BUILT)/spice
 	touch $@
 

@@ -1,5 +1,4 @@
 import argparse
-import importlib.util
 import os
 import sys
 from pathlib import Path
@@ -7,6 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from keenlift import template
+from keenlift.sources import cell_list
 from keenlift.stick import Stick, StickError, activ_box, check, landing_points
 
 KEPT_LAYERS = [template.ACTIV, template.GATPOLY, template.CONT, template.METAL1, template.PSD, template.NWELL]
@@ -193,11 +193,8 @@ def build(stick, out_dir):
 
 
 def load_sticks(path):
-    spec = importlib.util.spec_from_file_location(f"stick_{Path(path).parent.name}", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    sticks = getattr(module, "CELLS", None)
-    if not isinstance(sticks, list) or not all(isinstance(s, Stick) for s in sticks):
+    sticks = cell_list(path)
+    if sticks is None or not all(isinstance(s, Stick) for s in sticks):
         raise StickError(f"{path}: CELLS must be a list of Stick diagrams")
     return sticks
 

@@ -1,17 +1,14 @@
 import argparse
-import importlib.util
 import sys
 from pathlib import Path
 
+from keenlift.sources import cell_list
 from keenlift.spice import SpiceError, check_netlist
 
 
 def load_modules(path):
-    spec = importlib.util.spec_from_file_location(f"schematic_{Path(path).parent.name}", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    cells = getattr(module, "CELLS", None)
-    if not isinstance(cells, list) or not cells:
+    cells = cell_list(path)
+    if cells is None:
         raise SpiceError(f"{path}: CELLS must list the cell modules")
     return cells
 
