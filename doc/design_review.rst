@@ -92,7 +92,10 @@ Plan review
      - serious
      - Budgets per stage on 8 and 2 cores, 3 by 3 constraint tables, bisection for the
        lowest VDDL, stage times printed by CI.
-     - ``.ci/run`` prints each stage's time. The run pinned to two cores has not been made.
+     - ``.ci/run`` prints each stage's time. Pinned to two cores (``taskset -c 0,1``) on a
+       fresh clone at commit fb35628 it took 35 s to install, 2 s to build and 21 s to test.
+       Characterisation, the block and the faults are not built yet, so their budgets have
+       not been measured.
    * - 12
      - The input inverter's VDDL NWell piece inside a shifter has no tie, so its body is an
        anonymous net and LVS and extraction fail.
