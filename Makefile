@@ -5,6 +5,7 @@ export PDK = ihp-sg13g2
 export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PYTHONPATH = $(CURDIR)
 export OMP_NUM_THREADS = 1
+JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
 
 VENV = .venv
 VENV_HDL = .venv-hdl
@@ -14,11 +15,14 @@ PY_HDL = $(VENV_HDL)/bin/python
 LAYOUTS = $(wildcard cells/*/layout.py)
 SCHEMATICS = $(wildcard cells/*/schematic.py)
 ENGINE = keenlift/template.py keenlift/stick.py keenlift/layout.py keenlift/sources.py
+CHARACTERISER = keenlift/characterise.py keenlift/liberty.py keenlift/logic.py \
+  keenlift/rawfile.py keenlift/waveform.py keenlift/library.py
 BUILT = build/views
+TYPICAL = lift_typ_0p60V_25C
 
-.PHONY: all venvs gds views spice lef verilog update-views test clean
+.PHONY: all venvs gds extract views spice lef lib verilog update-views test clean
 
-all: venvs gds views
+all: venvs gds extract views
 
 # VENVS
 venvs: $(VENV)/.installed $(VENV_HDL)/.installed
@@ -42,10 +46,20 @@ build/gds/.drawn: $(LAYOUTS) $(ENGINE) $(VENV)/.installed
 	$(PY) -m keenlift.layout $(LAYOUTS) --out build/gds
 	touch $@
 
+# EXTRACTION
+# The characteriser and every signoff check simulate the netlists that signoff extract
+# writes. The kit's inverter is extracted too, for the side-by-side bench.
+extract: build/extracted/.written
+
+build/extracted/.written: build/gds/.drawn $(wildcard views/spice/*.spice) signoff/lift.toml
+	signoff extract signoff/lift.toml
+	signoff extract signoff/lift.toml sg13g2_inv_1
+	touch $@
+
 # VIEWS
 # Views are built under build/views; update-views copies them into views/ for a commit,
 # and signoff's rebuilt check compares the two.
-views: spice lef verilog
+views: spice lef lib verilog
 
 spice: $(BUILT)/spice/.written
 
@@ -59,14 +73,20 @@ $(BUILT)/lef/.written: build/gds/.drawn keenlift/lef.py keenlift/library.py
 	$(PY) -m keenlift.views lef --gds build/gds --out $(BUILT)/lef
 	touch $@
 
+lib: $(BUILT)/lib/.written
+
+$(BUILT)/lib/.written: build/extracted/.written $(BUILT)/lef/.written $(CHARACTERISER) signoff/lift.limits.toml
+	$(PY) -m keenlift.characterise -j $(JOBS) --lef $(BUILT)/lef --out $(BUILT)/lib
+	touch $@
+
 verilog: $(BUILT)/verilog/.written
 
-$(BUILT)/verilog/.written: keenlift/verilog.py keenlift/library.py
-	$(PY) -m keenlift.verilog --out $(BUILT)/verilog
+$(BUILT)/verilog/.written: $(BUILT)/lib/.written keenlift/verilog.py keenlift/liberty_reader.py
+	$(PY) -m keenlift.verilog --lib $(BUILT)/lib/$(TYPICAL).lib --out $(BUILT)/verilog
 	touch $@
 
 update-views: views
-	for kind in spice lef verilog; do \
+	for kind in spice lef lib verilog; do \
 	  mkdir -p views/$$kind && cp $(BUILT)/$$kind/*.* views/$$kind/; \
 	done
 

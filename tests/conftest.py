@@ -1,3 +1,4 @@
+import os
 from pathlib import Path
 
 import pytest
@@ -14,3 +15,12 @@ def root():
 @pytest.fixture
 def cases():
     return CASES
+
+
+@pytest.fixture
+def kit_liberty():
+    path = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
+            / "sg13g2_stdcell_typ_1p20V_25C.lib")
+    if not path.exists():
+        pytest.fail(f"the kit Liberty {path} is missing")
+    return path

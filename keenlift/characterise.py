@@ -1,0 +1,584 @@
+import argparse
+import itertools
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from keenlift import liberty, logic, rawfile, waveform
+from keenlift.library import CELLS
+
+# TABLE INDICES
+# One grid serves both corners, as in the kit's own files. The slews run from a fast
+# edge at typ_0p60V_25C to a one-times cell at its largest load at slow_0p54V_m40C,
+# which is about eleven times slower. Loads are for drive 1 and scale with the drive.
+SLEW_INDEX_NS = (0.04, 0.12, 0.35, 1.0, 3.0, 9.0, 27.0)
+LOAD_INDEX_FF = (0.5, 1.0, 2.0, 4.0, 8.0, 16.0, 32.0)
+CONSTRAINT_INDEX_NS = (0.12, 1.0, 9.0)
+
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+DELAY_LEVEL = 0.5
+RAMP_START = 100e-12  # s, input held at its first level before the ramp
+
+# SIMULATION
+MODEL_LIBRARY = "cornerMOSlv.lib"
+OPTIONS = "trtol=1 reltol=1e-4 chgtol=1e-16"
+STEPS_PER_WINDOW = 1000
+PROBE_WINDOW_RAMPS = 100  # probe window in full-swing ramps of the slowest slew
+SIMULATOR = ("ngspice", "-b")
+FAILURE = re.compile(r"error|aborted|timestep too small|singular matrix|could not find", re.IGNORECASE)
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+# CORNERS
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    params: dict = field(default_factory=dict, hash=False, compare=False)
+
+    def supply(self, pin):
+        if pin == "VSS":
+            return 0.0
+        if pin == "VDD":
+            return self.vdd
+        key = pin.lower()
+        if key not in self.params:
+            raise CharacteriseError(f"corner {self.name} gives no voltage for supply {pin}")
+        return float(self.params[key])
+
+
+def read_corners(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharacteriseError(f"{path}: {error}") from None
+    corners = []
+    for entry in data.get("corner", []):
+        try:
+            corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]),
+                                  float(entry["temp"]), dict(entry.get("params", {}))))
+        except (KeyError, TypeError, ValueError):
+            raise CharacteriseError(f"{path}: corner without name, process, vdd and temp") from None
+    if not corners:
+        raise CharacteriseError(f"{path}: no [[corner]]")
+    return corners
+
+
+def pdk_files():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CharacteriseError("PDK_ROOT is not set")
+    ngspice = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    library = ngspice / "models" / MODEL_LIBRARY
+    osdi = sorted((ngspice / "osdi").glob("*.osdi"))
+    if not library.is_file() or not osdi:
+        raise CharacteriseError(f"device models missing under {ngspice}")
+    return library, osdi
+
+
+# NETLIST
+
+def subcircuit_ports(netlist, cell):
+    text = Path(netlist).read_text() if Path(netlist).is_file() else None
+    if text is None:
+        raise CharacteriseError(f"{netlist}: missing; run signoff extract first")
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", joined,
+                      re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise CharacteriseError(f"{netlist}: no .subckt {cell}")
+    return [port for port in match.group(1).split() if "=" not in port]
+
+
+def node(pin):
+    return "0" if pin == "VSS" else pin.lower()
+
+
+# JOBS
+
+@dataclass
+class Job:
+    folder: Path
+    title: str
+    body: list  # deck lines above .control
+    runs: list = field(default_factory=list)  # (name, analysis line, parameters, stop time)
+    vectors: str = ""
+
+    def deck(self):
+        control = ["set num_threads=1"]
+        for name, analysis, parameters, _ in self.runs:
+            control += [f"alterparam {key}={value:.6e}" for key, value in parameters.items()]
+            if parameters:
+                control.append("reset")
+            control += [analysis, f"write {name}.raw {self.vectors}", "destroy all"]
+        control.append("quit")
+        return "\n".join([f"* {self.title}", *self.body, ".control", *control, ".endc", ".end", ""])
+
+
+def spiceinit(osdi):
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {path}" for path in osdi]
+    return "\n".join(lines) + "\n"
+
+
+def run_job(job, osdi, simulator=SIMULATOR):
+    """Run one ngspice process and return the vectors of each of its runs."""
+    job.folder.mkdir(parents=True, exist_ok=True)
+    for stale in job.folder.glob("*.raw"):
+        stale.unlink()
+    (job.folder / ".spiceinit").write_text(spiceinit(osdi))
+    (job.folder / "deck.sp").write_text(job.deck())
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run([*simulator, "deck.sp"], cwd=job.folder, env=environment,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except FileNotFoundError:
+        raise CharacteriseError(f"{simulator[0]} not found") from None
+    log = job.folder / "deck.log"
+    log.write_text(result.stdout)
+
+    # ngspice may exit 0 after a failed analysis, so its log and files are read too
+    failures = [line.strip() for line in result.stdout.splitlines() if FAILURE.search(line)]
+    if result.returncode != 0 or failures:
+        reason = failures[0] if failures else f"exit {result.returncode}"
+        raise CharacteriseError(f"{job.title}: ngspice: {reason} (see {log})")
+
+    vectors = {}
+    for name, _, _, stop in job.runs:
+        try:
+            data = rawfile.read(job.folder / f"{name}.raw")
+        except rawfile.RawError as error:
+            raise CharacteriseError(f"{job.title}: {error}") from None
+        if stop is not None:
+            end = data.get("time", [0.0])[-1]
+            if abs(end - stop) > 1e-6 * stop:
+                raise CharacteriseError(f"{job.title}: run {name} stopped at {end:.4g} s, "
+                                        f"not at {stop:.4g} s (see {log})")
+        vectors[name] = data
+    return vectors
+
+
+# BENCH TEXT
+
+def bench_body(cell, corner, netlist, library, drives, loads):
+    """Lines that place the cell with its supplies, input sources and load capacitors."""
+    ports = subcircuit_ports(netlist, cell)
+    spec = CELLS[cell]
+    unknown = set(ports) - set(spec.directions())
+    if unknown or set(ports) != set(spec.directions()):
+        raise CharacteriseError(f"{netlist}: ports {' '.join(ports)} differ from the library's")
+    lines = [f".lib {library} mos_{corner.process}",
+             f".temp {corner.temp:g}",
+             f".option {OPTIONS}",
+             f".include {Path(netlist).resolve()}",
+             ".param ramp=1e-10 load=1e-15",
+             f"x0 {' '.join(node(port) for port in ports)} {cell}"]
+    for supply in spec.supplies:
+        if supply != "VSS":
+            lines.append(f"vsup_{node(supply)} {node(supply)} 0 {corner.supply(supply):g}")
+    for pin, source in drives.items():
+        lines.append(f"vin_{node(pin)} {node(pin)} 0 {source}")
+    for pin, value in loads.items():
+        lines.append(f"cload_{node(pin)} {node(pin)} 0 {value}")
+    return lines
+
+
+def ramp_source(low, high, rising):
+    first, last = (low, high) if rising else (high, low)
+    return f"pwl(0 {first:g} {RAMP_START:.3e} {first:g} '{RAMP_START:.3e}+ramp' {last:g})"
+
+
+def transient(window):
+    """The tran line for a window, and the stop time exactly as ngspice reads it."""
+    stop = float(f"{window:.4e}")
+    step = float(f"{stop / STEPS_PER_WINDOW:.4e}")
+    return f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", stop
+
+
+def full_ramp(slew):
+    """Full-swing time of a straight ramp whose 20-80 time is `slew`."""
+    return slew / (SLEW_HIGH - SLEW_LOW)
+
+
+def probe_vectors(spec, arc):
+    names = ["v(" + node(arc.related) + ")", "v(" + node(arc.output) + ")"]
+    names += [f"i(vsup_{node(supply)})" for supply in spec.supplies if supply != "VSS"]
+    names.append(f"i(vin_{node(arc.related)})")
+    return " ".join(names)
+
+
+# RUN PLAN
+
+@dataclass(frozen=True)
+class ArcRun:
+    cell: str
+    arc: logic.Arc
+    input_rises: bool
+    side_state: tuple
+    corner: Corner
+
+    @property
+    def key(self):
+        side = "_".join(f"{pin}{level}" for pin, level in self.side_state) or "alone"
+        edge = "rise" if self.input_rises else "fall"
+        return f"{self.arc.related}_{edge}_{self.arc.output}_{side}"
+
+    def folder(self, work):
+        return Path(work) / self.corner.name / self.cell / self.key
+
+    def drives(self, corner):
+        vdd = corner.vdd
+        drives = {pin: f"{vdd if level else 0.0:g}" for pin, level in self.side_state}
+        drives[self.arc.related] = ramp_source(0.0, vdd, self.input_rises)
+        return drives
+
+
+def load_index(spec):
+    return tuple(value * spec.drive for value in LOAD_INDEX_FF)
+
+
+def probe_job(run, netlist, library, work):
+    spec = CELLS[run.cell]
+    loads = {pin: "{load}" for pin in spec.outputs()}
+    body = bench_body(run.cell, run.corner, netlist, library, run.drives(run.corner), loads)
+    ramp = full_ramp(SLEW_INDEX_NS[-1] * 1e-9)
+    analysis, stop = transient(RAMP_START + PROBE_WINDOW_RAMPS * ramp)
+    runs = []
+    for name, slew in (("probe_fast", SLEW_INDEX_NS[0]), ("probe_slow", SLEW_INDEX_NS[-1])):
+        parameters = {"ramp": full_ramp(slew * 1e-9), "load": load_index(spec)[-1] * 1e-15}
+        runs.append((name, analysis, parameters, stop))
+    return Job(run.folder(work) / "probe", f"{run.cell} {run.key} {run.corner.name} probe",
+               body, runs, probe_vectors(spec, run.arc))
+
+
+def settle_tail(run, vectors):
+    """Time after the end of the ramp that the slowest probe needs to settle within 1%."""
+    output = node(run.arc.output)
+    rises = run.arc.output_edge(run.input_rises) == "rise"
+    tail = 0.0
+    for name, slew in (("probe_fast", SLEW_INDEX_NS[0]), ("probe_slow", SLEW_INDEX_NS[-1])):
+        data = vectors[name]
+        time_points, values = data["time"], data[f"v({output})"]
+        target = run.corner.supply("VDD") if rises else 0.0
+        away = abs(values - target) > 0.01 * run.corner.supply("VDD")
+        if away[-1]:
+            raise CharacteriseError(f"{run.cell} {run.key} {run.corner.name}: output does not "
+                                    f"settle in the probe window")
+        last = int(away.nonzero()[0][-1]) + 1 if away.any() else 0
+        ramp_end = RAMP_START + full_ramp(slew * 1e-9)
+        tail = max(tail, time_points[last] - ramp_end)
+    return max(tail, full_ramp(SLEW_INDEX_NS[0] * 1e-9))
+
+
+def table_job(run, netlist, library, work, tail):
+    spec = CELLS[run.cell]
+    loads = {pin: "{load}" for pin in spec.outputs()}
+    body = bench_body(run.cell, run.corner, netlist, library, run.drives(run.corner), loads)
+    runs = []
+    for (row, slew), (column, load) in itertools.product(enumerate(SLEW_INDEX_NS),
+                                                         enumerate(load_index(spec))):
+        ramp = full_ramp(slew * 1e-9)
+        analysis, stop = transient(RAMP_START + ramp + 2 * tail)
+        runs.append((f"point_{row}_{column}", analysis, {"ramp": ramp, "load": load * 1e-15}, stop))
+    return Job(run.folder(work) / "table", f"{run.cell} {run.key} {run.corner.name}",
+               body, runs, probe_vectors(spec, run.arc))
+
+
+def leakage_job(cell, corner, netlist, library, work):
+    spec = CELLS[cell]
+    inputs = spec.inputs()
+    states = list(itertools.product((0, 1), repeat=len(inputs)))
+    drives = {pin: "{level_" + pin.lower() + "}" for pin in inputs}
+    body = bench_body(cell, corner, netlist, library, drives, {})
+    body.insert(4, ".param " + " ".join(f"level_{pin.lower()}=0" for pin in inputs))
+    runs = []
+    for index, state in enumerate(states):
+        parameters = {f"level_{pin.lower()}": corner.vdd * level for pin, level in zip(inputs, state)}
+        runs.append((f"state_{index}", "op", parameters, None))
+    vectors = [f"i(vsup_{node(supply)})" for supply in spec.supplies if supply != "VSS"]
+    vectors += [f"i(vin_{node(pin)})" for pin in inputs]
+    return Job(Path(work) / corner.name / cell / "leakage", f"{cell} {corner.name} leakage",
+               body, runs, " ".join(vectors)), states
+
+
+def static_power(data, cell, corner, state):
+    """Power that every source gives in one settled state, gate leakage of the inputs included."""
+    spec = CELLS[cell]
+    total = 0.0
+    for supply in spec.supplies:
+        if supply != "VSS":
+            total -= corner.supply(supply) * float(rawfile.vector(data, f"i(vsup_{node(supply)})")[0])
+    for pin, level in zip(spec.inputs(), state):
+        total -= corner.vdd * level * float(rawfile.vector(data, f"i(vin_{node(pin)})")[0])
+    return total
+
+
+# MEASURES
+
+@dataclass
+class PointResult:
+    delay: float  # s
+    transition: float  # s
+    energy: float  # J, internal: supplies less leakage and the load's CV^2
+    input_charge: float  # C, drawn from the input source, signed
+
+
+def supply_energy(data, spec, corner, start, stop):
+    total = 0.0
+    for supply in spec.supplies:
+        if supply == "VSS":
+            continue
+        current = rawfile.vector(data, f"i(vsup_{node(supply)})")
+        total += -corner.supply(supply) * waveform.integral(data["time"], current, start, stop)
+    return total
+
+
+def measure_point(run, data, load, leakage_power):
+    spec = CELLS[run.cell]
+    output_rises = run.arc.output_edge(run.input_rises) == "rise"
+    vdd = run.corner.vdd
+    time_points = rawfile.vector(data, "time")
+    source = rawfile.vector(data, f"v({node(run.arc.related)})")
+    output = rawfile.vector(data, f"v({node(run.arc.output)})")
+    delay, transition = waveform.edge(time_points, source, output, vdd, run.input_rises,
+                                      output_rises, RAMP_START, SLEW_LOW, SLEW_HIGH, DELAY_LEVEL)
+
+    stop = float(time_points[-1])
+    energy = supply_energy(data, spec, run.corner, RAMP_START, stop)
+    energy -= leakage_power * (stop - RAMP_START)
+    if output_rises:
+        energy -= load * vdd ** 2
+    current = rawfile.vector(data, f"i(vin_{node(run.arc.related)})")
+    charge = -waveform.integral(time_points, current, 0.0, stop)
+    return PointResult(delay, transition, energy, charge)
+
+
+def slowest(tables):
+    """Per table point, the side state whose delay is largest; its slew and energy go with it."""
+    if not tables:
+        raise CharacteriseError("no side state to choose from")
+    shape = {(len(table), len(table[0])) for table in tables}
+    if len(shape) != 1:
+        raise CharacteriseError("side-state tables differ in size")
+    rows, columns = shape.pop()
+    return [[max((table[row][column] for table in tables), key=lambda point: point.delay)
+             for column in range(columns)] for row in range(rows)]
+
+
+def boundary(passes, fails_at, passes_at, resolution, steps=40):
+    """Bisect between a value that fails and one that passes down to `resolution`.
+
+    For a setup or hold time, `passes(value)` runs the cell with that separation and says
+    whether it stored the data. Both ends are tried first, and a search that runs out of
+    steps fails rather than returning its last guess.
+    """
+    if passes(fails_at):
+        raise CharacteriseError(f"the cell already works at {fails_at:g}, so there is no boundary")
+    if not passes(passes_at):
+        raise CharacteriseError(f"the cell does not work at {passes_at:g}")
+    low, high = fails_at, passes_at
+    for _ in range(steps):
+        if abs(high - low) <= resolution:
+            return high
+        middle = (low + high) / 2
+        if passes(middle):
+            high = middle
+        else:
+            low = middle
+    raise CharacteriseError(f"no boundary to {resolution:g} after {steps} steps")
+
+
+def largest_leakage(states):
+    if not states:
+        raise CharacteriseError("no leakage state")
+    return max(states, key=lambda item: item[1])
+
+
+# CHARACTERISATION
+
+def plan(cells, corners):
+    runs = []
+    for corner in corners:
+        for cell in cells:
+            spec = CELLS[cell]
+            for output in spec.outputs():
+                for arc in logic.arcs(spec.functions[output], output, spec.inputs()):
+                    for input_rises, side in itertools.product((True, False), arc.side_states):
+                        runs.append(ArcRun(cell, arc, input_rises, side, corner))
+    return runs
+
+
+def measure_table(run, vectors, leakage_power):
+    table = []
+    for row in range(len(SLEW_INDEX_NS)):
+        table.append([])
+        for column, load in enumerate(load_index(CELLS[run.cell])):
+            name = f"point_{row}_{column}"
+            try:
+                table[-1].append(measure_point(run, vectors[name], load * 1e-15, leakage_power))
+            except (waveform.MeasureError, rawfile.RawError) as error:
+                raise CharacteriseError(f"{run.cell} {run.key} {run.corner.name} {name}: {error}") from None
+    return table
+
+
+def characterise(cells, corners, extracted, lef, work, jobs):
+    library, osdi = pdk_files()
+    netlist = {cell: Path(extracted) / f"{cell}.spice" for cell in cells}
+    timed = [cell for cell in cells if CELLS[cell].outputs()]
+    runs = plan(timed, corners)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        # leakage and probes
+        leakage_futures = {}
+        for corner, cell in itertools.product(corners, timed):
+            job, states = leakage_job(cell, corner, netlist[cell], library, work)
+            leakage_futures[(cell, corner.name)] = (corner, states, pool.submit(run_job, job, osdi))
+        probe_futures = [pool.submit(run_job, probe_job(run, netlist[run.cell], library, work), osdi)
+                         for run in runs]
+
+        leakage = {}
+        for (cell, name), (corner, states, future) in leakage_futures.items():
+            results = future.result()
+            leakage[(cell, name)] = [(state, static_power(results[f"state_{index}"], cell, corner, state))
+                                     for index, state in enumerate(states)]
+        tails = [settle_tail(run, future.result()) for run, future in zip(runs, probe_futures)]
+
+        # tables
+        table_futures = [pool.submit(run_job, table_job(run, netlist[run.cell], library, work, tail), osdi)
+                         for run, tail in zip(runs, tails)]
+        measured = {}
+        for run, future in zip(runs, table_futures):
+            power = dict(leakage[(run.cell, run.corner.name)])[final_state(run)]
+            measured[run] = measure_table(run, future.result(), power)
+
+    libraries = {corner.name: assemble(corner, cells, runs, measured, leakage, lef) for corner in corners}
+    return libraries, len(runs)
+
+
+def final_state(run):
+    spec = CELLS[run.cell]
+    levels = dict(run.side_state)
+    levels[run.arc.related] = 1 if run.input_rises else 0
+    return tuple(levels[pin] for pin in spec.inputs())
+
+
+def cell_area(lef, cell):
+    path = Path(lef) / f"{cell}.lef"
+    try:
+        match = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", path.read_text(), re.MULTILINE)
+    except OSError:
+        raise CharacteriseError(f"{path}: missing LEF") from None
+    if not match:
+        raise CharacteriseError(f"{path}: no SIZE")
+    return float(match.group(1)) * float(match.group(2))
+
+
+def when(pins, state):
+    return "&".join(pin if level else f"!{pin}" for pin, level in zip(pins, state))
+
+
+def assemble(corner, cells, runs, measured, leakage, lef):
+    cell_views = []
+    for cell in cells:
+        spec = CELLS[cell]
+        view = liberty.CellView(cell, cell_area(lef, cell), dict(spec.supplies), dict(spec.liberty))
+        if not spec.outputs():
+            cell_views.append(view)
+            continue
+
+        states = leakage[(cell, corner.name)]
+        view.leakage = [(when(spec.inputs(), state), power * 1e12) for state, power in states]
+        view.cell_leakage = largest_leakage(states)[1] * 1e12
+        loads = load_index(spec)
+
+        charges = {pin: {"rise": [], "fall": []} for pin in spec.inputs()}
+        for output in spec.outputs():
+            pin_view = liberty.PinView(output, "output", function=spec.functions[output])
+            pin_view.max_capacitance = loads[-1] * 1e-3
+            for arc in logic.arcs(spec.functions[output], output, spec.inputs()):
+                timing = liberty.TimingView(arc.related, arc.sense, SLEW_INDEX_NS,
+                                            tuple(load * 1e-3 for load in loads))
+                for input_rises in (True, False):
+                    chosen = slowest([measured[run] for run in runs
+                                      if run.cell == cell and run.corner == corner
+                                      and run.arc == arc and run.input_rises == input_rises])
+                    edge = arc.output_edge(input_rises)
+                    timing.tables[f"cell_{edge}"] = [[point.delay * 1e9 for point in row] for row in chosen]
+                    timing.tables[f"{edge}_transition"] = [[point.transition * 1e9 for point in row]
+                                                           for row in chosen]
+                    timing.energy[f"{edge}_power"] = [[point.energy * 1e12 for point in row]
+                                                      for row in chosen]
+                    middle = chosen[len(chosen) // 2][len(chosen[0]) // 2]
+                    charges[arc.related]["rise" if input_rises else "fall"].append(
+                        abs(middle.input_charge))
+                pin_view.timing.append(timing)
+            view.pins.append(pin_view)
+
+        for pin in spec.inputs():
+            pin_view = liberty.PinView(pin, "input")
+            if not charges[pin]["rise"] or not charges[pin]["fall"]:
+                raise CharacteriseError(f"{cell}: input {pin} has no arc to measure its capacitance")
+            pin_view.rise_capacitance = max(charges[pin]["rise"]) / corner.vdd * 1e12
+            pin_view.fall_capacitance = max(charges[pin]["fall"]) / corner.vdd * 1e12
+            pin_view.max_transition = SLEW_INDEX_NS[-1]
+            view.pins.insert(0, pin_view)
+        cell_views.append(view)
+
+    return liberty.LibraryView(f"lift_{corner.name}", corner.name, corner.process, corner.vdd,
+                               corner.temp, cell_views)
+
+
+# COMMAND LINE
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Characterise the extracted cells into NLDM Liberty.")
+    parser.add_argument("-j", "--jobs", type=int, default=1, help="ngspice processes at once")
+    parser.add_argument("--limits", default="signoff/lift.limits.toml", help="corners")
+    parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--lef", default="views/lef")
+    parser.add_argument("--work", default="build/char")
+    parser.add_argument("--out", default="build/views/lib")
+    parser.add_argument("cells", nargs="*", help="default: every cell of the library")
+    args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
+
+    cells = args.cells or list(CELLS)
+    unknown = [cell for cell in cells if cell not in CELLS]
+    if unknown:
+        parser.error(f"not in the library: {' '.join(unknown)}")
+
+    start = time.monotonic()
+    try:
+        corners = read_corners(args.limits)
+        libraries, count = characterise(cells, corners, args.extracted, args.lef, args.work, args.jobs)
+        out = Path(args.out)
+        out.mkdir(parents=True, exist_ok=True)
+        for view in libraries.values():
+            target = out / f"{view.name}.lib"
+            target.write_text(liberty.write(view, SLEW_INDEX_NS, tuple(load * 1e-3 for load in LOAD_INDEX_FF),
+                                            CONSTRAINT_INDEX_NS))
+            print(target)
+    except (CharacteriseError, logic.LogicError, liberty.LibertyWriteError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    print(f"characterised {len(cells)} cells at {len(corners)} corners, {count} arc runs, "
+          f"-j {args.jobs}, {time.monotonic() - start:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
