@@ -48,12 +48,11 @@ build/gds/.drawn: $(LAYOUTS) $(ENGINE) $(VENV)/.installed
 
 # EXTRACTION
 # The characteriser and every signoff check simulate the netlists that signoff extract
-# writes. The kit's inverter is extracted too, for the side-by-side bench.
+# writes.
 extract: build/extracted/.written
 
 build/extracted/.written: build/gds/.drawn $(wildcard views/spice/*.spice) signoff/lift.toml
 	signoff extract signoff/lift.toml
-	signoff extract signoff/lift.toml sg13g2_inv_1
 	touch $@
 
 # VIEWS

@@ -177,8 +177,7 @@ def bench_body(cell, corner, netlist, library, drives, loads):
     """Lines that place the cell with its supplies, input sources and load capacitors."""
     ports = subcircuit_ports(netlist, cell)
     spec = CELLS[cell]
-    unknown = set(ports) - set(spec.directions())
-    if unknown or set(ports) != set(spec.directions()):
+    if set(ports) != set(spec.directions()):
         raise CharacteriseError(f"{netlist}: ports {' '.join(ports)} differ from the library's")
     lines = [f".lib {library} mos_{corner.process}",
              f".temp {corner.temp:g}",

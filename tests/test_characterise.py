@@ -1,8 +1,9 @@
 import stat
 
+import numpy as np
 import pytest
 
-from keenlift import characterise
+from keenlift import characterise, logic
 from keenlift.characterise import (CharacteriseError, Job, PointResult, largest_leakage, read_corners,
                                    run_job, slowest)
 
@@ -63,6 +64,31 @@ def test_supply_without_a_corner_voltage_fails():
     corner = characterise.Corner("typ_0p60V_25C", "tt", 0.6, 25.0, {})
     with pytest.raises(CharacteriseError, match="VDDH"):
         corner.supply("VDDH")
+
+
+# PROBE WINDOW
+
+def probe_run():
+    arc = logic.arcs("!A", "Y", ["A"])[0]
+    corner = characterise.Corner("typ_0p60V_25C", "tt", 0.6, 25.0, {})
+    return characterise.ArcRun("lift_inv_1", arc, True, (), corner)
+
+
+def probe_vectors(final_level):
+    time = np.linspace(0.0, 1e-6, 1001)
+    falling = np.clip(0.6 - (time - 2e-7) * 6e6, final_level, 0.6)
+    return {name: {"time": time, "v(y)": falling} for name in ("probe_fast", "probe_slow")}
+
+
+def test_probe_tail_reaches_the_settling_point():
+    tail = characterise.settle_tail(probe_run(), probe_vectors(0.0))
+    ramp_end = characterise.RAMP_START + characterise.full_ramp(characterise.SLEW_INDEX_NS[0] * 1e-9)
+    assert tail == pytest.approx(3e-7 - 0.006 / 6e6 - ramp_end, rel=0.01)
+
+
+def test_probe_that_never_settles_fails():
+    with pytest.raises(CharacteriseError, match="does not settle"):
+        characterise.settle_tail(probe_run(), probe_vectors(0.0061))
 
 
 # NGSPICE RUNS
