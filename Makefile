@@ -80,7 +80,7 @@ $(BUILT)/lib/.written: build/extracted/.written $(BUILT)/lef/.written $(CHARACTE
 
 verilog: $(BUILT)/verilog/.written
 
-$(BUILT)/verilog/.written: $(BUILT)/lib/.written keenlift/verilog.py keenlift/liberty_reader.py
+$(BUILT)/verilog/.written: $(BUILT)/lib/.written keenlift/verilog.py keenlift/liberty_reader.py keenlift/logic.py
 	$(PY) -m keenlift.verilog --lib $(BUILT)/lib/$(TYPICAL).lib --out $(BUILT)/verilog
 	touch $@
 

@@ -119,7 +119,59 @@ Two sites (0.96 um) do not fit. A one-finger PCell has 0.81 um of Activ, and Act
 Sharing a diffusion with the neighbour is not possible with arbitrary neighbours.
 
 The kit's sg13g2_inv_1 is 1.44 um by 3.78 um (5.44 um\ :sup:`2`) with Wn 0.74 um and
-Wp 1.12 um. Delay and power beside it come with the Liberty files.
+Wp 1.12 um. The next section sets the two side by side.
+
+Beside sg13g2_inv_1
+~~~~~~~~~~~~~~~~~~~
+
+The testbench ``benches/inv_compare.sp`` drives both inverters from one straight ramp of
+450 ps (20 to 80%) into 11 fF, which is four inputs of either cell. Both netlists are
+extracted with parasitics, ours by ``signoff extract`` and the kit's by signoff itself.
+Energy is drawn from the cell's own supply per output transition, the mean of one rise and
+one fall, and holds the load's share. Leakage is the supply power, the mean of the two
+input states. The ratios are stretch rows of ``signoff/lift.toml`` (delay_vs_kit,
+energy_vs_kit, leakage_vs_kit).
+
+.. list-table:: ``signoff run signoff/lift.toml --only spec`` (bench inv) at commit 2a68ca5
+   :header-rows: 1
+
+   * - Corner
+     - Cell
+     - tpHL
+     - tpLH
+     - Energy
+     - Leakage
+   * - typ_0p60V_25C
+     - lift_inv_1
+     - 676.4 ps
+     - 671.4 ps
+     - 2.410 fJ
+     - 9.660 pW
+   * - typ_0p60V_25C
+     - sg13g2_inv_1
+     - 657.1 ps
+     - 605.5 ps
+     - 2.442 fJ
+     - 10.95 pW
+   * - slow_0p54V_m40C
+     - lift_inv_1
+     - 5308 ps
+     - 5508 ps
+     - 1.969 fJ
+     - 0.0333 pW
+   * - slow_0p54V_m40C
+     - sg13g2_inv_1
+     - 4999 ps
+     - 4518 ps
+     - 1.999 fJ
+     - 0.0410 pW
+
+Our inverter takes 1.3% less energy and 12 to 19% less leakage, and is 2.9% (typ) and
+10.2% (slow) slower on its worse edge, the rise. The kit's wider PMOS (1.12 um against
+0.93 um) is the reason, and at the slow corner the PMOS is the weaker device. The delay
+row is missed and stays on the pending list. A second, separately written deck with a
+pulse source, a 0.5 ps step and its own crossing search in Python gave the same four
+delays at both corners to 0.1 ps.
 
 lift_tap
 --------
@@ -131,6 +183,99 @@ inside the band's top edge (NW.e). The pSD of the P+ tie stops 0.155 um inside t
 edges, because a neighbour's NMOS diffusion may lie 0.105 um from its edge, and its area
 must reach pSD.k (0.25 um\ :sup:`2`). One site is too narrow, because the N+ tie would
 have less than NW.e's 0.24 um of NWell around it. LEF gives the tap CLASS CORE WELLTAP.
+
+Liberty
+-------
+
+``keenlift/characterise.py`` writes ``views/lib/lift_typ_0p60V_25C.lib`` and
+``views/lib/lift_slow_0p54V_m40C.lib`` from the netlists that ``signoff extract`` writes,
+with the kit's ``cornerMOSlv.lib`` at the corner's process section and temperature. Each
+arc, input edge and side state is one ngspice process that runs the 49 table points in
+turn (``alterparam`` and ``reset``), and ``-j N`` runs N such processes at once, each in a
+folder of its own under ``build/char``. ``make`` characterises after extraction and writes
+the Verilog models from the typ file.
+
+The tables are NLDM, 7 input slews by 7 loads, with 50% delay and 20 to 80% slew
+thresholds as in the kit. The input is a straight ramp whose 20 to 80% time is the index
+value, which is also signoff's driver.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Index
+     - Values
+   * - Input slew
+     - 0.04, 0.12, 0.35, 1, 3, 9, 27 ns
+   * - Load, drive 1
+     - 0.5, 1, 2, 4, 8, 16, 32 fF, multiplied by the cell's drive
+   * - Constraints (latch)
+     - 0.12, 1, 9 ns on both axes
+
+At 0.6 V the cells are about 17 times slower than the kit's at 1.2 V, and the slow corner
+(ss, 0.54 V, -40 C) is another eleven times slower than typ, so the kit's slew index
+(0.019 to 2.5 ns) would not reach our edges. One grid still serves both corners, as in the
+kit. Its slews start below the fastest edge at typ (86 ps from lift_inv_1 into 0.5 fF) and
+end above the slowest edge at slow that the loads allow (18 ns from a drive-1 cell into
+32 fF), with a factor of about three between points. The loads start below one input
+(2.7 fF) and end at twelve inputs, which covers the block's nets. The largest index is the
+pin's max_transition or max_capacitance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - How it is measured
+   * - Delay, slew
+     - from the input's 50% crossing to the output's, and the output's 20 to 80% time. The
+       output is searched from the start of the ramp, so that a slow input gives a
+       negative delay rather than a miss.
+   * - Side state
+     - every state of the other inputs that passes the edge is simulated, and each table
+       point takes the slowest one, with its slew and energy
+   * - Internal energy
+     - energy from the supplies from the start of the ramp to the end of the window, less
+       the final state's leakage over the window, and less the load's CV\ :sup:`2` where
+       the output rises. An output fall gives back a little charge to VDD through the
+       gate-drain capacitance, so fall_power can be slightly negative.
+   * - Pin capacitance
+     - charge drawn from the input source over the whole edge, over the swing, at the
+       middle table point, the larger over side states
+   * - Leakage
+     - DC power of every source in each input state, the gate leakage of high inputs
+       included. cell_leakage_power is the largest state.
+
+Every window ends at least two probe tails after its ramp, where a probe tail is the
+time that the cell needs to settle within 1% after a ramp into its largest load. A point
+fails if its output has not settled within 2% of the rail, if fewer than eight simulator
+points lie on its 20 to 80% edge, or if ngspice reports an error or stops early. The
+transient runs with ``trtol=1 reltol=1e-4 chgtol=1e-16``, because with the default charge
+tolerance the slew of a fast edge into 0.5 fF was 12% long.
+
+The pin capacitance and the energy are checked once against separate simulations in
+``tests/test_characterised_figures.py``. At typ_0p60V_25C the capacitance of A is
+2.708 fF against 2.708 fF from an AC sweep of the input bias (at 1 kHz, so that the
+output follows and the Miller share is present), and at slow_0p54V_m40C it is 2.593 fF
+against 2.573 fF. At the middle point of typ (1 ns, 4 fF) the rising output's
+rise_power plus the load's CV\ :sup:`2` is 2.3123 fJ against 2.3124 fJ from ngspice's own
+``integ`` measure of the supply current in a separate deck, and fall_power is -0.0987 fJ
+against -0.0982 fJ. The test allows 5% of the rising edge's energy, which a swapped edge or
+a factor of two in the internal energy exceeds.
+
+.. list-table:: Characterisation of lift_inv_1 and lift_tap at both corners, commit 2a68ca5
+   :header-rows: 1
+
+   * - Command
+     - Time
+   * - ``python -m keenlift.characterise -j 8``
+     - 5.4 s
+   * - ``python -m keenlift.characterise -j 2``
+     - 9.9 s
+   * - ``taskset -c 0,1 python -m keenlift.characterise -j 2``
+     - 9.3 s
+
+The three runs were made one after the other on an 8-core machine, and wrote the same
+files. They hold one arc with two input edges at two corners, 196 table points, 8 probe runs
+and 4 leakage states.
 
 Sign-off
 --------

@@ -2,110 +2,131 @@ import itertools
 import re
 from dataclasses import dataclass
 
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
-
 
 class LogicError(Exception):
     pass
 
 
 # PARSER
-# Liberty precedence, highest first: !, ^, &, |. A space between two operands (the
-# implicit AND) and the postfix ' are refused rather than guessed.
-
-def tokens(text):
-    found = []
-    position = 0
-    text = text.strip()
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        if not match or match.end() == position:
-            break
-        name, constant, symbol = match.groups()
-        if symbol is not None and symbol not in "!&|^()":
-            raise LogicError(f"function {text!r}: unsupported symbol {symbol!r}")
-        found.append(name or constant or symbol)
-        position = match.end()
-    return found
+FUNCTION_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|(\d+)|([!&*|+^()'])|(\S))")
+OPERATORS = {"|": "|", "+": "|", "&": "&", "*": "&", "^": "^"}
 
 
-class Parser:
-    def __init__(self, text):
-        self.text = text
-        self.items = tokens(text)
+class FunctionParser:
+    # Liberty binds ^ tighter than & and Verilog the other way round, so the
+    # expression is parsed into a tree and written with explicit parentheses.
+    LEVELS = ("|", "&", "^")
+
+    def __init__(self, text, fail):
+        self.fail = fail
+        self.tokens = []
+        for word, number, operator, other in FUNCTION_TOKEN.findall(text):
+            if other:
+                raise fail(f"{other!r} is not converted")
+            if number and number not in ("0", "1"):
+                raise fail(f"the constant {number} is not converted")
+            self.tokens.append(word or number or operator)
         self.position = 0
 
     def peek(self):
-        return self.items[self.position] if self.position < len(self.items) else None
-
-    def take(self):
-        item = self.peek()
-        self.position += 1
-        return item
+        return self.tokens[self.position] if self.position < len(self.tokens) else None
 
     def parse(self):
-        if not self.items:
-            raise LogicError("empty function")
-        tree = self.disjunction()
+        if not self.tokens:
+            raise self.fail("the function is empty")
+        tree = self.binary(0)
         if self.peek() is not None:
-            raise LogicError(f"function {self.text!r}: unexpected {self.peek()!r}")
+            raise self.fail(self.leftover(self.peek()))
         return tree
 
-    def binary(self, symbol, operand):
-        tree = operand()
-        while self.peek() == symbol:
-            self.take()
-            tree = (symbol, tree, operand())
-        return tree
+    def leftover(self, token):
+        if token == "'":
+            return "the postfix ' is not converted (write !A for A')"
+        if token == ")":
+            return "unbalanced )"
+        return "operands joined by a space (AND) are not converted (write A & B)"
 
-    def disjunction(self):
-        return self.binary("|", self.conjunction)
+    def binary(self, level):
+        if level == len(self.LEVELS):
+            return self.unary()
+        operator = self.LEVELS[level]
+        operands = [self.binary(level + 1)]
+        while self.peek() is not None and OPERATORS.get(self.peek()) == operator:
+            self.position += 1
+            operands.append(self.binary(level + 1))
+        if len(operands) == 1:
+            return operands[0]
+        flat = []
+        for operand in operands:
+            flat += operand[1] if operand[0] == operator else [operand]
+        return (operator, flat)
 
-    def conjunction(self):
-        return self.binary("&", self.exclusive)
-
-    def exclusive(self):
-        return self.binary("^", self.negation)
-
-    def negation(self):
-        if self.peek() == "!":
-            self.take()
-            return ("!", self.negation())
-        return self.atom()
-
-    def atom(self):
-        item = self.take()
-        if item == "(":
-            tree = self.disjunction()
-            if self.take() != ")":
-                raise LogicError(f"function {self.text!r}: missing ')'")
+    def unary(self):
+        token = self.peek()
+        self.position += 1
+        if token == "!":
+            return ("~", self.unary())
+        if token == "(":
+            tree = self.binary(0)
+            if self.peek() != ")":
+                raise self.fail("missing )" if self.peek() is None else self.leftover(self.peek()))
+            self.position += 1
             return tree
-        if item is None or item in "!&|^)":
-            raise LogicError(f"function {self.text!r}: operand expected")
-        return item
+        if token in ("0", "1"):
+            return ("const", token)
+        if token is None or not re.fullmatch(r"[A-Za-z_]\w*", token):
+            raise self.fail("an operand is missing" + ("" if token is None else f" before {token!r}"))
+        return ("pin", token)
+
+
+def verilog_expression(tree):
+    kind, content = tree
+    if kind == "pin":
+        return content
+    if kind == "const":
+        return f"1'b{content}"
+    if kind == "~":
+        inner = verilog_expression(content)
+        return f"~{inner}" if content[0] in ("pin", "const", "~") else f"~({inner})"
+    parts = [verilog_expression(operand) if operand[0] in ("pin", "const", "~")
+             else f"({verilog_expression(operand)})" for operand in content]
+    return f" {kind} ".join(parts)
+
+
+def pins_of(tree):
+    kind, content = tree
+    if kind == "pin":
+        return {content}
+    if kind == "const":
+        return set()
+    if kind == "~":
+        return pins_of(content)
+    return set().union(*(pins_of(operand) for operand in content))
 
 
 def parse(text):
-    return Parser(text).parse()
+    def fail(problem):
+        return LogicError(f"function {text!r}: {problem}")
+
+    return FunctionParser(text, fail).parse()
 
 
 def evaluate(tree, values):
-    if isinstance(tree, str):
-        if tree in ("0", "1"):
-            return tree == "1"
-        if tree not in values:
-            raise LogicError(f"no value for pin {tree}")
-        return bool(values[tree])
-    if tree[0] == "!":
-        return not evaluate(tree[1], values)
-    left, right = evaluate(tree[1], values), evaluate(tree[2], values)
-    return {"&": left and right, "|": left or right, "^": left != right}[tree[0]]
-
-
-def support(tree):
-    if isinstance(tree, str):
-        return set() if tree in ("0", "1") else {tree}
-    return set().union(*(support(branch) for branch in tree[1:]))
+    kind, content = tree
+    if kind == "const":
+        return content == "1"
+    if kind == "pin":
+        if content not in values:
+            raise LogicError(f"no value for pin {content}")
+        return bool(values[content])
+    if kind == "~":
+        return not evaluate(content, values)
+    levels = [evaluate(operand, values) for operand in content]
+    if kind == "&":
+        return all(levels)
+    if kind == "|":
+        return any(levels)
+    return sum(levels) % 2 == 1
 
 
 # ARCS
@@ -125,7 +146,7 @@ class Arc:
 def arcs(function_text, output, inputs):
     """Unate arcs of one output: each input with the side states that let it through."""
     tree = parse(function_text)
-    unknown = support(tree) - set(inputs)
+    unknown = pins_of(tree) - set(inputs)
     if unknown:
         raise LogicError(f"{output} = {function_text}: not an input: {', '.join(sorted(unknown))}")
 

@@ -1,112 +1,16 @@
 import argparse
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from keenlift.liberty_reader import LibertyError, read_liberty, read_table
+from keenlift.logic import FunctionParser, pins_of, verilog_expression
 
 SEQUENTIAL = ("ff", "latch", "statetable", "ff_bank", "latch_bank")
 TIME_UNITS = {"1ns": 1.0, "100ps": 0.1, "10ps": 0.01, "1ps": 0.001}  # in ns
 
 
 # FUNCTIONS
-FUNCTION_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|(\d+)|([!&*|+^()'])|(\S))")
-OPERATORS = {"|": "|", "+": "|", "&": "&", "*": "&", "^": "^"}
-
-
-class FunctionParser:
-    # Liberty binds ^ tighter than & and Verilog the other way round, so the
-    # expression is parsed into a tree and written with explicit parentheses.
-    LEVELS = ("|", "&", "^")
-
-    def __init__(self, text, fail):
-        self.fail = fail
-        self.tokens = []
-        for word, number, operator, other in FUNCTION_TOKEN.findall(text):
-            if other:
-                raise fail(f"{other!r} is not converted")
-            if number and number not in ("0", "1"):
-                raise fail(f"the constant {number} is not converted")
-            self.tokens.append(word or number or operator)
-        self.position = 0
-
-    def peek(self):
-        return self.tokens[self.position] if self.position < len(self.tokens) else None
-
-    def parse(self):
-        if not self.tokens:
-            raise self.fail("the function is empty")
-        tree = self.binary(0)
-        if self.peek() is not None:
-            raise self.fail(self.leftover(self.peek()))
-        return tree
-
-    def leftover(self, token):
-        if token == "'":
-            return "the postfix ' is not converted (write !A for A')"
-        if token == ")":
-            return "unbalanced )"
-        return "operands joined by a space (AND) are not converted (write A & B)"
-
-    def binary(self, level):
-        if level == len(self.LEVELS):
-            return self.unary()
-        operator = self.LEVELS[level]
-        operands = [self.binary(level + 1)]
-        while self.peek() is not None and OPERATORS.get(self.peek()) == operator:
-            self.position += 1
-            operands.append(self.binary(level + 1))
-        if len(operands) == 1:
-            return operands[0]
-        flat = []
-        for operand in operands:
-            flat += operand[1] if operand[0] == operator else [operand]
-        return (operator, flat)
-
-    def unary(self):
-        token = self.peek()
-        self.position += 1
-        if token == "!":
-            return ("~", self.unary())
-        if token == "(":
-            tree = self.binary(0)
-            if self.peek() != ")":
-                raise self.fail("missing )" if self.peek() is None else self.leftover(self.peek()))
-            self.position += 1
-            return tree
-        if token in ("0", "1"):
-            return ("const", token)
-        if token is None or not re.fullmatch(r"[A-Za-z_]\w*", token):
-            raise self.fail("an operand is missing" + ("" if token is None else f" before {token!r}"))
-        return ("pin", token)
-
-
-def emit(tree):
-    kind, content = tree
-    if kind == "pin":
-        return content
-    if kind == "const":
-        return f"1'b{content}"
-    if kind == "~":
-        inner = emit(content)
-        return f"~{inner}" if content[0] in ("pin", "const", "~") else f"~({inner})"
-    parts = [emit(operand) if operand[0] in ("pin", "const", "~") else f"({emit(operand)})"
-             for operand in content]
-    return f" {kind} ".join(parts)
-
-
-def pins_of(tree):
-    kind, content = tree
-    if kind == "pin":
-        return {content}
-    if kind == "const":
-        return set()
-    if kind == "~":
-        return pins_of(content)
-    return set().union(*(pins_of(operand) for operand in content))
-
-
 def verilog_function(text, inputs=None, line=None, source="liberty"):
     def fail(problem):
         return LibertyError(f"function {text!r}: {problem}", line, source)
@@ -115,7 +19,7 @@ def verilog_function(text, inputs=None, line=None, source="liberty"):
     unknown = sorted(pins_of(tree) - set(inputs)) if inputs is not None else []
     if unknown:
         raise fail(f"{', '.join(unknown)} is not an input pin of the cell")
-    return emit(tree)
+    return verilog_expression(tree)
 
 
 # PINS

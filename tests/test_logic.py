@@ -37,7 +37,7 @@ def test_exclusive_or_is_refused_until_non_unate_arcs_exist():
         arcs("A ^ B", "X", ["A", "B"])
 
 
-@pytest.mark.parametrize("text", ["", "A B", "A'", "A &", "(A | B", "A + B"])
+@pytest.mark.parametrize("text", ["", "A B", "A'", "A &", "(A | B", "A % B", "2"])
 def test_garbled_functions_fail(text):
     with pytest.raises(LogicError):
         arcs(text, "Y", ["A", "B"])

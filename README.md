@@ -16,12 +16,13 @@ supply on the Metal1 rails. VDDH is a separate Metal2 pin that only the shifters
 
 | Cell | Function | Size (sites of 0.48 um, row 3.36 um) | State |
 | --- | --- | --- | --- |
-| lift_inv_1 | Y = !A | 3 | drawn, signed off in drc, abutment, lvs, pex, lef, original, logic |
-| lift_tap | ties NWell to VDD and substrate to VSS | 2 | drawn, signed off in drc, abutment, lvs, pex, lef |
+| lift_inv_1 | Y = !A | 3 | drawn and characterised, signed off in drc, abutment, lvs, pex, lef, original, logic, liberty, arcs |
+| lift_tap | ties NWell to VDD and substrate to VSS | 2 | drawn, signed off in drc, abutment, lvs, pex, lef, liberty |
 
 The other cells of release 1 (the two shifters, nand2, nor2, buf, tie, latch and fill cells),
-the Liberty files, the routed block and the planted faults are not built yet. Each is a row
-of `signoff/pending`. `doc/cells.rst` describes the row template and the cells.
+the routed block and the planted faults are not built yet. Each is a row of
+`signoff/pending`. `doc/cells.rst` describes the row template, the cells and their
+characterisation.
 
 ## Tools
 
@@ -41,11 +42,14 @@ substituted.
 
 On a fresh machine two commands do all set-up:
 
-    make          # venvs, GDS of every cell, and the SPICE, LEF and Verilog views under build/
+    make          # venvs, GDS, extraction, and the SPICE, LEF, Liberty and Verilog views under build/
     make test     # pytest, then signoff run signoff/lift.toml, whole
 
-`make update-views` copies the views built under `build/views/` into `views/`, which is
-committed. The `rebuilt` check of `signoff` compares the two, so a change to a cell is
+`make` characterises the netlists that `signoff extract` writes with
+`keenlift/characterise.py`, running as many ngspice processes as `nproc` gives (set
+`JOBS=N` to change it). The Verilog models take their function and specify delays from the
+typ Liberty file. `make update-views` copies the views built under `build/views/` into
+`views/`, which is committed. The `rebuilt` check of `signoff` compares the two, so a change to a cell is
 committed together with its regenerated views. `.ci/run` runs the same commands from an
 empty HOME, prints the time of each stage and then `signoff/pending`.
 
@@ -54,8 +58,9 @@ empty HOME, prints the time of each stage and then `signoff/pending`.
 | Path | Holds |
 | --- | --- |
 | `cells/NAME/` | schematic (Hdl21) and stick diagram of one cell family, and its sizing run |
-| `keenlift/` | row template, stick-to-layout engine, netlist, LEF and Verilog writers |
-| `views/` | committed views: spice, lef, verilog (lib follows with the characteriser) |
+| `keenlift/` | row template, stick-to-layout engine, netlist and LEF writers, characteriser, Liberty writer and reader, Verilog writer |
+| `views/` | committed views: spice, lef, lib, verilog |
+| `benches/` | ngspice testbenches that signoff runs, and hand-written check decks |
 | `signoff/` | `lift.toml`, the locked `lift.limits.toml`, and `pending` |
 | `tests/` | pytest; `tests/cases/` holds inputs we wrote, `tests/fixtures/` files from elsewhere |
 | `doc/` | engineering notes: cells, design review |
