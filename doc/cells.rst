@@ -280,14 +280,14 @@ and 4 leakage states.
 Sign-off
 --------
 
-.. list-table:: ``signoff run signoff/lift.toml`` in ``.ci/run`` on a fresh clone at commit 0c2129b
+.. list-table:: ``signoff run signoff/lift.toml`` in ``.ci/run`` on a fresh clone at commit 9dc1119
    :header-rows: 1
 
    * - Cell
      - Area
      - drc, abutment, lvs, pex, lef
      - original
-     - logic
+     - logic, liberty, arcs
    * - lift_inv_1
      - 4.8384 um\ :sup:`2`
      - pass
@@ -297,4 +297,6 @@ Sign-off
      - 3.2256 um\ :sup:`2`
      - pass
      - not compared (no device)
-     - no output to simulate
+     - liberty passes; no output to simulate, no arc
+
+The views' rebuilt check passes for the SPICE, LEF, Liberty and Verilog files.
