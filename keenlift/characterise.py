@@ -107,6 +107,11 @@ def node(pin):
     return "0" if pin == "VSS" else pin.lower()
 
 
+def sources(spec):
+    """Supplies that get a voltage source; VSS is the ground node itself."""
+    return [supply for supply in spec.supplies if supply != "VSS"]
+
+
 # JOBS
 
 @dataclass
@@ -185,9 +190,8 @@ def bench_body(cell, corner, netlist, library, drives, loads):
              f".include {Path(netlist).resolve()}",
              ".param ramp=1e-10 load=1e-15",
              f"x0 {' '.join(node(port) for port in ports)} {cell}"]
-    for supply in spec.supplies:
-        if supply != "VSS":
-            lines.append(f"vsup_{node(supply)} {node(supply)} 0 {corner.supply(supply):g}")
+    for supply in sources(spec):
+        lines.append(f"vsup_{node(supply)} {node(supply)} 0 {corner.supply(supply):g}")
     for pin, source in drives.items():
         lines.append(f"vin_{node(pin)} {node(pin)} 0 {source}")
     for pin, value in loads.items():
@@ -214,7 +218,7 @@ def full_ramp(slew):
 
 def probe_vectors(spec, arc):
     names = ["v(" + node(arc.related) + ")", "v(" + node(arc.output) + ")"]
-    names += [f"i(vsup_{node(supply)})" for supply in spec.supplies if supply != "VSS"]
+    names += [f"i(vsup_{node(supply)})" for supply in sources(spec)]
     names.append(f"i(vin_{node(arc.related)})")
     return " ".join(names)
 
@@ -307,7 +311,7 @@ def leakage_job(cell, corner, netlist, library, work):
     for index, state in enumerate(states):
         parameters = {f"level_{pin.lower()}": corner.vdd * level for pin, level in zip(inputs, state)}
         runs.append((f"state_{index}", "op", parameters, None))
-    vectors = [f"i(vsup_{node(supply)})" for supply in spec.supplies if supply != "VSS"]
+    vectors = [f"i(vsup_{node(supply)})" for supply in sources(spec)]
     vectors += [f"i(vin_{node(pin)})" for pin in inputs]
     return Job(Path(work) / corner.name / cell / "leakage", f"{cell} {corner.name} leakage",
                body, runs, " ".join(vectors)), states
@@ -317,9 +321,8 @@ def static_power(data, cell, corner, state):
     """Power that every source gives in one settled state, gate leakage of the inputs included."""
     spec = CELLS[cell]
     total = 0.0
-    for supply in spec.supplies:
-        if supply != "VSS":
-            total -= corner.supply(supply) * float(rawfile.vector(data, f"i(vsup_{node(supply)})")[0])
+    for supply in sources(spec):
+        total -= corner.supply(supply) * float(rawfile.vector(data, f"i(vsup_{node(supply)})")[0])
     for pin, level in zip(spec.inputs(), state):
         total -= corner.vdd * level * float(rawfile.vector(data, f"i(vin_{node(pin)})")[0])
     return total
@@ -337,9 +340,7 @@ class PointResult:
 
 def supply_energy(data, spec, corner, start, stop):
     total = 0.0
-    for supply in spec.supplies:
-        if supply == "VSS":
-            continue
+    for supply in sources(spec):
         current = rawfile.vector(data, f"i(vsup_{node(supply)})")
         total += -corner.supply(supply) * waveform.integral(data["time"], current, start, stop)
     return total
