@@ -62,7 +62,7 @@ views: spice lef lib verilog
 
 spice: $(BUILT)/spice/.written
 
-$(BUILT)/spice/.written: $(SCHEMATICS) keenlift/hdl.py keenlift/netlist.py keenlift/spice.py keenlift/sources.py $(VENV_HDL)/.installed
+$(BUILT)/spice/.written: $(SCHEMATICS) $(wildcard cells/*/circuit.py) keenlift/hdl.py keenlift/netlist.py keenlift/spice.py keenlift/sources.py $(VENV_HDL)/.installed
 	$(PY_HDL) -m keenlift.netlist $(SCHEMATICS) --out $(BUILT)/spice
 	touch $@
 

@@ -1,0 +1,584 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from cells.shift_mirror import circuit
+from cells.shift_mirror.circuit import microns
+
+PDK_NAME = "ihp-sg13g2"
+PROCESS_LIBRARY = "cornerMOSlv.lib"
+SIMULATOR = ("ngspice", "-b")
+
+# CORNERS
+# name: (process section, temperature C, corner VDDL V)
+CORNERS = {
+    "typ_0p60V_25C": ("mos_tt", 25, 0.60),
+    "slow_0p54V_m40C": ("mos_ss", -40, 0.54),
+}
+VDDH = 1.2  # V
+LOAD = "5f"
+
+# STIMULUS
+# A starts low and toggles every half period; X is read at the end of each half period.
+HALF_PERIOD_US = 5.0
+HALF_PERIODS = 4
+EDGE = "1n"
+SETTLE_US = 0.01  # read this far before each edge
+STANDBY_WINDOW_US = 1.0
+RAIL_SHARE = 0.1  # X within 10% of a VDDH rail
+
+# SWEEP
+SWEEP_MV = tuple(range(150, 601, 50))
+RESOLUTION_MV = 10
+FLOOR_MV = 50  # taken to fail, as in benches/convert.sp
+
+RESULT = re.compile(r"^RESULT (.*)$")
+FIELD = re.compile(r"^([a-z_0-9]+)=(\S+)$")
+FAILURE = re.compile(r"\berror\b|fatal|interrupted|timestep too small", re.IGNORECASE)
+# A delay measure finds no crossing where X does not switch; the run is judged by its levels.
+MISSED_DELAY = re.compile(r"^Error: measure\s+(rise|fall)\s+trig\(TARG\) : out of interval$")
+UNMEASURED = -1.0  # sentinel a failed meas leaves behind
+
+
+class SizingError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Run:
+    """One transient at one VDDL."""
+    vddl_mv: int
+    node_a: tuple  # V at the end of each half period
+    node_b: tuple
+    x: tuple
+    idd: tuple  # A, VDDH plus VDDL, mean over the last microsecond of each half period
+    rise_delay: float  # s, or None where X never crossed
+    fall_delay: float
+
+    def converts(self, vddh=VDDH):
+        for index, level in enumerate(self.x):
+            high = index % 2 == 1
+            if high and level < (1 - RAIL_SHARE) * vddh:
+                return False
+            if not high and level > RAIL_SHARE * vddh:
+                return False
+        return True
+
+    @property
+    def delay(self):
+        if self.rise_delay is None or self.fall_delay is None:
+            return None
+        return max(self.rise_delay, self.fall_delay)
+
+    @property
+    def standby(self):
+        """The worse of the two states, each at the end of its last half period."""
+        return max(self.idd[-2:])
+
+
+@dataclass
+class Sweep:
+    corner: str
+    runs: dict = field(default_factory=dict)  # VDDL mV -> Run
+
+    def lowest(self):
+        """Lowest converting VDDL above which every swept VDDL converts, or None."""
+        ordered = sorted(self.runs)
+        lowest = None
+        for vddl_mv in reversed(ordered):
+            if not self.runs[vddl_mv].converts():
+                break
+            lowest = vddl_mv
+        return lowest
+
+    def bracket(self):
+        """The converting VDDL found so far and the failing one below it (FLOOR_MV untried)."""
+        lowest = self.lowest()
+        if lowest is None:
+            return None
+        below = [vddl for vddl in self.runs if vddl < lowest]
+        return (max(below) if below else FLOOR_MV, lowest)
+
+
+# DECK
+
+def stimulus():
+    half = HALF_PERIOD_US
+    return f"pulse(0 {{vddl}} {half}u {EDGE} {EDGE} {half}u {2 * half}u)"
+
+
+def read_points():
+    return [(index + 1) * HALF_PERIOD_US - SETTLE_US for index in range(HALF_PERIODS)]
+
+
+def write_deck(library, section, temperature, sizes, vddls_mv, title):
+    half = HALF_PERIOD_US
+    stop = HALF_PERIODS * half
+    reads = []
+    for index, point in enumerate(read_points()):
+        reads += [
+            f"meas tran a{index} find v(xdut.node_a) at={point}u",
+            f"meas tran b{index} find v(xdut.node_b) at={point}u",
+            f"meas tran x{index} find v(x) at={point}u",
+            f"meas tran h{index} avg i(vh) from={point - STANDBY_WINDOW_US}u to={point}u",
+            f"meas tran l{index} avg i(vl) from={point - STANDBY_WINDOW_US}u to={point}u",
+        ]
+    fields = " ".join(
+        f"a{i}=$&a{i} b{i}=$&b{i} x{i}=$&x{i} h{i}=$&h{i} l{i}=$&l{i}" for i in range(HALF_PERIODS))
+    levels = " ".join(f"{mv / 1000:g}" for mv in vddls_mv)
+    reads_text = "\n".join(reads)
+    return f"""* {title}
+.lib {library} {section}
+.temp {temperature}
+.param vddl=0.6 vddh={VDDH}
+{circuit.subcircuit(sizes)}
+vh vddh 0 {{vddh}}
+vl vddl 0 {{vddl}}
+va a 0 {stimulus()}
+xdut a x vddl vddh 0 {circuit.NAME}
+cx x 0 {LOAD}
+
+.control
+set num_threads=1
+foreach level {levels}
+  alterparam vddl = $level
+  reset
+  tran 1n {stop}u
+  let rise = {UNMEASURED}
+  let fall = {UNMEASURED}
+  meas tran rise trig v(a) val=$level/2 rise=1 targ v(x) val={VDDH / 2} rise=1
+  meas tran fall trig v(a) val=$level/2 fall=1 targ v(x) val={VDDH / 2} fall=1
+{reads_text}
+  echo "RESULT vddl=$level rise=$&rise fall=$&fall {fields}"
+end
+quit
+.endc
+.end
+"""
+
+
+# PARSING
+
+def parse_number(text, line):
+    try:
+        value = float(text)
+    except ValueError:
+        raise SizingError(f"unparsed number {text!r} in line: {line!r}") from None
+    if not math.isfinite(value):
+        raise SizingError(f"non-finite number in line: {line!r}")
+    return value
+
+
+def parse_runs(text, expected_mv):
+    runs = {}
+    for raw in text.splitlines():
+        line = raw.strip()
+        if FAILURE.search(line) and not MISSED_DELAY.match(line):
+            raise SizingError(f"ngspice reported: {line}")
+        match = RESULT.match(line)
+        if not match:
+            continue
+
+        values = {}
+        for word in match.group(1).split():
+            pair = FIELD.match(word)
+            if not pair:
+                raise SizingError(f"unparsed field {word!r} in line: {line!r}")
+            values[pair.group(1)] = parse_number(pair.group(2), line)
+        needed = ["vddl", "rise", "fall"] + [
+            f"{key}{index}" for index in range(HALF_PERIODS) for key in "abxhl"]
+        missing = [key for key in needed if key not in values]
+        if missing:
+            raise SizingError(f"missing {', '.join(missing)} in line: {line!r}")
+
+        vddl_mv = round(values["vddl"] * 1000)
+        if vddl_mv in runs:
+            raise SizingError(f"VDDL {vddl_mv} mV reported twice")
+        delays = []
+        for key in ("rise", "fall"):
+            delay = values[key]
+            if delay == UNMEASURED or delay >= HALF_PERIOD_US * 1e-6:
+                delays.append(None)
+            elif delay <= 0:
+                raise SizingError(f"{key} delay {delay} is not positive in line: {line!r}")
+            else:
+                delays.append(delay)
+        indices = range(HALF_PERIODS)
+        runs[vddl_mv] = Run(
+            vddl_mv,
+            node_a=tuple(values[f"a{i}"] for i in indices),
+            node_b=tuple(values[f"b{i}"] for i in indices),
+            x=tuple(values[f"x{i}"] for i in indices),
+            # supply currents flow out of the sources' positive nodes
+            idd=tuple(-(values[f"h{i}"] + values[f"l{i}"]) for i in indices),
+            rise_delay=delays[0],
+            fall_delay=delays[1],
+        )
+
+    missing = sorted(set(expected_mv) - set(runs))
+    if missing:
+        raise SizingError(f"no result for VDDL {', '.join(str(mv) for mv in missing)} mV")
+    unexpected = sorted(set(runs) - set(expected_mv))
+    if unexpected:
+        raise SizingError(f"unexpected result for VDDL {', '.join(str(mv) for mv in unexpected)} mV")
+    return runs
+
+
+# RUNS
+
+def pdk_paths():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SizingError("PDK_ROOT is not set")
+    ngspice_dir = Path(root) / PDK_NAME / "libs.tech" / "ngspice"
+    library = ngspice_dir / "models" / PROCESS_LIBRARY
+    spiceinit = ngspice_dir / ".spiceinit"
+    for path in (library, spiceinit):
+        if not path.is_file():
+            raise SizingError(f"missing PDK file {path}")
+    return library, spiceinit
+
+
+def run_deck(folder, name, deck, simulator=SIMULATOR):
+    deck_path = folder / f"{name}.cir"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck)
+    environment = dict(os.environ, PDK=PDK_NAME, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(
+            [*simulator, deck_path.name], cwd=folder, env=environment,
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except FileNotFoundError:
+        raise SizingError(f"{simulator[0]} not found") from None
+    log_path.write_text(result.stdout)
+    if result.returncode != 0:
+        raise SizingError(f"{name}: ngspice exit {result.returncode}, see {log_path}")
+    return result.stdout
+
+
+def simulate(folder, library, sizes, corner, vddls_mv, name):
+    section, temperature, _ = CORNERS[corner]
+    title = f"{circuit.NAME} sizing run {name}, {corner}"
+    deck = write_deck(library, section, temperature, sizes, vddls_mv, title)
+    output = run_deck(folder, name, deck)
+    try:
+        return parse_runs(output, vddls_mv)
+    except SizingError as error:
+        raise SizingError(f"{name}: {error}, see {folder / (name + '.log')}") from None
+
+
+def sweep(folder, library, sizes, corner, label, points=()):
+    """The corner's VDDL and the given points, then bisection to the resolution and a run
+    just below the result."""
+    top = round(CORNERS[corner][2] * 1000)
+    result = Sweep(corner)
+    result.runs.update(simulate(folder, library, sizes, corner, sorted({top, *points}),
+                                f"{label}_{corner}_sweep"))
+    step = 0
+    while True:
+        pair = result.bracket()
+        if pair is None:
+            return result
+        low, high = pair
+        if high - low <= RESOLUTION_MV:
+            if low in result.runs or high - RESOLUTION_MV < FLOOR_MV:
+                return result
+            middle = high - RESOLUTION_MV
+        else:
+            middle = max((low + high) // 2 // RESOLUTION_MV * RESOLUTION_MV, low + RESOLUTION_MV)
+        step += 1
+        result.runs.update(simulate(folder, library, sizes, corner, [middle],
+                                    f"{label}_{corner}_bisect{step}"))
+
+
+# DEVICE SURVEY
+# Drain current per um of width against gate length, |VDS| 0.6 V, at both corners.
+SURVEY_LENGTHS_NM = (130, 200, 300, 500, 1000, 2000)
+SURVEY_GATES_V = (0.3, 0.4, 0.5)
+SURVEY = re.compile(r"^SURVEY l=(\S+) vg=(\S+) n=(\S+) p=(\S+)$")
+
+
+def survey_deck(library, section, temperature):
+    lengths = " ".join(microns(length) for length in SURVEY_LENGTHS_NM)
+    gates = " ".join(f"{gate:g}" for gate in SURVEY_GATES_V)
+    return f"""* device survey, {section}, {temperature} C
+.lib {library} {section}
+.temp {temperature}
+.param length=1u gate=0.3
+vdn dn 0 0.6
+vgn gn 0 {{gate}}
+vdp dp 0 -0.6
+vgp gp 0 {{-gate}}
+xn dn gn 0 0 sg13_lv_nmos w=1u l={{length}} ng=1
+xp dp gp 0 0 sg13_lv_pmos w=1u l={{length}} ng=1
+
+.control
+set num_threads=1
+foreach length {lengths}
+  foreach gate {gates}
+    alterparam length = $length
+    alterparam gate = $gate
+    reset
+    op
+    let n = -i(vdn)
+    let p = i(vdp)
+    echo "SURVEY l=$length vg=$gate n=$&n p=$&p"
+  end
+end
+quit
+.endc
+.end
+"""
+
+
+def parse_survey(text):
+    table = {}
+    for raw in text.splitlines():
+        line = raw.strip()
+        if FAILURE.search(line):
+            raise SizingError(f"ngspice reported: {line}")
+        if not line.startswith("SURVEY"):
+            continue
+        match = SURVEY.match(line)
+        if not match:
+            raise SizingError(f"unparsed survey line: {line!r}")
+        length = round(float(match.group(1).rstrip("u")) * 1000)
+        gate = float(match.group(2))
+        table[(length, gate)] = tuple(parse_number(match.group(index), line) for index in (3, 4))
+    expected = {(length, gate) for length in SURVEY_LENGTHS_NM for gate in SURVEY_GATES_V}
+    if set(table) != expected:
+        raise SizingError("device survey is incomplete")
+    return table
+
+
+def survey(folder, library, corner):
+    section, temperature, _ = CORNERS[corner]
+    name = f"survey_{corner}"
+    output = run_deck(folder, name, survey_deck(library, section, temperature))
+    try:
+        return parse_survey(output)
+    except SizingError as error:
+        raise SizingError(f"{name}: {error}, see {folder / (name + '.log')}") from None
+
+
+def format_survey(corner, table):
+    header = " ".join(f"{'L ' + microns(length):>10}" for length in SURVEY_LENGTHS_NM)
+    lines = [f"{corner}: drain current per um (nA), |VDS| 0.6 V",
+             f"{'device':<6} {'|VGS|':>5} {header}"]
+    for index, kind in enumerate(("nmos", "pmos")):
+        for gate in SURVEY_GATES_V:
+            values = " ".join(f"{table[(length, gate)][index] * 1e9:10.3g}"
+                              for length in SURVEY_LENGTHS_NM)
+            lines.append(f"{kind:<6} {gate:5.2f} {values}")
+    return "\n".join(lines)
+
+
+# CANDIDATES
+# Each variant changes one group of devices; a round tries every variant on the best
+# candidate so far.
+VARIANTS = (
+    ("mirror L 0.5u", {"mp1": (None, 500), "mp2": (None, 500)}),
+    ("mirror L 1u", {"mp1": (None, 1000), "mp2": (None, 1000)}),
+    ("mirror 1:2", {"mp2": (2000, None)}),
+    ("feedback W 2u", {"mp3": (2000, None)}),
+    ("feedback W 0.5u", {"mp3": (500, None)}),
+    ("input pull-downs W 2u", {"mn1": (2000, None), "mn2": (2000, None)}),
+    ("input pull-downs L 1u", {"mn1": (None, 1000), "mn2": (None, 1000)}),
+    ("second stage W 2u", {"mn3": (2000, None), "mn4": (2000, None)}),
+    ("second stage W 0.5u", {"mn3": (500, None), "mn4": (500, None)}),
+    ("second stage L 1u", {"mn3": (None, 1000), "mn4": (None, 1000)}),
+    ("cross pair L 1u", {"mp4": (None, 1000), "mp5": (None, 1000)}),
+    ("cross pair L 4u", {"mp4": (None, 4000), "mp5": (None, 4000)}),
+    ("input inverter P W 2u", {"mp6": (2000, None)}),
+    ("input inverter N L 1u", {"mn5": (None, 1000)}),
+    ("output inverter L 0.3u", {"mn6": (None, 300), "mp7": (None, 300)}),
+)
+ROUNDS = 3
+GATE_AREA_LIMIT = 12.0  # um2, about what the side strips and the island hold
+
+# LOCKED LIMITS
+STANDBY_LIMIT = 5e-9  # A
+LOWEST_LIMIT_MV = {"typ_0p60V_25C": 250, "slow_0p54V_m40C": 400}
+
+
+def apply(sizes, changes):
+    result = dict(sizes)
+    for name, (width, length) in changes.items():
+        old_width, old_length = result[name]
+        result[name] = (width or old_width, length or old_length)
+    return result
+
+
+def gate_area(sizes):
+    return sum(width * length for width, length in sizes.values()) / 1e6
+
+
+@dataclass
+class Candidate:
+    label: str
+    sizes: dict
+    sweeps: dict = field(default_factory=dict)  # corner -> Sweep
+
+    def lowest(self, corner):
+        return self.sweeps[corner].lowest()
+
+    def corner_run(self, corner):
+        return self.sweeps[corner].runs[round(CORNERS[corner][2] * 1000)]
+
+    def standby(self):
+        return max(self.corner_run(corner).standby for corner in CORNERS)
+
+    def delay(self):
+        delays = [self.corner_run(corner).delay for corner in CORNERS]
+        return None if None in delays else max(delays)
+
+    def problems(self):
+        found = []
+        for corner, limit in LOWEST_LIMIT_MV.items():
+            lowest = self.lowest(corner)
+            if lowest is None or lowest > limit:
+                found.append(f"{corner} lowest VDDL {lowest} mV")
+        if self.standby() > STANDBY_LIMIT:
+            found.append(f"standby {self.standby() * 1e9:.2f} nA")
+        if self.delay() is None:
+            found.append("no delay at a corner VDDL")
+        if gate_area(self.sizes) > GATE_AREA_LIMIT:
+            found.append(f"gate area {gate_area(self.sizes):.1f} um2")
+        return found
+
+    def rank(self):
+        """Lowest VDDL at the slow corner first, then delay to the ns, standby to 0.1 nA,
+        and gate area."""
+        return (self.lowest("slow_0p54V_m40C"), round(self.delay() * 1e9),
+                round(self.standby() * 1e10), gate_area(self.sizes))
+
+
+def best(candidates):
+    fitting = [candidate for candidate in candidates if not candidate.problems()]
+    if not fitting:
+        raise SizingError("no candidate meets the locked limits")
+    return min(fitting, key=lambda candidate: candidate.rank())
+
+
+def evaluate(pool, folder, library, candidates, points=()):
+    """Both corners of every candidate, one ngspice process a corner at a time."""
+    def one(job):
+        candidate, corner = job
+        label = re.sub(r"[^a-z0-9]+", "_", candidate.label.lower())
+        return sweep(folder, library, candidate.sizes, corner, label, points)
+
+    jobs = [(candidate, corner) for candidate in candidates for corner in CORNERS]
+    for (candidate, corner), result in zip(jobs, pool.map(one, jobs)):
+        candidate.sweeps[corner] = result
+    return candidates
+
+
+# REPORT
+
+def volts(mv):
+    return "none" if mv is None else f"{mv / 1000:.2f}"
+
+
+def nanoseconds(seconds):
+    return "-" if seconds is None else f"{seconds * 1e9:.1f}"
+
+
+def format_candidates(candidates):
+    lines = [f"{'candidate':<28} {'typ V':>6} {'slow V':>6} {'idd nA':>7} {'delay ns':>9} "
+             f"{'gate um2':>8}  problems"]
+    for candidate in candidates:
+        lines.append(
+            f"{candidate.label:<28} {volts(candidate.lowest('typ_0p60V_25C')):>6} "
+            f"{volts(candidate.lowest('slow_0p54V_m40C')):>6} {candidate.standby() * 1e9:7.2f} "
+            f"{nanoseconds(candidate.delay()):>9} {gate_area(candidate.sizes):8.2f}  "
+            + ("; ".join(candidate.problems()) or "-"))
+    return "\n".join(lines)
+
+
+def format_sweep(result):
+    lines = [f"{result.corner}: lowest converting VDDL {volts(result.lowest())} V",
+             f"{'VDDL':>5} {'conv':>4} {'NODE_A at end of half period':>28} "
+             f"{'NODE_B at end of half period':>28} {'idd nA':>7} {'rise ns':>8} {'fall ns':>8}"]
+    for vddl_mv, run in sorted(result.runs.items()):
+        node_a = " ".join(f"{value:6.3f}" for value in run.node_a)
+        node_b = " ".join(f"{value:6.3f}" for value in run.node_b)
+        lines.append(
+            f"{vddl_mv / 1000:5.2f} {'yes' if run.converts() else 'no':>4} {node_a:>28} "
+            f"{node_b:>28} {run.standby * 1e9:7.2f} {nanoseconds(run.rise_delay):>8} "
+            f"{nanoseconds(run.fall_delay):>8}")
+    return "\n".join(lines)
+
+
+def format_sizes(sizes):
+    lines = [f"{'device':<6} {'W um':>6} {'L um':>6}"]
+    for device in circuit.DEVICES:
+        width, length = sizes[device.name]
+        lines.append(f"{device.name:<6} {width / 1000:6.2f} {length / 1000:6.2f}")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=f"Size {circuit.NAME} at both corners.")
+    parser.add_argument("--out", default="build/sizing/shift_mirror", type=Path)
+    parser.add_argument("--jobs", default=1, type=int, help="parallel ngspice processes")
+    arguments = parser.parse_args(argv)
+    if arguments.jobs < 1:
+        parser.error("--jobs must be at least 1")
+
+    start = time.monotonic()
+    try:
+        library, spiceinit = pdk_paths()
+        folder = arguments.out.resolve()
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        shutil.copyfile(spiceinit, folder / ".spiceinit")
+
+        tried = []
+        with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+            surveys = dict(zip(CORNERS, pool.map(lambda corner: survey(folder, library, corner),
+                                                 CORNERS)))
+            current = evaluate(pool, folder, library, [Candidate("start", dict(circuit.SIZES))])[0]
+            tried.append(current)
+            for round_number in range(1, ROUNDS + 1):
+                variants = [Candidate(f"r{round_number} {label}", apply(current.sizes, changes))
+                            for label, changes in VARIANTS]
+                variants = [variant for variant in variants if variant.sizes != current.sizes]
+                tried += evaluate(pool, folder, library, variants)
+                chosen = best([current] + variants)
+                if chosen is current:
+                    break
+                current = chosen
+            final = evaluate(pool, folder, library,
+                             [Candidate(f"{current.label}, swept", current.sizes)], SWEEP_MV)[0]
+            tried.append(final)
+        runs = sum(len(candidate.sweeps[corner].runs) for candidate in tried for corner in CORNERS)
+    except SizingError as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+
+    report = "\n\n".join([
+        f"{circuit.NAME} sizing, VDDH {VDDH} V, {LOAD}F on X, "
+        f"{1 / (2 * HALF_PERIOD_US):g} MHz square wave on A",
+        *(format_survey(corner, table) for corner, table in surveys.items()),
+        format_candidates(tried),
+        f"chosen: {current.label}\n" + format_sizes(current.sizes),
+        *(format_sweep(final.sweeps[corner]) for corner in CORNERS),
+        f"{len(tried)} candidates, {runs} transient runs, {time.monotonic() - start:.0f} s",
+    ]) + "\n"
+    (folder / "sizing.txt").write_text(report)
+    print(report, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,216 @@
+import pytest
+
+from cells.shift_mirror import circuit, sizing
+
+Run = sizing.Run
+SizingError = sizing.SizingError
+
+LOW, HIGH = 0.0, 1.2
+GOOD_X = (LOW, HIGH, LOW, HIGH)
+
+
+def make_run(vddl_mv, x=GOOD_X, idd=(1e-10, 2e-10, 1e-10, 2e-10), rise=2e-9, fall=3e-9):
+    zeros = (0.0,) * sizing.HALF_PERIODS
+    return Run(vddl_mv, zeros, zeros, tuple(x), tuple(idd), rise, fall)
+
+
+def result_line(vddl, rise="2e-09", fall="3e-09", skip=None, extra=""):
+    fields = [f"vddl={vddl}", f"rise={rise}", f"fall={fall}"]
+    for index, level in enumerate(GOOD_X):
+        for key, value in (("a", 0.1), ("b", 0.9), ("x", level), ("h", -1e-10), ("l", -1e-12)):
+            if f"{key}{index}" != skip:
+                fields.append(f"{key}{index}={value}")
+    return "RESULT " + " ".join(fields) + extra
+
+
+# LEVELS
+@pytest.mark.parametrize("x, converts", [
+    (GOOD_X, True),
+    ((0.119, 1.081, 0.119, 1.081), True),
+    ((0.121, HIGH, LOW, HIGH), False),
+    ((LOW, HIGH, LOW, 1.079), False),
+    ((LOW, LOW, LOW, LOW), False),
+    ((HIGH, LOW, HIGH, LOW), False),
+])
+def test_conversion_needs_every_half_period_near_its_rail(x, converts):
+    assert make_run(300, x=x).converts() is converts
+
+
+@pytest.mark.parametrize("idd", [(0, 0, 3e-9, 1e-9), (0, 0, 1e-9, 3e-9)])
+def test_standby_is_the_worse_state(idd):
+    assert make_run(300, idd=idd).standby == 3e-9
+
+
+def test_delay_is_the_slower_edge_in_both_orders():
+    assert make_run(300, rise=2e-9, fall=5e-9).delay == 5e-9
+    assert make_run(300, rise=5e-9, fall=2e-9).delay == 5e-9
+    assert make_run(300, rise=None, fall=2e-9).delay is None
+
+
+# SWEEP
+def sweep_of(levels_mv, failing=()):
+    result = sizing.Sweep("slow_0p54V_m40C")
+    for vddl in levels_mv:
+        x = (LOW, LOW, LOW, LOW) if vddl in failing else GOOD_X
+        result.runs[vddl] = make_run(vddl, x=x)
+    return result
+
+
+def test_lowest_needs_every_level_above_to_convert():
+    result = sweep_of([200, 250, 300, 350, 400], failing=[200, 300])
+    assert result.lowest() == 350
+    assert result.bracket() == (300, 350)
+
+
+def test_bracket_starts_at_the_floor_when_nothing_below_failed():
+    assert sweep_of([300, 540]).bracket() == (sizing.FLOOR_MV, 300)
+
+
+def test_no_lowest_when_the_corner_level_fails():
+    result = sweep_of([300, 540], failing=[540])
+    assert result.lowest() is None
+    assert result.bracket() is None
+
+
+@pytest.mark.parametrize("threshold_mv", [50, 60, 280, 530, 540])
+def test_search_finds_the_threshold_and_runs_just_below(monkeypatch, threshold_mv):
+    def fake(folder, library, sizes, corner, levels_mv, name):
+        return {vddl: make_run(vddl, x=GOOD_X if vddl >= threshold_mv else (LOW,) * 4)
+                for vddl in levels_mv}
+
+    monkeypatch.setattr(sizing, "simulate", fake)
+    result = sizing.sweep(None, None, circuit.SIZES, "slow_0p54V_m40C", "fake")
+    assert result.lowest() == threshold_mv
+    below = threshold_mv - sizing.RESOLUTION_MV
+    if below >= sizing.FLOOR_MV:
+        assert not result.runs[below].converts()
+
+
+def test_search_stops_when_the_corner_level_fails(monkeypatch):
+    def fake(folder, library, sizes, corner, levels_mv, name):
+        return {vddl: make_run(vddl, x=(LOW,) * 4) for vddl in levels_mv}
+
+    monkeypatch.setattr(sizing, "simulate", fake)
+    result = sizing.sweep(None, None, circuit.SIZES, "slow_0p54V_m40C", "fake")
+    assert result.lowest() is None
+    assert list(result.runs) == [540]
+
+
+# PARSING
+def test_parses_a_result_line():
+    runs = sizing.parse_runs(result_line(0.3), [300])
+    run = runs[300]
+    assert run.converts()
+    assert run.rise_delay == 2e-9 and run.fall_delay == 3e-9
+    assert run.idd[0] == pytest.approx(1.01e-10)
+
+
+def test_missed_delay_measure_is_no_delay():
+    text = "\n".join([
+        "Error: measure  rise  trig(TARG) : out of interval",
+        result_line(0.3, rise=sizing.UNMEASURED, fall="6e-06"),
+    ])
+    run = sizing.parse_runs(text, [300])[300]
+    assert run.rise_delay is None
+    assert run.fall_delay is None  # past the half period, so another edge's crossing
+
+
+@pytest.mark.parametrize("text, expected, message", [
+    (result_line(0.3) + "\nError: no such vector x9", [300], "ngspice reported"),
+    ("Error: measure  a0  find : out of interval\n" + result_line(0.3), [300], "ngspice reported"),
+    (result_line(0.3, skip="x2"), [300], "missing x2"),
+    (result_line(0.3, extra=" x5"), [300], "unparsed field"),
+    (result_line(0.3).replace("x1=1.2", "x1=1.2.3"), [300], "unparsed number"),
+    (result_line(0.3).replace("x1=1.2", "x1=nan"), [300], "non-finite"),
+    (result_line(0.3, rise="-1e-9"), [300], "not positive"),
+    (result_line(0.3) + "\n" + result_line(0.3), [300], "reported twice"),
+    ("", [300], "no result"),
+    (result_line(0.35), [300, 350], "no result for VDDL 300"),
+])
+def test_garbled_or_missing_output_fails(text, expected, message):
+    with pytest.raises(SizingError, match=message):
+        sizing.parse_runs(text, expected)
+
+
+def test_unexpected_level_fails():
+    with pytest.raises(SizingError, match="unexpected result"):
+        sizing.parse_runs(result_line(0.3) + "\n" + result_line(0.35), [300])
+
+
+# CHOICE
+def candidate(label, slow_mv=300, typ_mv=140, standby=1e-9, delay=5e-9, sizes=None):
+    chosen = sizing.Candidate(label, sizes or dict(circuit.SIZES))
+    for corner, lowest in (("typ_0p60V_25C", typ_mv), ("slow_0p54V_m40C", slow_mv)):
+        top = round(sizing.CORNERS[corner][2] * 1000)
+        result = sizing.Sweep(corner)
+        result.runs[top] = make_run(top, idd=(0, 0, standby, standby), rise=delay, fall=delay)
+        if lowest is not None and lowest != top:
+            result.runs[lowest] = make_run(lowest)
+        chosen.sweeps[corner] = result
+    return chosen
+
+
+@pytest.mark.parametrize("changes, problem", [
+    ({"slow_mv": 410}, "slow_0p54V_m40C lowest VDDL 410"),
+    ({"typ_mv": 260}, "typ_0p60V_25C lowest VDDL 260"),
+    ({"standby": 5.01e-9}, "standby 5.01 nA"),
+    ({"delay": None}, "no delay"),
+])
+def test_a_value_just_past_a_limit_is_a_problem(changes, problem):
+    assert any(problem in found for found in candidate("c", **changes).problems())
+
+
+def test_values_at_the_limits_pass():
+    assert candidate("c", slow_mv=400, typ_mv=250, standby=5e-9).problems() == []
+
+
+def test_gate_area_past_the_limit_is_a_problem():
+    sizes = dict(circuit.SIZES, mn3=(10000, 1000), mn4=(10000, 1000))
+    assert any("gate area" in found for found in candidate("c", sizes=sizes).problems())
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_best_prefers_lower_slow_vddl_then_faster(order):
+    low = candidate("low", slow_mv=280, delay=9e-9)
+    fast = candidate("fast", slow_mv=290, delay=2e-9)
+    fast_twin = candidate("fast twin", slow_mv=280, delay=4e-9)
+    assert sizing.best([low, fast, fast_twin][::order]).label == "fast twin"
+
+
+def test_best_fails_when_no_candidate_meets_the_limits():
+    with pytest.raises(SizingError, match="no candidate"):
+        sizing.best([candidate("c", standby=6e-9)])
+
+
+def test_apply_keeps_the_unchanged_dimension():
+    sizes = sizing.apply(circuit.SIZES, {"mp2": (3000, None)})
+    assert sizes["mp2"] == (3000, circuit.SIZES["mp2"][1])
+    assert circuit.SIZES["mp2"] != sizes["mp2"]
+
+
+# DEVICE SURVEY
+def survey_text(skip=None, garble=None):
+    lines = []
+    for length in sizing.SURVEY_LENGTHS_NM:
+        for gate in sizing.SURVEY_GATES_V:
+            if (length, gate) == skip:
+                continue
+            line = f"SURVEY l={length / 1000:g}u vg={gate:g} n=1e-09 p=2e-10"
+            lines.append(garble(line) if garble and (length, gate) == (130, 0.3) else line)
+    return "\n".join(lines)
+
+
+def test_survey_reads_every_point():
+    table = sizing.parse_survey(survey_text())
+    assert table[(1000, 0.4)] == (1e-9, 2e-10)
+
+
+@pytest.mark.parametrize("text, message", [
+    (survey_text(skip=(500, 0.4)), "incomplete"),
+    (survey_text(garble=lambda line: line.replace(" p=", " q=")), "unparsed survey line"),
+    (survey_text(garble=lambda line: line.replace("n=1e-09", "n=1e-0x9")), "unparsed"),
+    (survey_text() + "\nError: unknown subckt", "ngspice reported"),
+])
+def test_survey_with_a_gap_or_garble_fails(text, message):
+    with pytest.raises(SizingError, match=message):
+        sizing.parse_survey(text)
