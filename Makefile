@@ -20,7 +20,7 @@ CHARACTERISER = keenlift/characterise.py keenlift/liberty.py keenlift/logic.py \
 BUILT = build/views
 TYPICAL = lift_typ_0p60V_25C
 
-.PHONY: all venvs gds extract views spice lef lib verilog update-views test clean
+.PHONY: all venvs gds extract views spice lef lib verilog update-views sizing test clean
 
 all: venvs gds extract views
 
@@ -88,6 +88,11 @@ update-views: views
 	for kind in spice lef lib verilog; do \
 	  mkdir -p views/$$kind && cp $(BUILT)/$$kind/*.* views/$$kind/; \
 	done
+
+# SIZING
+# Not part of the build; the committed shifter sizes are its result (doc/shifter.rst).
+sizing: $(VENV)/.installed
+	$(PY) -m cells.shift_mirror.sizing --jobs $(JOBS)
 
 # TESTS AND SIGN-OFF
 test: all

@@ -7,6 +7,10 @@
 .param half=5u
 .param edge=1n
 
+* Tolerances are tightened for femtofarad nodes. With the defaults the VDDH charge of a
+* period came out 5% low at typ against a run at a fortieth of the time step.
+.option trtol=1 reltol=1e-4 chgtol=1e-16
+
 vc corner 0 {vdd}
 vh vddh 0 {vddh}
 vl vddl 0 {vlow}

@@ -5,8 +5,10 @@
 * second low state, each averaged over its last microsecond, so both follow a real
 * transition. The first low state only sets up the cell from the operating point.
 .param state=20u
-.param window=1u
 .param edge=1n
+
+* Tolerances are tightened for femtofarad nodes, as in benches/convert.sp.
+.option trtol=1 reltol=1e-4 chgtol=1e-16
 
 vh vddh 0 {vddh}
 vl vddl 0 {vdd}
@@ -60,6 +62,10 @@ meas tran l_off avg i(vl_off) from=59u to=60u
 let off_na = -(h_off + l_off)*1e9
 echo "mirror_off_idd_na = $&off_na"
 meas tran mirror_off_x_v find v(x_off) at=60u
+meas tran off_node_a_v find v(xoff.node_a) at=60u
+meas tran off_node_b_v find v(xoff.node_b) at=60u
+meas tran off_z_v find v(xoff.z) at=60u
+meas tran off_zb_v find v(xoff.zb) at=60u
 .endc
 
 .end

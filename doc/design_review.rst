@@ -47,7 +47,10 @@ Plan review
        and a 5 nA limit alone never catches it.
      - serious
      - The static-current figure exists only when X has settled in every state.
-     - fault feedback_drain_cut failing spec:static_current. Not run yet.
+     - ``benches/static_current.sp`` measures the state currents only once X has settled,
+       and ``tests/test_shifter_benches.py`` shows that it prints no mirror_idd_na for a
+       stand-in cell whose X stays low or ends 0.1% short of a rail band. The fault
+       feedback_drain_cut itself comes with the layout and has not run yet.
    * - 5
      - ORFS buffers output ports with a VDDL buffer, which undoes the shift, and routed LVS
        still passes.
@@ -61,7 +64,8 @@ Plan review
      - serious
      - Inner nodes are NODE_A and NODE_B.
      - ``tests/test_spice.py``: every committed schematic is parsed, and an inner net with a
-       pin's name (``tests/cases/pin_named_net.spice``) fails.
+       pin's name (``tests/cases/pin_named_net.spice``) fails. The shifter's schematic
+       passes with NODE_A, NODE_B and second-stage nodes Z and ZB (Q is the latch's pin).
    * - 7
      - With Metal1 tracks at offset 0, the tracks at 0.42 and 2.94 um leave 0.12 um to the
        rails, under M1.b (0.18 um).
@@ -80,7 +84,10 @@ Plan review
      - serious
      - MP1 and MP3 wide and short, MN3 and MN4 sized for about 0.5 V on their gates, the
        sizing bench reports NODE_A.
-     - sizing bench and spec lowest_vddl_slow. Not run yet.
+     - The sizing run reports NODE_A at the end of every half period (``doc/shifter.rst``).
+       With a 1:2 mirror of L = 1 um, NODE_A ends its high half periods at 0.72 V at the
+       slow corner's lowest VDDL (0.27 V) and near 1.15 V at 0.54 V. Spec lowest_vddl_slow
+       is met on the schematic at 0.27 V. The layout is not drawn yet.
    * - 10
      - With the probe's sizes a single-height shifter needs about 30 sites.
      - serious

@@ -136,9 +136,3 @@ def test_deck_widths_carry_prefix():
     assert "foreach width 0.60u 0.61u" in deck
     assert "l=0.13u" in deck
     assert "set num_threads=1" in deck
-
-
-def test_simulator_exit_code_fails(tmp_path):
-    failing = (sys.executable, "-c", "import sys; sys.exit(3)")
-    with pytest.raises(SizingError, match="exit 3"):
-        sizing.run_deck(tmp_path, "bench", "* title\n.end\n", simulator=failing)

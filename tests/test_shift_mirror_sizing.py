@@ -170,11 +170,20 @@ def test_gate_area_past_the_limit_is_a_problem():
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_best_prefers_lower_slow_vddl_then_faster(order):
-    low = candidate("low", slow_mv=280, delay=9e-9)
-    fast = candidate("fast", slow_mv=290, delay=2e-9)
-    fast_twin = candidate("fast twin", slow_mv=280, delay=4e-9)
-    assert sizing.best([low, fast, fast_twin][::order]).label == "fast twin"
+def test_best_prefers_the_stretch_vddl_then_the_faster(order):
+    low = candidate("low", slow_mv=260, delay=9e-9)
+    fast = candidate("fast", slow_mv=300, delay=2e-9)
+    faster = candidate("faster but past the stretch", slow_mv=310, delay=1e-9)
+    assert sizing.best([low, fast, faster][::order]).label == "fast"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_best_breaks_delay_ties_by_standby_then_area(order):
+    lean = candidate("lean", standby=1.0e-9, delay=4.2e-9)
+    leaky = candidate("leaky", standby=1.3e-9, delay=3.8e-9)
+    assert sizing.best([lean, leaky][::order]).label == "lean"
+    small = candidate("small", sizes=dict(circuit.SIZES, mp6=(1000, 300)))
+    assert sizing.best([candidate("large"), small][::order]).label == "small"
 
 
 def test_best_fails_when_no_candidate_meets_the_limits():

@@ -49,6 +49,7 @@ def simulate(root, folder, corner, vddl):
     deck = f"""* {CELL} second simulation at VDDL {vddl:g} V
 .lib {library} mos_{corner.process}
 .temp {corner.temp}
+.option trtol=1 reltol=1e-4 chgtol=1e-16
 .include {root / "views" / "spice" / f"{CELL}.spice"}
 vh vddh 0 {VDDH}
 vl vddl 0 {vddl}
@@ -92,7 +93,7 @@ def test_energy_and_delays_against_the_raw_waveforms(root, corners, tmp_path):
 
     power = -(VDDH * wave["i(vh)"] + corner.vdd * wave["i(vl)"])
     energy_fj = waveform.integral(time, power, 4.9e-6, 14.9e-6) / 2 * 1e15
-    assert energy_fj == pytest.approx(single(figures, "mirror_energy_fj"), rel=0.02)
+    assert energy_fj == pytest.approx(single(figures, "mirror_energy_fj"), rel=0.005)
 
     half_in, half_out = corner.vdd / 2, VDDH / 2
     for rising, name in ((True, "mirror_rise_ns"), (False, "mirror_fall_ns")):
@@ -122,11 +123,18 @@ CONVERT = "benches/convert.sp"
 
 
 def stub(high="v(vddh)", low="0", working="1", invert=False, idd_high=1e-9, idd_low=2e-9):
-    """X follows A (or its inverse), reaching `high` and `low`, while `working` holds."""
-    state = "(v(a) <= v(vdd)/2)" if invert else "(v(a) > v(vdd)/2)"
+    """X follows A (or its inverse), reaching `high` and `low`, while `working` holds. The
+    step is smoothed over about 20 mV of A, because an ideal one stops the tightened time
+    step. The inner nodes that the static bench probes are tied down."""
+    sense = "-" if invert else ""
+    state = f"(0.5 + 0.5*tanh({sense}(v(a) - v(vdd)/2)/0.01))"
     return f""".subckt lift_shift_mirror_1 a x vdd vddh vss
-bx x vss v = ({working}) ? ({state} ? {high} : {low}) : 0
-bi vddh vss i = {state} ? {idd_high} : {idd_low}
+bx x vss v = ({working}) ? ({low} + ({high} - {low})*{state}) : 0
+bi vddh vss i = {idd_low} + ({idd_high} - {idd_low})*{state}
+rnode_a node_a vss 1meg
+rnode_b node_b vss 1meg
+rz z vss 1meg
+rzb zb vss 1meg
 .ends
 """
 

@@ -1,20 +1,18 @@
 #!/usr/bin/env python3
 import argparse
 import math
-import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from keenlift.ngspice import SimulationError, kit_models, run_deck
+
 # CORNER
 CORNER = "typ_0p60V_25C"
-PDK_NAME = "ihp-sg13g2"
-PROCESS_LIBRARY = "cornerMOSlv.lib"
 PROCESS_SECTION = "mos_tt"
 SUPPLY = 0.60  # V
 TEMPERATURE = 25  # C
@@ -35,14 +33,13 @@ STOP_TIME = "8n"
 TIME_STEP = "1p"
 LOAD_COUNT = 4
 
-SIMULATOR = ("ngspice", "-b")
 
 RESULT_LINE = re.compile(r"^RESULT wp=(\S+) tphl=(\S+) tplh=(\S+)$")
 FAILURE_LINE = re.compile(r"\berror\b|failed|interrupted", re.IGNORECASE)
 WIDTH_TEXT = re.compile(r"^(\d+(?:\.\d+)?)u$")
 
 
-class SizingError(Exception):
+class SizingError(SimulationError):
     pass
 
 
@@ -211,38 +208,7 @@ quit
 
 
 def pdk_paths():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SizingError("PDK_ROOT is not set")
-    ngspice_dir = Path(root) / PDK_NAME / "libs.tech" / "ngspice"
-    library = ngspice_dir / "models" / PROCESS_LIBRARY
-    spiceinit = ngspice_dir / ".spiceinit"
-    for path in (library, spiceinit):
-        if not path.is_file():
-            raise SizingError(f"missing PDK file {path}")
-
-    # Catch a renamed corner section here, because ngspice only warns about it.
-    sections = re.findall(r"^\s*\.lib\s+(\S+)", library.read_text(), re.IGNORECASE | re.MULTILINE)
-    if PROCESS_SECTION not in sections:
-        raise SizingError(f"section {PROCESS_SECTION} not found in {library}")
-    return library, spiceinit
-
-
-def run_deck(folder, name, deck, simulator=SIMULATOR):
-    deck_path = folder / f"{name}.cir"
-    log_path = folder / f"{name}.log"
-    deck_path.write_text(deck)
-    environment = dict(os.environ, PDK=PDK_NAME, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(
-            [*simulator, deck_path.name], cwd=folder, env=environment,
-            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except FileNotFoundError:
-        raise SizingError(f"{simulator[0]} not found") from None
-    log_path.write_text(result.stdout)
-    if result.returncode != 0:
-        raise SizingError(f"{name}: ngspice exit {result.returncode}, see {log_path}")
-    return result.stdout
+    return kit_models([PROCESS_SECTION])
 
 
 def measure(folder, library, wn_nm, wps_nm, stage):
@@ -306,7 +272,7 @@ def main(argv=None):
         choices = [choice for choice, _ in results]
         simulated = sum(count for _, count in results)
         chosen = choose_pair(choices)
-    except SizingError as error:
+    except SimulationError as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
 

@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
 import argparse
 import math
-import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -13,10 +11,8 @@ from pathlib import Path
 
 from cells.shift_mirror import circuit
 from cells.shift_mirror.circuit import microns
+from keenlift.ngspice import SimulationError, kit_models, run_deck
 
-PDK_NAME = "ihp-sg13g2"
-PROCESS_LIBRARY = "cornerMOSlv.lib"
-SIMULATOR = ("ngspice", "-b")
 
 # CORNERS
 # name: (process section, temperature C, corner VDDL V)
@@ -26,6 +22,7 @@ CORNERS = {
 }
 VDDH = 1.2  # V
 LOAD = "5f"
+OPTIONS = "trtol=1 reltol=1e-4 chgtol=1e-16"  # as the benches, for femtofarad nodes
 
 # STIMULUS
 # A starts low and toggles every half period; X is read at the end of each half period.
@@ -49,7 +46,7 @@ MISSED_DELAY = re.compile(r"^Error: measure\s+(rise|fall)\s+trig\(TARG\) : out o
 UNMEASURED = -1.0  # sentinel a failed meas leaves behind
 
 
-class SizingError(Exception):
+class SizingError(SimulationError):
     pass
 
 
@@ -140,6 +137,7 @@ def write_deck(library, section, temperature, sizes, vddls_mv, title):
 .lib {library} {section}
 .temp {temperature}
 .param vddl=0.6 vddh={VDDH}
+.option {OPTIONS}
 {circuit.subcircuit(sizes)}
 vh vddh 0 {{vddh}}
 vl vddl 0 {{vddl}}
@@ -236,33 +234,7 @@ def parse_runs(text, expected_mv):
 # RUNS
 
 def pdk_paths():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SizingError("PDK_ROOT is not set")
-    ngspice_dir = Path(root) / PDK_NAME / "libs.tech" / "ngspice"
-    library = ngspice_dir / "models" / PROCESS_LIBRARY
-    spiceinit = ngspice_dir / ".spiceinit"
-    for path in (library, spiceinit):
-        if not path.is_file():
-            raise SizingError(f"missing PDK file {path}")
-    return library, spiceinit
-
-
-def run_deck(folder, name, deck, simulator=SIMULATOR):
-    deck_path = folder / f"{name}.cir"
-    log_path = folder / f"{name}.log"
-    deck_path.write_text(deck)
-    environment = dict(os.environ, PDK=PDK_NAME, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(
-            [*simulator, deck_path.name], cwd=folder, env=environment,
-            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except FileNotFoundError:
-        raise SizingError(f"{simulator[0]} not found") from None
-    log_path.write_text(result.stdout)
-    if result.returncode != 0:
-        raise SizingError(f"{name}: ngspice exit {result.returncode}, see {log_path}")
-    return result.stdout
+    return kit_models([section for section, _, _ in CORNERS.values()])
 
 
 def simulate(folder, library, sizes, corner, vddls_mv, name):
@@ -386,28 +358,41 @@ def format_survey(corner, table):
 # Each variant changes one group of devices; a round tries every variant on the best
 # candidate so far.
 VARIANTS = (
+    ("mirror L 0.3u", {"mp1": (None, 300), "mp2": (None, 300)}),
     ("mirror L 0.5u", {"mp1": (None, 500), "mp2": (None, 500)}),
     ("mirror L 1u", {"mp1": (None, 1000), "mp2": (None, 1000)}),
+    ("mirror L 2u", {"mp1": (None, 2000), "mp2": (None, 2000)}),
+    ("mirror 1:1", {"mp2": (1000, None)}),
     ("mirror 1:2", {"mp2": (2000, None)}),
-    ("feedback W 2u", {"mp3": (2000, None)}),
+    ("mirror 1:3", {"mp2": (3000, None)}),
     ("feedback W 0.5u", {"mp3": (500, None)}),
+    ("feedback W 2u", {"mp3": (2000, None)}),
+    ("feedback L 0.13u", {"mp3": (None, 130)}),
+    ("input pull-downs W 0.5u", {"mn1": (500, None), "mn2": (500, None)}),
     ("input pull-downs W 2u", {"mn1": (2000, None), "mn2": (2000, None)}),
+    ("input pull-downs L 0.3u", {"mn1": (None, 300), "mn2": (None, 300)}),
     ("input pull-downs L 1u", {"mn1": (None, 1000), "mn2": (None, 1000)}),
+    ("second stage W 0.3u", {"mn3": (300, None), "mn4": (300, None)}),
+    ("second stage W 1u", {"mn3": (1000, None), "mn4": (1000, None)}),
     ("second stage W 2u", {"mn3": (2000, None), "mn4": (2000, None)}),
-    ("second stage W 0.5u", {"mn3": (500, None), "mn4": (500, None)}),
+    ("second stage L 0.3u", {"mn3": (None, 300), "mn4": (None, 300)}),
     ("second stage L 1u", {"mn3": (None, 1000), "mn4": (None, 1000)}),
-    ("cross pair L 1u", {"mp4": (None, 1000), "mp5": (None, 1000)}),
+    ("cross pair L 0.5u", {"mp4": (None, 500), "mp5": (None, 500)}),
+    ("cross pair L 2u", {"mp4": (None, 2000), "mp5": (None, 2000)}),
     ("cross pair L 4u", {"mp4": (None, 4000), "mp5": (None, 4000)}),
-    ("input inverter P W 2u", {"mp6": (2000, None)}),
+    ("input inverter P W 1u", {"mp6": (1000, None)}),
+    ("input inverter P W 4u", {"mp6": (4000, None)}),
+    ("input inverter N L 0.13u", {"mn5": (None, 130)}),
     ("input inverter N L 1u", {"mn5": (None, 1000)}),
     ("output inverter L 0.3u", {"mn6": (None, 300), "mp7": (None, 300)}),
 )
-ROUNDS = 3
+ROUNDS = 4
 GATE_AREA_LIMIT = 12.0  # um2, about what the side strips and the island hold
 
 # LOCKED LIMITS
 STANDBY_LIMIT = 5e-9  # A
 LOWEST_LIMIT_MV = {"typ_0p60V_25C": 250, "slow_0p54V_m40C": 400}
+STRETCH_MV = {"typ_0p60V_25C": 150, "slow_0p54V_m40C": 300}  # stretch rows, not gating
 
 
 def apply(sizes, changes):
@@ -455,10 +440,13 @@ class Candidate:
             found.append(f"gate area {gate_area(self.sizes):.1f} um2")
         return found
 
+    def stretch_met(self):
+        return all(self.lowest(corner) <= limit for corner, limit in STRETCH_MV.items())
+
     def rank(self):
-        """Lowest VDDL at the slow corner first, then delay to the ns, standby to 0.1 nA,
-        and gate area."""
-        return (self.lowest("slow_0p54V_m40C"), round(self.delay() * 1e9),
+        """The stretch lowest VDDL first, then delay to the ns, standby to 0.1 nA, and gate
+        area. A lower VDDL beyond the stretch row is not worth delay or area."""
+        return (not self.stretch_met(), round(self.delay() * 1e9),
                 round(self.standby() * 1e10), gate_area(self.sizes))
 
 
@@ -562,7 +550,7 @@ def main(argv=None):
                              [Candidate(f"{current.label}, swept", current.sizes)], SWEEP_MV)[0]
             tried.append(final)
         runs = sum(len(candidate.sweeps[corner].runs) for candidate in tried for corner in CORNERS)
-    except SizingError as error:
+    except SimulationError as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
 
