@@ -85,9 +85,9 @@ Plan review
      - MP1 and MP3 wide and short, MN3 and MN4 sized for about 0.5 V on their gates, the
        sizing bench reports NODE_A.
      - The sizing run reports NODE_A at the end of every half period (``doc/shifter.rst``).
-       With a 1:2 mirror of L = 1 um, NODE_A ends its high half periods at 0.72 V at the
-       slow corner's lowest VDDL (0.27 V) and near 1.15 V at 0.54 V. Spec lowest_vddl_slow
-       is met on the schematic at 0.27 V. The layout is not drawn yet.
+       With a 1:2 mirror of L = 1 um, NODE_A ends its high half periods at 0.71 V at the
+       slow corner's lowest VDDL (0.28 V) and at 1.20 V at 0.54 V (commit a468cf4). Spec
+       lowest_vddl_slow is met on the schematic at 0.28 V. The layout is not drawn yet.
    * - 10
      - With the probe's sizes a single-height shifter needs about 30 sites.
      - serious

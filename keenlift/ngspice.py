@@ -1,5 +1,7 @@
+import argparse
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -48,3 +50,24 @@ def run_deck(folder, name, deck, simulator=SIMULATOR):
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exit {result.returncode}, see {log_path}")
     return result.stdout
+
+
+def sizing_arguments(description, default_out, argv=None):
+    """--out and --jobs of a sizing run, with the job count checked."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--out", default=default_out, type=Path)
+    parser.add_argument("--jobs", default=1, type=int, help="parallel ngspice processes")
+    arguments = parser.parse_args(argv)
+    if arguments.jobs < 1:
+        parser.error("--jobs must be at least 1")
+    return arguments
+
+
+def run_folder(path, spiceinit, fresh=False):
+    """The run folder with the kit's .spiceinit, emptied first if fresh."""
+    folder = Path(path).resolve()
+    if fresh and folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(spiceinit, folder / ".spiceinit")
+    return folder

@@ -2,7 +2,7 @@ import sys
 
 import pytest
 
-from keenlift.ngspice import SimulationError, kit_models, run_deck
+from keenlift.ngspice import SimulationError, kit_models, run_deck, run_folder, sizing_arguments
 
 
 def test_exit_status_fails(tmp_path):
@@ -42,3 +42,21 @@ def test_missing_kit_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(SimulationError, match="missing PDK file"):
         kit_models()
+
+
+def test_job_count_below_one_is_refused():
+    with pytest.raises(SystemExit):
+        sizing_arguments("size", "build/sizing/x", ["--jobs", "0"])
+    assert sizing_arguments("size", "build/sizing/x", ["--jobs", "3"]).jobs == 3
+
+
+@pytest.mark.parametrize("fresh", [True, False])
+def test_run_folder_gets_the_spiceinit(tmp_path, fresh):
+    spiceinit = tmp_path / "kit.spiceinit"
+    spiceinit.write_text("osdi psp103.osdi\n")
+    old = tmp_path / "run" / "old.log"
+    old.parent.mkdir()
+    old.write_text("")
+    folder = run_folder(tmp_path / "run", spiceinit, fresh=fresh)
+    assert (folder / ".spiceinit").read_text() == "osdi psp103.osdi\n"
+    assert old.exists() is not fresh

@@ -182,8 +182,9 @@ def test_best_breaks_delay_ties_by_standby_then_area(order):
     lean = candidate("lean", standby=1.0e-9, delay=4.2e-9)
     leaky = candidate("leaky", standby=1.3e-9, delay=3.8e-9)
     assert sizing.best([lean, leaky][::order]).label == "lean"
-    small = candidate("small", sizes=dict(circuit.SIZES, mp6=(1000, 300)))
-    assert sizing.best([candidate("large"), small][::order]).label == "small"
+    small = candidate("small", sizes=dict(circuit.SIZES, mp6=(500, 300)))
+    large = candidate("large", sizes=dict(circuit.SIZES, mp6=(2000, 300)))
+    assert sizing.best([large, small][::order]).label == "small"
 
 
 def test_best_fails_when_no_candidate_meets_the_limits():

@@ -1,15 +1,12 @@
 #!/usr/bin/env python3
-import argparse
 import math
 import re
-import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
-from pathlib import Path
 
-from keenlift.ngspice import SimulationError, kit_models, run_deck
+from keenlift.ngspice import SimulationError, kit_models, run_deck, run_folder, sizing_arguments
 
 # CORNER
 CORNER = "typ_0p60V_25C"
@@ -253,19 +250,11 @@ def format_table(choices):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=f"Size lift_inv_1 at {CORNER}.")
-    parser.add_argument("--out", default="build/sizing/inv", type=Path)
-    parser.add_argument("--jobs", default=1, type=int, help="parallel ngspice processes")
-    arguments = parser.parse_args(argv)
-    if arguments.jobs < 1:
-        parser.error("--jobs must be at least 1")
-
+    arguments = sizing_arguments(f"Size lift_inv_1 at {CORNER}.", "build/sizing/inv", argv)
     start = time.monotonic()
     try:
         library, spiceinit = pdk_paths()
-        folder = arguments.out.resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(spiceinit, folder / ".spiceinit")
+        folder = run_folder(arguments.out, spiceinit)
 
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
             results = list(pool.map(lambda wn: size_wn(folder, library, wn), WN_POINTS_NM))

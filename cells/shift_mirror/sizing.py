@@ -1,18 +1,15 @@
 #!/usr/bin/env python3
-import argparse
 import math
 import re
-import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
-from pathlib import Path
 
 from cells.shift_mirror import circuit
 from cells.shift_mirror.circuit import microns
-from keenlift.ngspice import SimulationError, kit_models, run_deck
-
+from keenlift.ngspice import (SimulationError, kit_models, run_deck, run_folder,
+                              sizing_arguments)
 
 # CORNERS
 # name: (process section, temperature C, corner VDDL V)
@@ -515,21 +512,12 @@ def format_sizes(sizes):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=f"Size {circuit.NAME} at both corners.")
-    parser.add_argument("--out", default="build/sizing/shift_mirror", type=Path)
-    parser.add_argument("--jobs", default=1, type=int, help="parallel ngspice processes")
-    arguments = parser.parse_args(argv)
-    if arguments.jobs < 1:
-        parser.error("--jobs must be at least 1")
-
+    arguments = sizing_arguments(f"Size {circuit.NAME} at both corners.",
+                                 "build/sizing/shift_mirror", argv)
     start = time.monotonic()
     try:
         library, spiceinit = pdk_paths()
-        folder = arguments.out.resolve()
-        if folder.exists():
-            shutil.rmtree(folder)
-        folder.mkdir(parents=True)
-        shutil.copyfile(spiceinit, folder / ".spiceinit")
+        folder = run_folder(arguments.out, spiceinit, fresh=True)
 
         tried = []
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
