@@ -12,6 +12,7 @@ from pathlib import Path
 
 from keenlift import liberty, logic, rawfile, waveform
 from keenlift.library import CELLS
+from keenlift.ngspice import KIT, MODEL_LIBRARY, OPTIONS
 
 # TABLE INDICES
 # One grid serves both corners, as in the kit's own files. The slews run from a fast
@@ -26,8 +27,6 @@ DELAY_LEVEL = 0.5
 RAMP_START = 100e-12  # s, input held at its first level before the ramp
 
 # SIMULATION
-MODEL_LIBRARY = "cornerMOSlv.lib"
-OPTIONS = "trtol=1 reltol=1e-4 chgtol=1e-16"
 STEPS_PER_WINDOW = 1000
 PROBE_WINDOW_RAMPS = 100  # probe window in full-swing ramps of the slowest slew
 SIMULATOR = ("ngspice", "-b")
@@ -81,7 +80,7 @@ def pdk_files():
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise CharacteriseError("PDK_ROOT is not set")
-    ngspice = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    ngspice = Path(root) / KIT / "libs.tech" / "ngspice"
     library = ngspice / "models" / MODEL_LIBRARY
     osdi = sorted((ngspice / "osdi").glob("*.osdi"))
     if not library.is_file() or not osdi:

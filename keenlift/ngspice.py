@@ -9,6 +9,9 @@ KIT = "ihp-sg13g2"
 MODEL_LIBRARY = "cornerMOSlv.lib"
 SIMULATOR = ("ngspice", "-b")
 
+# Tightened for femtofarad nodes, where the defaults lose charge on fast edges.
+OPTIONS = "trtol=1 reltol=1e-4 chgtol=1e-16"
+
 
 class SimulationError(Exception):
     pass

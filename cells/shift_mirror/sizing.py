@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 
 from cells.shift_mirror import circuit
 from cells.shift_mirror.circuit import microns
-from keenlift.ngspice import (SimulationError, kit_models, run_deck, run_folder,
+from keenlift.ngspice import (OPTIONS, SimulationError, kit_models, run_deck, run_folder,
                               sizing_arguments)
 
 # CORNERS
@@ -19,7 +19,6 @@ CORNERS = {
 }
 VDDH = 1.2  # V
 LOAD = "5f"
-OPTIONS = "trtol=1 reltol=1e-4 chgtol=1e-16"  # as the benches, for femtofarad nodes
 
 # STIMULUS
 # A starts low and toggles every half period; X is read at the end of each half period.
