@@ -46,6 +46,10 @@ build/gds/.drawn: $(LAYOUTS) $(ENGINE) $(VENV)/.installed
 	$(PY) -m keenlift.layout $(LAYOUTS) --out build/gds
 	touch $@
 
+# One family only, for the planted faults of signoff/lift.toml.
+gds-%: $(VENV)/.installed
+	$(PY) -m keenlift.layout cells/$*/layout.py --out build/gds
+
 # EXTRACTION
 # The characteriser and every signoff check simulate the netlists that signoff extract
 # writes.

@@ -62,10 +62,6 @@ meas tran l_off avg i(vl_off) from=59u to=60u
 let off_na = -(h_off + l_off)*1e9
 echo "mirror_off_idd_na = $&off_na"
 meas tran mirror_off_x_v find v(x_off) at=60u
-meas tran off_node_a_v find v(xoff.node_a) at=60u
-meas tran off_node_b_v find v(xoff.node_b) at=60u
-meas tran off_z_v find v(xoff.z) at=60u
-meas tran off_zb_v find v(xoff.zb) at=60u
 .endc
 
 .end

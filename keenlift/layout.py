@@ -1,15 +1,18 @@
 import argparse
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
 
 from keenlift import template
 from keenlift.sources import cell_list
-from keenlift.stick import Stick, StickError, activ_box, check, landing_points
+from keenlift.stick import Stick, StickError, activ_box, apart, check, landing_points
 
-KEPT_LAYERS = [template.ACTIV, template.GATPOLY, template.CONT, template.METAL1, template.PSD, template.NWELL]
+KEPT_LAYERS = [template.ACTIV, template.GATPOLY, template.CONT, template.METAL1, template.PSD, template.NWELL,
+               template.VIA1, template.METAL2]
 
 
 def _load_pcells():
@@ -24,7 +27,14 @@ def _load_pcells():
     for path in (python, python / "pycell4klayout-api" / "source" / "python"):
         if str(path) not in sys.path:
             sys.path.insert(0, str(path))
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # The kit writes its preprocessed PCell modules under one fixed name in the temp folder,
+    # so two drawings at once collide. Each process gets a temp folder of its own.
+    tempfile.tempdir = tempfile.mkdtemp(prefix="keenlift-pcells-")
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+        tempfile.tempdir = None
 
     library = db.Library.library_by_name("SG13_dev")
     if library is None:
@@ -54,6 +64,11 @@ def _contacts_along(x1, x2, y1, y2):
     return boxes
 
 
+def _centre(box):
+    x1, y1, x2, y2 = box
+    return round((x1 + x2) / 2, 3), round((y1 + y2) / 2, 3)
+
+
 def build(stick, out_dir):
     """Check the stick diagram, draw it and write OUT_DIR/NAME.gds. Nothing is written on an error."""
     check(stick)
@@ -65,20 +80,24 @@ def build(stick, out_dir):
     layout.technology_name = "sg13g2"
     top = layout.create_cell(stick.name)
     regions = {spec: db.Region() for spec in KEPT_LAYERS}
-    marks = {template.METAL1_PIN: [], template.METAL1_TEXT: []}
+    marks = {template.METAL1_PIN: [], template.METAL1_TEXT: [], template.METAL2_PIN: [], template.METAL2_TEXT: []}
 
     def add(spec, box):
         regions[spec].insert(_um(layout, box))
 
     # DEVICES
     for strip in stick.strips:
-        step = 0.38 + strip.l
         for index, gate in enumerate(strip.gates):
             device = layout.create_cell(strip.kind, "SG13_dev", {
                 "w": f"{strip.w:.3f}u", "l": f"{strip.l:.3f}u", "ng": "1"})
             if device is None:
                 raise StickError(f"{stick.name}: the kit's {strip.kind} PCell could not be placed")
-            origin = db.Trans(round((strip.x + index * step) / template.DBU), round(strip.y / template.DBU))
+            offset = index * strip.step
+            if strip.rotated:
+                origin = db.Trans(db.Trans.R90, round((strip.x + strip.span) / template.DBU),
+                                  round((strip.y + offset) / template.DBU))
+            else:
+                origin = db.Trans(round((strip.x + offset) / template.DBU), round(strip.y / template.DBU))
             top.insert(db.CellInstArray(device.cell_index(), origin))
     top.flatten(-1, True)
     for index in layout.layer_indexes():
@@ -88,8 +107,9 @@ def build(stick, out_dir):
         top.shapes(index).clear()
 
     # RAIL STRAPS
-    for strip in stick.strips:
-        step = 0.38 + strip.l
+    # Row cells strap their rail diffusions here; a cell with well pieces draws its own straps.
+    for strip in stick.strips if not stick.wells else []:
+        step = strip.step
         x1, y1, x2, y2 = activ_box(strip)
         for index, net in enumerate(strip.diffusions):
             left = strip.x + 0.07 + index * step
@@ -104,22 +124,31 @@ def build(stick, out_dir):
         add(template.GATPOLY, pad)
         add(template.CONT, (contact.x - 0.08, contact.y - 0.08, contact.x + 0.08, contact.y + 0.08))
         add(template.METAL1, (contact.x - 0.13, contact.y - 0.13, contact.x + 0.13, contact.y + 0.13))
-        joined = False
+        joined = contact.on_wire
         for strip in stick.strips:
-            step = 0.38 + strip.l
             x1, y1, x2, y2 = activ_box(strip)
             for index, gate in enumerate(strip.gates):
-                left = strip.x + 0.34 + index * step
-                if gate != contact.net or left + strip.l <= pad[0] or left >= pad[2]:
+                g1, h1, g2, h2 = strip.gate_box(index)
+                if gate != contact.net:
                     continue
-                if y2 <= pad[1]:
-                    add(template.GATPOLY, (left, y2, left + strip.l, pad[3]))
+                if strip.rotated:
+                    if h2 <= pad[1] or h1 >= pad[3]:
+                        continue
+                    wire = (x2, h1, pad[2], h2) if x2 <= pad[0] else (pad[0], h1, x1, h2)
                 else:
-                    add(template.GATPOLY, (left, pad[1], left + strip.l, y1))
+                    if g2 <= pad[0] or g1 >= pad[2]:
+                        continue
+                    wire = (g1, y2, g2, pad[3]) if y2 <= pad[1] else (g1, pad[1], g2, y1)
+                # A gate behind another device is joined by a drawn wire instead.
+                if any(other is not strip and not apart(wire, activ_box(other), 0.0) for other in stick.strips):
+                    continue
+                add(template.GATPOLY, wire)
                 joined = True
         if not joined:
             raise StickError(f"{stick.name}: poly contact of {contact.net} at ({contact.x}, {contact.y}) "
                              "lies over no gate of that net")
+    for box in stick.poly_wires:
+        add(template.GATPOLY, box)
 
     # TIES
     for tie in stick.ties:
@@ -132,35 +161,51 @@ def build(stick, out_dir):
             cover = grown if cover is None else (min(cover[0], grown[0]), min(cover[1], grown[1]),
                                                  max(cover[2], grown[2]), max(cover[3], grown[3]))
         add(template.METAL1, cover)
+        if tie.rail:
+            rail = min(stick.rails(tie.net), key=lambda level: abs(level - (y1 + y2) / 2))
+            add(template.METAL1, (cover[0], min(rail, cover[1]), cover[2], max(rail, cover[3])))
         if tie.net == "VSS":
-            add(template.METAL1, (cover[0], 0, cover[2], cover[3]))
             implant = (max(x1 - 0.12, 0.155), max(y1 - 0.12, 0.155),
                        min(x2 + 0.12, width - 0.155), min(y2 + 0.12, height - 0.155))
             if implant[0] > x1 - 0.03 or implant[1] > y1 - 0.03 or \
                     (implant[2] - implant[0]) * (implant[3] - implant[1]) < 0.25:
                 raise StickError(f"{stick.name}: substrate tie {tie.rect} leaves no room for its pSD")
             add(template.PSD, implant)
-        else:
-            add(template.METAL1, (cover[0], cover[1], cover[2], height))
 
     # WELLS AND IMPLANTS
-    add(template.NWELL, (-template.NWELL_SIDE_OVERHANG, template.NWELL_BOTTOM,
-                         width + template.NWELL_SIDE_OVERHANG, height))
-    if any(strip.kind == "pmos" for strip in stick.strips):
-        add(template.PSD, (0, template.NWELL_BOTTOM, width, height))
+    if stick.wells:
+        for well in stick.wells:
+            add(template.NWELL, well.box)
+        for box in stick.implants:
+            add(template.PSD, box)
+    else:
+        add(template.NWELL, (-template.NWELL_SIDE_OVERHANG, template.NWELL_BOTTOM,
+                             width + template.NWELL_SIDE_OVERHANG, height))
+        if any(strip.kind == "pmos" for strip in stick.strips):
+            add(template.PSD, (0, template.NWELL_BOTTOM, width, height))
 
     # RAILS
     half = template.RAIL_WIDTH / 2
-    labels = [("VSS", width / 2, 0), ("VDD", width / 2, height)]
-    add(template.METAL1, (0, -half, width, half))
-    add(template.METAL1, (0, height - half, width, height + half))
+    labels = []
+    for number, level in enumerate(template.rail_heights(stick.rows)):
+        labels.append(("VSS" if number % 2 == 0 else "VDD", width / 2, level))
+        add(template.METAL1, (0, level - half, width, level + half))
+
+    # METAL2
+    for boxes in stick.metal2.values():
+        for box in boxes:
+            add(template.METAL2, box)
+    for points in stick.vias.values():
+        for x, y in points:
+            add(template.VIA1, (x - 0.095, y - 0.095, x + 0.095, y + 0.095))
+    upper = [(net, *_centre(boxes[0])) for net, boxes in stick.metal2.items() if net == "VDDH"]
 
     # STRAPS AND PINS
     for boxes in list(stick.straps.values()) + list(stick.pins.values()):
         for box in boxes:
             add(template.METAL1, box)
     for net, boxes in stick.pins.items():
-        labels.append((net, *next(point for box in boxes for point in landing_points(box, width))))
+        labels.append((net, *next(point for box in boxes for point in landing_points(box, width, stick.rows))))
 
     # The whole Metal1 of a labelled net is pin, so that no OBS touches a pin of its own net.
     metal = regions[template.METAL1].merged()
@@ -170,6 +215,13 @@ def build(stick, out_dir):
             if polygon.inside(anchor) or any(edge.contains(anchor) for edge in polygon.each_edge()):
                 marks[template.METAL1_PIN].append(polygon)
         marks[template.METAL1_TEXT].append(db.Text(net, db.Trans(anchor.x, anchor.y)))
+    upper_metal = regions[template.METAL2].merged()
+    for net, x, y in upper:
+        anchor = db.Point(round(x / template.DBU), round(y / template.DBU))
+        for polygon in upper_metal.each():
+            if polygon.inside(anchor):
+                marks[template.METAL2_PIN].append(polygon)
+        marks[template.METAL2_TEXT].append(db.Text(net, db.Trans(anchor.x, anchor.y)))
 
     # WRITE
     output = db.Layout()

@@ -4,6 +4,8 @@ from keenlift import template
 
 KINDS = ("nmos", "pmos")
 RAIL_NETS = {"nmos": "VSS", "pmos": "VDD"}
+TIE_NETS = ("VDD", "VSS", "VDDH")
+DOGBONE_WIDTH = 0.30  # the PCell widens a narrower device to this at its contacts
 
 
 class StickError(ValueError):
@@ -12,7 +14,10 @@ class StickError(ValueError):
 
 @dataclass
 class Strip:
-    """One diffusion strip: nets alternate diffusion, gate, diffusion, ..."""
+    """One diffusion strip: nets alternate diffusion, gate, diffusion, ...
+
+    A rotated strip runs upwards, with its gates across the cell.
+    """
 
     kind: str
     x: float  # left edge of Activ
@@ -20,6 +25,7 @@ class Strip:
     w: float
     nets: list
     l: float = 0.13
+    rotated: bool = False
 
     @property
     def gates(self):
@@ -29,18 +35,55 @@ class Strip:
     def diffusions(self):
         return self.nets[0::2]
 
+    @property
+    def span(self):
+        """Activ extent across the strip."""
+        return max(self.w, DOGBONE_WIDTH)
+
+    @property
+    def end(self):
+        """Contacted diffusion at either end, up to the gate."""
+        return 0.37 if self.w < DOGBONE_WIDTH else 0.34
+
+    @property
+    def step(self):
+        return round(2 * self.end - DOGBONE_WIDTH + self.l, 3)
+
+    @property
+    def length(self):
+        return round(2 * self.end + self.l + (len(self.gates) - 1) * self.step, 3)
+
+    def box(self, along, across):
+        """A box given in the strip's own frame, in cell coordinates."""
+        (a1, a2), (c1, c2) = along, across
+        if self.rotated:
+            return (round(self.x + c1, 3), round(self.y + a1, 3), round(self.x + c2, 3), round(self.y + a2, 3))
+        return (round(self.x + a1, 3), round(self.y + c1, 3), round(self.x + a2, 3), round(self.y + c2, 3))
+
+    def gate_box(self, index):
+        start = self.end + index * self.step
+        return self.box((start, start + self.l), (0.0, self.span))
+
+
+@dataclass
+class Well:
+    net: str  # VDD for a piece of the row band, VDDH for an island
+    box: tuple
+
 
 @dataclass
 class PolyContact:
     net: str
     x: float  # contact centre
     y: float
+    on_wire: bool = False  # sits on a drawn poly wire instead of beside a gate
 
 
 @dataclass
 class Tie:
-    net: str  # VDD ties the NWell, VSS the substrate
+    net: str  # VDD or VDDH ties an NWell, VSS the substrate
     rect: tuple  # Activ box
+    rail: bool = True  # strapped to the nearest rail of its net
 
 
 @dataclass
@@ -52,6 +95,12 @@ class Stick:
     ties: list = field(default_factory=list)
     straps: dict = field(default_factory=dict)  # net -> Metal1 boxes
     pins: dict = field(default_factory=dict)  # net -> Metal1 boxes, drawn and marked as pin
+    rows: int = 1
+    wells: list = field(default_factory=list)  # Well pieces; none means the row's own band
+    poly_wires: list = field(default_factory=list)  # GatPoly boxes
+    implants: list = field(default_factory=list)  # pSD boxes over PMOS of the wells
+    metal2: dict = field(default_factory=dict)  # net -> Metal2 boxes; only VDDH is a pin there
+    vias: dict = field(default_factory=dict)  # net -> Via1 centres
 
     @property
     def width(self):
@@ -59,7 +108,12 @@ class Stick:
 
     @property
     def height(self):
-        return template.ROW_HEIGHT
+        return round(self.rows * template.ROW_HEIGHT, 3)
+
+    def rails(self, net):
+        """Heights of the rails of a net."""
+        heights = template.rail_heights(self.rows)
+        return heights[0::2] if net == "VSS" else heights[1::2]
 
 
 # CHECKS
@@ -86,17 +140,29 @@ def _net(value, what):
 
 
 def activ_box(strip):
-    gates = len(strip.gates)
-    length = 0.68 + strip.l + (gates - 1) * (0.38 + strip.l)
-    return strip.x, strip.y, round(strip.x + length, 3), round(strip.y + strip.w, 3)
+    return strip.box((0.0, strip.length), (0.0, strip.span))
 
 
-def landing_points(box, width):
+def inside(box, outer, margin=0.0):
+    x1, y1, x2, y2 = box
+    a1, b1, a2, b2 = outer
+    return x1 >= a1 + margin - 1e-9 and y1 >= b1 + margin - 1e-9 and \
+        x2 <= a2 - margin + 1e-9 and y2 <= b2 - margin + 1e-9
+
+
+def apart(box, other, margin):
+    x1, y1, x2, y2 = box
+    a1, b1, a2, b2 = other
+    return x2 + margin <= a1 + 1e-9 or a2 + margin <= x1 + 1e-9 or \
+        y2 + margin <= b1 + 1e-9 or b2 + margin <= y1 + 1e-9
+
+
+def landing_points(box, width, rows=1):
     """Via1 landing points (column, track) that a Metal1 box covers with enclosure."""
     x1, y1, x2, y2 = box
     points = []
     for x in template.columns(width):
-        for y in template.signal_tracks():
+        for y in template.signal_tracks(rows):
             # Via1 0.19 um, 0.01 um side and 0.05 um end enclosure in either direction
             for half_x, half_y in ((0.105, 0.145), (0.145, 0.105)):
                 if x1 <= x - half_x + 1e-9 and x + half_x <= x2 + 1e-9 and \
@@ -114,8 +180,31 @@ def check(stick):
         raise StickError(f"cell name {stick.name!r} must start with lift_")
     if not isinstance(stick.sites, int) or isinstance(stick.sites, bool) or stick.sites < 1:
         raise StickError(f"{stick.name}: sites must be a positive whole number, got {stick.sites!r}")
+    if stick.rows not in (1, 2):
+        raise StickError(f"{stick.name}: rows must be 1 or 2, got {stick.rows!r}")
     width, height = stick.width, stick.height
     nwell = template.NWELL_BOTTOM
+
+    # WELLS
+    if stick.rows == 2 and not stick.wells:
+        raise StickError(f"{stick.name}: a double-height cell draws its wells as pieces")
+    for index, well in enumerate(stick.wells):
+        what = f"{stick.name}: well {index}"
+        if not isinstance(well, Well) or well.net not in ("VDD", "VDDH"):
+            raise StickError(f"{what}: a well piece is on VDD or VDDH, got {well!r}")
+        x1, y1, x2, y2 = _box(well.box, what)
+        if x2 - x1 < 0.62 - 1e-9 or y2 - y1 < 0.62 - 1e-9:
+            raise StickError(f"{what}: {well.box} is narrower than NW.a (0.62 um)")
+    for first, second in ((a, b) for n, a in enumerate(stick.wells) for b in stick.wells[n + 1:]):
+        if first.net != second.net and not apart(first.box, second.box, 1.80):
+            raise StickError(f"{stick.name}: wells {first.box} and {second.box} on {first.net} and "
+                             f"{second.net} lie closer than NW.b1 (1.80 um)")
+    for well in stick.wells:
+        if well.net == "VDDH":
+            x1, y1, x2, y2 = well.box
+            if x1 < 1.87 - 1e-9 or x2 > width - 1.87 + 1e-9 or y1 < 0.94 - 1e-9 or y2 > height - 0.94 + 1e-9:
+                raise StickError(f"{stick.name}: island {well.box} must keep 1.87 um from the side edges "
+                                 f"and 0.94 um from the top and bottom edges")
 
     # DEVICES
     for index, strip in enumerate(stick.strips):
@@ -132,8 +221,14 @@ def check(stick):
             _net(net, what)
         if strip.w < 0.15 or strip.l < 0.13:
             raise StickError(f"{what}: w {strip.w} or l {strip.l} below the device minimum")
-        x1, y1, x2, y2 = activ_box(strip)
+        if strip.rotated and not stick.wells:
+            raise StickError(f"{what}: rotated devices are drawn in cells with well pieces only")
+        box = activ_box(strip)
+        if stick.wells:
+            _placed_in_pieces(stick, strip, box, what)
+            continue
         # The PCell draws NWell 0.31 um around a PMOS, which must stay inside the band's side overhang.
+        x1, y1, x2, y2 = box
         if strip.kind == "nmos":
             low, high, side = 0.105, nwell - 0.31, 0.105
         else:
@@ -154,14 +249,22 @@ def check(stick):
 
     for index, tie in enumerate(stick.ties):
         what = f"{stick.name}: tie {index}"
-        if not isinstance(tie, Tie) or tie.net not in ("VDD", "VSS"):
-            raise StickError(f"{what}: a tie goes to VDD or VSS, got {tie!r}")
+        if not isinstance(tie, Tie) or tie.net not in TIE_NETS:
+            raise StickError(f"{what}: a tie goes to one of {', '.join(TIE_NETS)}, got {tie!r}")
         x1, y1, x2, y2 = _box(tie.rect, what)
         if x1 < 0.105 or x2 > width - 0.105 or y1 < 0.105 or y2 > height - 0.105:
             raise StickError(f"{what}: Activ {tie.rect} lies outside the cell")
+        if tie.net == "VDDH" and tie.rail:
+            raise StickError(f"{what}: VDDH has no rail to strap a tie to")
+        if stick.wells and tie.net != "VSS":
+            if not any(well.net == tie.net and inside(tie.rect, well.box, 0.24) for well in stick.wells):
+                raise StickError(f"{what}: a {tie.net} tie must lie 0.24 um inside a {tie.net} well piece")
+        if stick.wells and tie.net == "VSS":
+            if not all(apart(tie.rect, well.box, 0.24) for well in stick.wells):
+                raise StickError(f"{what}: a substrate tie must keep 0.24 um from every well piece")
 
     # METAL
-    for group in ("straps", "pins"):
+    for group in ("straps", "pins", "metal2"):
         shapes = getattr(stick, group)
         if not isinstance(shapes, dict):
             raise StickError(f"{stick.name}: {group} must map nets to boxes")
@@ -173,15 +276,52 @@ def check(stick):
                 x1, y1, x2, y2 = _box(box, f"{stick.name}: {group} of {net}")
                 if x1 < 0.09 - 1e-9 or x2 > width - 0.09 + 1e-9 or y1 < 0 or y2 > height:
                     raise StickError(f"{stick.name}: {group} box {box} of {net} reaches the cell edge")
+    for box in list(stick.poly_wires) + list(stick.implants):
+        _box(box, f"{stick.name}: poly wire or implant")
+    if not isinstance(stick.vias, dict):
+        raise StickError(f"{stick.name}: vias must map nets to centres")
+    for net, points in stick.vias.items():
+        if net not in stick.metal2:
+            raise StickError(f"{stick.name}: Via1 of {net} has no Metal2 of that net")
+        for point in points:
+            if not isinstance(point, (tuple, list)) or len(point) != 2:
+                raise StickError(f"{stick.name}: Via1 centre {point!r} of {net} is not a point")
+            x, y = (_number(value, f"{stick.name}: Via1 of {net}") for value in point)
+            if not any(inside((x - 0.145, y - 0.145, x + 0.145, y + 0.145), box) or
+                       inside((x - 0.1, y - 0.145, x + 0.1, y + 0.145), box) for box in stick.metal2[net]):
+                raise StickError(f"{stick.name}: Via1 at ({x}, {y}) lies outside the Metal2 of {net}")
+    for net, boxes in stick.metal2.items():
+        for box in boxes:
+            x1, y1, x2, y2 = box
+            if x1 < 0.105 - 1e-9 or x2 > width - 0.105 + 1e-9:
+                raise StickError(f"{stick.name}: Metal2 {box} of {net} lies within 0.105 um of a side edge")
 
     for net, boxes in stick.pins.items():
         if net in ("VDD", "VSS"):
             raise StickError(f"{stick.name}: the rails are drawn by the template, not as pins of the stick")
-        if not any(landing_points(box, width) for box in boxes):
+        if not any(landing_points(box, width, stick.rows) for box in boxes):
             raise StickError(f"{stick.name}: pin {net} covers no Via1 landing on the track grid")
+
+
+def _placed_in_pieces(stick, strip, box, what):
+    """A device of a cell with well pieces: PMOS inside a piece, NMOS clear of every NWell."""
+    width, height = stick.width, stick.height
+    if strip.kind == "pmos":
+        if not any(inside(box, well.box, 0.31) for well in stick.wells):
+            raise StickError(f"{what}: pmos Activ {box} lies less than 0.31 um inside every well piece")
+        return
+    band = (template.NWELL_BOTTOM, height - template.NWELL_BOTTOM)
+    overhang = template.NWELL_SIDE_OVERHANG
+    neighbours = [(-overhang, band[0], overhang, band[1]), (width - overhang, band[0], width + overhang, band[1])]
+    if not inside(box, (0.105, 0.105, width - 0.105, height - 0.105)):
+        raise StickError(f"{what}: nmos Activ {box} lies outside the cell's 0.105 um margin")
+    for other in [well.box for well in stick.wells] + neighbours:
+        if not apart(box, other, 0.31):
+            raise StickError(f"{what}: nmos Activ {box} lies within 0.31 um of the NWell {other}")
 
 
 def column_box(strip, index):
     """Metal1 of the contacted diffusion INDEX of a strip, as the kit's PCell draws it."""
-    left = round(strip.x + 0.07 + index * (0.38 + strip.l), 3)
-    return left, strip.y, round(left + 0.16, 3), round(strip.y + strip.w, 3)
+    start = 0.07 + index * strip.step
+    across = (0.02, 0.28) if strip.w < DOGBONE_WIDTH else (0.0, strip.w)
+    return strip.box((start, start + 0.16), across)

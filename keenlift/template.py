@@ -31,16 +31,20 @@ NWELL_SIDE_OVERHANG = 0.07
 DBU = 0.001
 
 
-def tracks():
-    """Horizontal Metal1 track centres of one row, rails included."""
-    count = round(ROW_HEIGHT / TRACK_PITCH)
+def tracks(rows=1):
+    """Horizontal Metal1 track centres of a cell of ROWS rows, rails included."""
+    count = round(rows * ROW_HEIGHT / TRACK_PITCH)
     return [round(TRACK_OFFSET + k * TRACK_PITCH, 3) for k in range(count)]
 
 
-def signal_tracks():
-    """Tracks that lie clear of both rails."""
+def rail_heights(rows=1):
+    return [round(k * ROW_HEIGHT, 3) for k in range(rows + 1)]
+
+
+def signal_tracks(rows=1):
+    """Tracks that lie clear of every rail."""
     clear = RAIL_WIDTH / 2 + 0.18 + 0.08
-    return [y for y in tracks() if clear <= y <= ROW_HEIGHT - clear]
+    return [y for y in tracks(rows) if all(abs(y - rail) >= clear for rail in rail_heights(rows))]
 
 
 def columns(width):
