@@ -7,8 +7,10 @@ import sys
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
+
+import numpy as np
 
 from keenlift import liberty, logic, rawfile, waveform
 from keenlift.library import CELLS
@@ -28,7 +30,11 @@ RAMP_START = 100e-12  # s, input held at its first level before the ramp
 
 # SIMULATION
 STEPS_PER_WINDOW = 1000
-PROBE_WINDOW_RAMPS = 100  # probe window in full-swing ramps of the slowest slew
+FINE_STEPS = 8  # more steps for a point whose output edge was sampled too coarsely
+PROBE_WINDOW_RAMPS = 100  # first probe window in full-swing ramps of the slowest slew
+PROBE_WIDENINGS = 6  # times the probe window may double
+OUTPUT_SETTLE = 0.01  # of the output's supply
+ENERGY_SETTLE = 0.02  # of the probe load's CV^2 at the output's supply
 SIMULATOR = ("ngspice", "-b")
 FAILURE = re.compile(r"error|aborted|timestep too small|singular matrix|could not find", re.IGNORECASE)
 
@@ -54,8 +60,12 @@ class Corner:
             return self.vdd
         key = pin.lower()
         if key not in self.params:
-            raise CharacteriseError(f"corner {self.name} gives no voltage for supply {pin}")
-        return float(self.params[key])
+            raise CharacteriseError(f"corner {self.name} gives no voltage for supply {pin} "
+                                    f"(no {key} in its params)")
+        try:
+            return float(self.params[key])
+        except (TypeError, ValueError):
+            raise CharacteriseError(f"corner {self.name}: {key} = {self.params[key]!r} is not a voltage") from None
 
 
 def read_corners(path):
@@ -109,6 +119,18 @@ def node(pin):
 def sources(spec):
     """Supplies that get a voltage source; VSS is the ground node itself."""
     return [supply for supply in spec.supplies if supply != "VSS"]
+
+
+def pin_voltage(spec, corner, pin):
+    """Voltage of the supply that a signal pin swings to."""
+    return corner.supply(spec.supply_of(pin))
+
+
+def check_supplies(cells, corners):
+    """Fail before any simulation if a corner leaves a supply of a cell without a voltage."""
+    for corner, cell in itertools.product(corners, cells):
+        for supply in sources(CELLS[cell]):
+            corner.supply(supply)
 
 
 # JOBS
@@ -203,10 +225,10 @@ def ramp_source(low, high, rising):
     return f"pwl(0 {first:g} {RAMP_START:.3e} {first:g} '{RAMP_START:.3e}+ramp' {last:g})"
 
 
-def transient(window):
+def transient(window, steps=STEPS_PER_WINDOW):
     """The tran line for a window, and the stop time exactly as ngspice reads it."""
     stop = float(f"{window:.4e}")
-    step = float(f"{stop / STEPS_PER_WINDOW:.4e}")
+    step = float(f"{stop / steps:.4e}")
     return f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", stop
 
 
@@ -242,9 +264,11 @@ class ArcRun:
         return Path(work) / self.corner.name / self.cell / self.key
 
     def drives(self, corner):
-        vdd = corner.vdd
-        drives = {pin: f"{vdd if level else 0.0:g}" for pin, level in self.side_state}
-        drives[self.arc.related] = ramp_source(0.0, vdd, self.input_rises)
+        spec = CELLS[self.cell]
+        drives = {pin: f"{pin_voltage(spec, corner, pin) if level else 0.0:g}"
+                  for pin, level in self.side_state}
+        drives[self.arc.related] = ramp_source(0.0, pin_voltage(spec, corner, self.arc.related),
+                                               self.input_rises)
         return drives
 
 
@@ -252,12 +276,15 @@ def load_index(spec):
     return tuple(value * spec.drive for value in LOAD_INDEX_FF)
 
 
-def probe_job(run, netlist, library, work):
+def first_probe_window():
+    return RAMP_START + PROBE_WINDOW_RAMPS * full_ramp(SLEW_INDEX_NS[-1] * 1e-9)
+
+
+def probe_job(run, netlist, library, work, window):
     spec = CELLS[run.cell]
     loads = {pin: "{load}" for pin in spec.outputs()}
     body = bench_body(run.cell, run.corner, netlist, library, run.drives(run.corner), loads)
-    ramp = full_ramp(SLEW_INDEX_NS[-1] * 1e-9)
-    analysis, stop = transient(RAMP_START + PROBE_WINDOW_RAMPS * ramp)
+    analysis, stop = transient(window)
     runs = []
     for name, slew in (("probe_fast", SLEW_INDEX_NS[0]), ("probe_slow", SLEW_INDEX_NS[-1])):
         parameters = {"ramp": full_ramp(slew * 1e-9), "load": load_index(spec)[-1] * 1e-15}
@@ -266,37 +293,95 @@ def probe_job(run, netlist, library, work):
                body, runs, probe_vectors(spec, run.arc))
 
 
-def settle_tail(run, vectors):
-    """Time after the end of the ramp that the slowest probe needs to settle within 1%."""
+class Unsettled(CharacteriseError):
+    pass
+
+
+@dataclass(frozen=True)
+class Settling:
+    tail: float  # s after the ramp until output and energy have settled
+    output_tail: float  # s after the ramp until the output alone has settled
+    window: float = None  # s, the probe window that settled
+
+
+def internal_energy(data, spec, corner, leakage_power):
+    """Energy from the supplies since time zero, less leakage, at each simulator point."""
+    time_points = rawfile.vector(data, "time")
+    power = -leakage_power * np.ones_like(time_points)
+    for supply in sources(spec):
+        power -= corner.supply(supply) * rawfile.vector(data, f"i(vsup_{node(supply)})")
+    steps = np.diff(time_points) * (power[1:] + power[:-1]) / 2
+    return np.concatenate(([0.0], np.cumsum(steps)))
+
+
+def settle_tail(run, vectors, leakage_power=0.0):
+    """Times after the end of the ramp that the slower probe needs to settle.
+
+    The output must come within 1% of its rail, and the energy from the supplies, less
+    leakage, within 2% of the load's CV^2 of its value at the end of the window. The
+    energy catches inner nodes that are still moving after the output has settled. A
+    window whose energy still drifts by half that over its second half is too short.
+    """
+    spec = CELLS[run.cell]
     output = node(run.arc.output)
     rises = run.arc.output_edge(run.input_rises) == "rise"
-    tail = 0.0
+    swing = pin_voltage(spec, run.corner, run.arc.output)
+    energy_tolerance = ENERGY_SETTLE * load_index(spec)[-1] * 1e-15 * swing ** 2
+    where = f"{run.cell} {run.key} {run.corner.name}"
+    tail = output_tail = 0.0
     for name, slew in (("probe_fast", SLEW_INDEX_NS[0]), ("probe_slow", SLEW_INDEX_NS[-1])):
         data = vectors[name]
         time_points, values = data["time"], data[f"v({output})"]
-        target = run.corner.supply("VDD") if rises else 0.0
-        away = abs(values - target) > 0.01 * run.corner.supply("VDD")
+        target = swing if rises else 0.0
+        away = abs(values - target) > OUTPUT_SETTLE * swing
         if away[-1]:
-            raise CharacteriseError(f"{run.cell} {run.key} {run.corner.name}: output does not "
-                                    f"settle in the probe window")
-        last = int(away.nonzero()[0][-1]) + 1 if away.any() else 0
+            raise Unsettled(f"{where}: output does not settle in the probe window "
+                            f"of {time_points[-1] * 1e6:.3g} us")
+        energy = internal_energy(data, spec, run.corner, leakage_power)
+        half = int(np.searchsorted(time_points, time_points[-1] / 2))
+        if abs(energy[-1] - energy[half]) > energy_tolerance / 2:
+            raise Unsettled(f"{where}: supply energy still drifts at the end of the probe window "
+                            f"of {time_points[-1] * 1e6:.3g} us")
+        energy_away = abs(energy - energy[-1]) > energy_tolerance
         ramp_end = RAMP_START + full_ramp(slew * 1e-9)
-        tail = max(tail, time_points[last] - ramp_end)
-    return max(tail, full_ramp(SLEW_INDEX_NS[0] * 1e-9))
+        output_last = int(away.nonzero()[0][-1]) + 1 if away.any() else 0
+        energy_last = int(energy_away.nonzero()[0][-1]) + 1 if energy_away.any() else 0
+        output_tail = max(output_tail, time_points[output_last] - ramp_end)
+        tail = max(tail, time_points[max(output_last, energy_last)] - ramp_end)
+    least = full_ramp(SLEW_INDEX_NS[0] * 1e-9)
+    return Settling(max(tail, least), max(output_tail, least))
 
 
-def table_job(run, netlist, library, work, tail):
+def probe(run, netlist, library, work, osdi, leakage_power):
+    """Settling of one run, with the probe window doubled until the probes settle."""
+    window = first_probe_window()
+    for widening in range(PROBE_WIDENINGS + 1):
+        vectors = run_job(probe_job(run, netlist, library, work, window), osdi)
+        try:
+            return replace(settle_tail(run, vectors, leakage_power), window=window)
+        except Unsettled:
+            if widening == PROBE_WIDENINGS:
+                raise
+        window *= 2
+
+
+def table_points():
+    return list(itertools.product(range(len(SLEW_INDEX_NS)), range(len(LOAD_INDEX_FF))))
+
+
+def table_job(run, netlist, library, work, tail, points=None, fine=False):
     spec = CELLS[run.cell]
     loads = {pin: "{load}" for pin in spec.outputs()}
     body = bench_body(run.cell, run.corner, netlist, library, run.drives(run.corner), loads)
+    steps = STEPS_PER_WINDOW * (FINE_STEPS if fine else 1)
     runs = []
-    for (row, slew), (column, load) in itertools.product(enumerate(SLEW_INDEX_NS),
-                                                         enumerate(load_index(spec))):
-        ramp = full_ramp(slew * 1e-9)
-        analysis, stop = transient(RAMP_START + ramp + 2 * tail)
+    for row, column in points or table_points():
+        ramp = full_ramp(SLEW_INDEX_NS[row] * 1e-9)
+        load = load_index(spec)[column]
+        analysis, stop = transient(RAMP_START + ramp + 2 * tail, steps)
         runs.append((f"point_{row}_{column}", analysis, {"ramp": ramp, "load": load * 1e-15}, stop))
-    return Job(run.folder(work) / "table", f"{run.cell} {run.key} {run.corner.name}",
-               body, runs, probe_vectors(spec, run.arc))
+    return Job(run.folder(work) / ("table_fine" if fine else "table"),
+               f"{run.cell} {run.key} {run.corner.name}", body, runs, probe_vectors(spec, run.arc))
 
 
 def leakage_job(cell, corner, netlist, library, work):
@@ -308,7 +393,8 @@ def leakage_job(cell, corner, netlist, library, work):
     body.insert(4, ".param " + " ".join(f"level_{pin.lower()}=0" for pin in inputs))
     runs = []
     for index, state in enumerate(states):
-        parameters = {f"level_{pin.lower()}": corner.vdd * level for pin, level in zip(inputs, state)}
+        parameters = {f"level_{pin.lower()}": pin_voltage(spec, corner, pin) * level
+                      for pin, level in zip(inputs, state)}
         runs.append((f"state_{index}", "op", parameters, None))
     vectors = [f"i(vsup_{node(supply)})" for supply in sources(spec)]
     vectors += [f"i(vin_{node(pin)})" for pin in inputs]
@@ -323,7 +409,7 @@ def static_power(data, cell, corner, state):
     for supply in sources(spec):
         total -= corner.supply(supply) * float(rawfile.vector(data, f"i(vsup_{node(supply)})")[0])
     for pin, level in zip(spec.inputs(), state):
-        total -= corner.vdd * level * float(rawfile.vector(data, f"i(vin_{node(pin)})")[0])
+        total -= pin_voltage(spec, corner, pin) * level * float(rawfile.vector(data, f"i(vin_{node(pin)})")[0])
     return total
 
 
@@ -345,21 +431,25 @@ def supply_energy(data, spec, corner, start, stop):
     return total
 
 
-def measure_point(run, data, load, leakage_power):
+def measure_point(run, data, load, leakage_power, edge_data=None):
+    """Figures of one table point; delay and slew come from edge_data where it is given."""
     spec = CELLS[run.cell]
     output_rises = run.arc.output_edge(run.input_rises) == "rise"
-    vdd = run.corner.vdd
-    time_points = rawfile.vector(data, "time")
-    source = rawfile.vector(data, f"v({node(run.arc.related)})")
-    output = rawfile.vector(data, f"v({node(run.arc.output)})")
-    delay, transition = waveform.edge(time_points, source, output, vdd, run.input_rises,
-                                      output_rises, RAMP_START, SLEW_LOW, SLEW_HIGH, DELAY_LEVEL)
+    input_swing = pin_voltage(spec, run.corner, run.arc.related)
+    output_swing = pin_voltage(spec, run.corner, run.arc.output)
+    edge_data = data if edge_data is None else edge_data
+    delay, transition = waveform.edge(rawfile.vector(edge_data, "time"),
+                                      rawfile.vector(edge_data, f"v({node(run.arc.related)})"),
+                                      rawfile.vector(edge_data, f"v({node(run.arc.output)})"),
+                                      input_swing, output_swing, run.input_rises, output_rises,
+                                      RAMP_START, SLEW_LOW, SLEW_HIGH, DELAY_LEVEL)
 
+    time_points = rawfile.vector(data, "time")
     stop = float(time_points[-1])
     energy = supply_energy(data, spec, run.corner, RAMP_START, stop)
     energy -= leakage_power * (stop - RAMP_START)
     if output_rises:
-        energy -= load * vdd ** 2
+        energy -= load * output_swing ** 2
     current = rawfile.vector(data, f"i(vin_{node(run.arc.related)})")
     charge = -waveform.integral(time_points, current, 0.0, stop)
     return PointResult(delay, transition, energy, charge)
@@ -420,51 +510,91 @@ def plan(cells, corners):
     return runs
 
 
-def measure_table(run, vectors, leakage_power):
-    table = []
-    for row in range(len(SLEW_INDEX_NS)):
-        table.append([])
-        for column, load in enumerate(load_index(CELLS[run.cell])):
-            name = f"point_{row}_{column}"
-            try:
-                table[-1].append(measure_point(run, vectors[name], load * 1e-15, leakage_power))
-            except (waveform.MeasureError, rawfile.RawError) as error:
-                raise CharacteriseError(f"{run.cell} {run.key} {run.corner.name} {name}: {error}") from None
-    return table
+def measure_points(run, vectors, leakage_power, points, edges=None):
+    """Results by (row, column), and the points whose output edge was too coarsely sampled."""
+    results, coarse = {}, []
+    for row, column in points:
+        name = f"point_{row}_{column}"
+        load = load_index(CELLS[run.cell])[column]
+        try:
+            results[(row, column)] = measure_point(run, vectors[name], load * 1e-15, leakage_power,
+                                                   None if edges is None else edges[name])
+        except waveform.CoarseEdge as error:
+            if edges is not None:
+                raise CharacteriseError(f"{run.cell} {run.key} {run.corner.name} {name}: {error}, "
+                                        f"also at the finer step") from None
+            coarse.append((row, column))
+        except (waveform.MeasureError, rawfile.RawError) as error:
+            raise CharacteriseError(f"{run.cell} {run.key} {run.corner.name} {name}: {error}") from None
+    return results, coarse
+
+
+def grid(results):
+    return [[results[(row, column)] for column in range(len(LOAD_INDEX_FF))]
+            for row in range(len(SLEW_INDEX_NS))]
 
 
 def characterise(cells, corners, extracted, lef, work, jobs):
+    """Liberty views of the cells at each corner, the number of arc runs and notes on the runs."""
+    check_supplies(cells, corners)
     library, osdi = pdk_files()
     netlist = {cell: Path(extracted) / f"{cell}.spice" for cell in cells}
     timed = [cell for cell in cells if CELLS[cell].outputs()]
     runs = plan(timed, corners)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        # leakage and probes
+        # leakage
         leakage_futures = {}
         for corner, cell in itertools.product(corners, timed):
             job, states = leakage_job(cell, corner, netlist[cell], library, work)
             leakage_futures[(cell, corner.name)] = (corner, states, pool.submit(run_job, job, osdi))
-        probe_futures = [pool.submit(run_job, probe_job(run, netlist[run.cell], library, work), osdi)
-                         for run in runs]
-
         leakage = {}
         for (cell, name), (corner, states, future) in leakage_futures.items():
             results = future.result()
             leakage[(cell, name)] = [(state, static_power(results[f"state_{index}"], cell, corner, state))
                                      for index, state in enumerate(states)]
-        tails = [settle_tail(run, future.result()) for run, future in zip(runs, probe_futures)]
+
+        # probes
+        final_power = {run: dict(leakage[(run.cell, run.corner.name)])[final_state(run)] for run in runs}
+        probe_futures = [pool.submit(probe, run, netlist[run.cell], library, work, osdi, final_power[run])
+                         for run in runs]
+        probes = {run: future.result() for run, future in zip(runs, probe_futures)}
 
         # tables
-        table_futures = [pool.submit(run_job, table_job(run, netlist[run.cell], library, work, tail), osdi)
-                         for run, tail in zip(runs, tails)]
-        measured = {}
+        table_futures = [pool.submit(run_job, table_job(run, netlist[run.cell], library, work, probes[run].tail),
+                                     osdi) for run in runs]
+        vectors, results, coarse = {}, {}, {}
         for run, future in zip(runs, table_futures):
-            power = dict(leakage[(run.cell, run.corner.name)])[final_state(run)]
-            measured[run] = measure_table(run, future.result(), power)
+            vectors[run] = future.result()
+            results[run], coarse[run] = measure_points(run, vectors[run], final_power[run], table_points())
 
-    libraries = {corner.name: assemble(corner, cells, runs, measured, leakage, lef) for corner in corners}
-    return libraries, len(runs)
+        # coarse edges again
+        # ngspice's own steps on such an edge are shorter than the window's largest step, so a
+        # finer step helps only in a window that ends once the output has settled. Energy and
+        # input charge still come from the whole window.
+        fine_futures = {run: pool.submit(run_job, table_job(run, netlist[run.cell], library, work,
+                                                            probes[run].output_tail, coarse[run], fine=True),
+                                         osdi)
+                        for run in runs if coarse[run]}
+        for run, future in fine_futures.items():
+            fine, _ = measure_points(run, vectors[run], final_power[run], coarse[run], edges=future.result())
+            results[run].update(fine)
+        measured = {run: grid(results[run]) for run in runs}
+
+    libraries = {corner.name: assemble(corner, corners, cells, runs, measured, leakage, lef)
+                 for corner in corners}
+    notes = []
+    first = first_probe_window()
+    for run in runs:
+        settling = probes[run]
+        where = f"{run.cell} {run.key} {run.corner.name}"
+        if settling.window > first:
+            notes.append(f"{where}: probe window widened to {settling.window * 1e6:.3g} us, "
+                         f"tail {settling.tail * 1e6:.3g} us")
+        if coarse[run]:
+            names = " ".join(f"point_{row}_{column}" for row, column in coarse[run])
+            notes.append(f"{where}: {names} again with {FINE_STEPS} times the steps")
+    return libraries, len(runs), notes
 
 
 def final_state(run):
@@ -489,11 +619,20 @@ def when(pins, state):
     return "&".join(pin if level else f"!{pin}" for pin, level in zip(pins, state))
 
 
-def assemble(corner, cells, runs, measured, leakage, lef):
+def voltage_range(spec, corners, pin):
+    values = [pin_voltage(spec, corner, pin) for corner in corners]
+    return min(values), max(values)
+
+
+def assemble(corner, corners, cells, runs, measured, leakage, lef):
+    """One corner's library. A level shifter's voltage ranges span all the corners."""
     cell_views = []
+    voltages = {}
     for cell in cells:
         spec = CELLS[cell]
-        view = liberty.CellView(cell, cell_area(lef, cell), dict(spec.supplies), dict(spec.liberty))
+        voltages.update({supply: corner.supply(supply) for supply in sources(spec) if supply != "VDD"})
+        view = liberty.CellView(cell, cell_area(lef, cell), dict(spec.supplies), dict(spec.liberty),
+                                level_shifter=spec.level_shifter)
         if not spec.outputs():
             cell_views.append(view)
             continue
@@ -505,8 +644,11 @@ def assemble(corner, cells, runs, measured, leakage, lef):
 
         charges = {pin: {"rise": [], "fall": []} for pin in spec.inputs()}
         for output in spec.outputs():
-            pin_view = liberty.PinView(output, "output", function=spec.functions[output])
+            pin_view = liberty.PinView(output, "output", function=spec.functions[output],
+                                       power=spec.supply_of(output), ground=spec.ground_pin())
             pin_view.max_capacitance = loads[-1] * 1e-3
+            if spec.level_shifter:
+                pin_view.voltage_range = voltage_range(spec, corners, output)
             for arc in logic.arcs(spec.functions[output], output, spec.inputs()):
                 timing = liberty.TimingView(arc.related, arc.sense, SLEW_INDEX_NS,
                                             tuple(load * 1e-3 for load in loads))
@@ -527,17 +669,20 @@ def assemble(corner, cells, runs, measured, leakage, lef):
             view.pins.append(pin_view)
 
         for pin in spec.inputs():
-            pin_view = liberty.PinView(pin, "input")
+            pin_view = liberty.PinView(pin, "input", power=spec.supply_of(pin), ground=spec.ground_pin())
             if not charges[pin]["rise"] or not charges[pin]["fall"]:
                 raise CharacteriseError(f"{cell}: input {pin} has no arc to measure its capacitance")
-            pin_view.rise_capacitance = max(charges[pin]["rise"]) / corner.vdd * 1e12
-            pin_view.fall_capacitance = max(charges[pin]["fall"]) / corner.vdd * 1e12
+            swing = pin_voltage(spec, corner, pin)
+            pin_view.rise_capacitance = max(charges[pin]["rise"]) / swing * 1e12
+            pin_view.fall_capacitance = max(charges[pin]["fall"]) / swing * 1e12
             pin_view.max_transition = SLEW_INDEX_NS[-1]
+            if spec.level_shifter:
+                pin_view.voltage_range = voltage_range(spec, corners, pin)
             view.pins.insert(0, pin_view)
         cell_views.append(view)
 
     return liberty.LibraryView(f"lift_{corner.name}", corner.name, corner.process, corner.vdd,
-                               corner.temp, cell_views)
+                               corner.temp, cell_views, voltages)
 
 
 # COMMAND LINE
@@ -563,7 +708,7 @@ def main(argv=None):
     start = time.monotonic()
     try:
         corners = read_corners(args.limits)
-        libraries, count = characterise(cells, corners, args.extracted, args.lef, args.work, args.jobs)
+        libraries, count, notes = characterise(cells, corners, args.extracted, args.lef, args.work, args.jobs)
         out = Path(args.out)
         out.mkdir(parents=True, exist_ok=True)
         for view in libraries.values():
@@ -571,6 +716,8 @@ def main(argv=None):
             target.write_text(liberty.write(view, SLEW_INDEX_NS, tuple(load * 1e-3 for load in LOAD_INDEX_FF),
                                             CONSTRAINT_INDEX_NS))
             print(target)
+        for note in notes:
+            print(note)
     except (CharacteriseError, logic.LogicError, liberty.LibertyWriteError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

@@ -34,6 +34,9 @@ class PinView:
     max_transition: float = None  # ns
     max_capacitance: float = None  # pF
     timing: list = field(default_factory=list)
+    power: str = None  # related power pin, default: the cell's first primary power pin
+    ground: str = None  # related ground pin, default: the cell's primary ground pin
+    voltage_range: tuple = None  # V, a level shifter's input or output range
 
 
 @dataclass
@@ -45,6 +48,7 @@ class CellView:
     pins: list = field(default_factory=list)
     leakage: list = field(default_factory=list)  # (when, pW)
     cell_leakage: float = None  # pW
+    level_shifter: str = ""  # level_shifter_type, empty for other cells
 
 
 @dataclass
@@ -154,24 +158,61 @@ def header(view, slews, loads, constraints):
     return lines
 
 
+def voltage_range(kind, values, indent):
+    if len(values) != 2 or values[0] > values[1]:
+        raise LibertyWriteError(f"{kind} {values!r} is not a low and a high voltage")
+    return f"{' ' * indent}{kind} ({number(values[0])}, {number(values[1])});"
+
+
+def level_shifter_lines(cell):
+    ranges = {}
+    for pin in cell.pins:
+        kind = f"{pin.direction}_voltage_range"
+        if pin.voltage_range is None:
+            raise LibertyWriteError(f"{cell.name}/{pin.name}: a level shifter pin needs a voltage range")
+        if ranges.setdefault(kind, pin.voltage_range) != pin.voltage_range:
+            raise LibertyWriteError(f"{cell.name}: its {pin.direction} pins differ in voltage range")
+    for kind in ("input_voltage_range", "output_voltage_range"):
+        if kind not in ranges:
+            raise LibertyWriteError(f"{cell.name}: a level shifter needs an {kind.split('_')[0]} pin")
+    lines = ["    is_level_shifter : true;", f"    level_shifter_type : {cell.level_shifter};"]
+    lines += [voltage_range(kind, ranges[kind], 4) for kind in ("input_voltage_range", "output_voltage_range")]
+    return lines
+
+
 def cell_lines(cell):
     lines = [f"  cell ({cell.name}) {{", f"    area : {number(cell.area)};"]
     lines += [f"    {key} : {value};" for key, value in cell.attributes.items()]
+    if cell.level_shifter:
+        lines += level_shifter_lines(cell)
     if cell.cell_leakage is not None:
         lines.append(f"    cell_leakage_power : {number(cell.cell_leakage)};")
     for condition, value in cell.leakage:
         lines += ["    leakage_power () {", f"      value : {number(value)};",
                   f'      when : "{condition}";', "    }"]
-    for name, kind in cell.supplies.items():
-        lines += [f"    pg_pin ({name}) {{", f"      voltage_name : {name};",
-                  f"      pg_type : {kind};", "    }"]
-    power = next((name for name, kind in cell.supplies.items() if kind == "primary_power"), None)
+    powers = [name for name, kind in cell.supplies.items() if kind == "primary_power"]
     ground = next((name for name, kind in cell.supplies.items() if kind == "primary_ground"), None)
+    for name, kind in cell.supplies.items():
+        lines += [f"    pg_pin ({name}) {{", f"      voltage_name : {name};", f"      pg_type : {kind};"]
+        # With two primary power pins, the first is the row rail.
+        if len(powers) > 1 and name == powers[0]:
+            lines.append("      std_cell_main_rail : true;")
+        lines.append("    }")
 
     for pin in cell.pins:
         lines += [f"    pin ({pin.name}) {{", f"      direction : {pin.direction};"]
-        if power and ground:
-            lines += [f'      related_power_pin : "{power}";', f'      related_ground_pin : "{ground}";']
+        related_power = pin.power or (powers[0] if powers else None)
+        related_ground = pin.ground or ground
+        for related in (pin.power, pin.ground):
+            if related is not None and related not in cell.supplies:
+                raise LibertyWriteError(f"{cell.name}/{pin.name}: {related} is not a supply of the cell")
+        if related_power and related_ground:
+            lines += [f'      related_power_pin : "{related_power}";',
+                      f'      related_ground_pin : "{related_ground}";']
+        if cell.level_shifter:
+            if pin.direction == "input":
+                lines.append("      level_shifter_data_pin : true;")
+            lines.append(voltage_range(f"{pin.direction}_voltage_range", pin.voltage_range, 6))
         if pin.direction == "input":
             if pin.rise_capacitance is None or pin.fall_capacitance is None:
                 raise LibertyWriteError(f"{cell.name}/{pin.name}: no capacitance")

@@ -5,6 +5,10 @@ class MeasureError(Exception):
     pass
 
 
+class CoarseEdge(MeasureError):
+    pass
+
+
 def crossing(time, values, level, rising, after=None):
     """First time at or after `after` where the waveform reaches `level` going the given way.
 
@@ -52,23 +56,24 @@ def samples_between(time, start, stop):
 
 # EDGE MEASURES
 
-def edge(time, source, output, supply, input_rises, output_rises, start,
+def edge(time, source, output, input_supply, output_supply, input_rises, output_rises, start,
          slew_low=0.2, slew_high=0.8, delay_level=0.5, settle=0.02, resolution=8):
     """Delay and 20-80 transition of one output edge, in seconds.
 
+    Each pin's thresholds are shares of its own supply, which differ in a level shifter.
     The output is searched from the start of the input ramp, because a slow input can
     move the output past its midpoint before the input gets there (a negative delay).
     """
-    input_mid = crossing(time, source, delay_level * supply, input_rises, after=start)
-    output_mid = crossing(time, output, delay_level * supply, output_rises, after=start)
+    input_mid = crossing(time, source, delay_level * input_supply, input_rises, after=start)
+    output_mid = crossing(time, output, delay_level * output_supply, output_rises, after=start)
     first, second = (slew_low, slew_high) if output_rises else (slew_high, slew_low)
-    begin = crossing(time, output, first * supply, output_rises, after=start)
-    end = crossing(time, output, second * supply, output_rises, after=begin)
+    begin = crossing(time, output, first * output_supply, output_rises, after=start)
+    end = crossing(time, output, second * output_supply, output_rises, after=begin)
 
     final = float(np.asarray(output)[-1])
-    target = supply if output_rises else 0.0
-    if abs(final - target) > settle * supply:
+    target = output_supply if output_rises else 0.0
+    if abs(final - target) > settle * output_supply:
         raise MeasureError(f"output ends at {final:.4g} V, not within {settle:.0%} of {target:g} V")
     if samples_between(time, begin, end) < resolution:
-        raise MeasureError(f"fewer than {resolution} points across the output transition")
+        raise CoarseEdge(f"fewer than {resolution} points across the output transition")
     return output_mid - input_mid, end - begin

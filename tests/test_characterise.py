@@ -77,13 +77,15 @@ def probe_run():
 def probe_vectors(final_level):
     time = np.linspace(0.0, 1e-6, 1001)
     falling = np.clip(0.6 - (time - 2e-7) * 6e6, final_level, 0.6)
-    return {name: {"time": time, "v(y)": falling} for name in ("probe_fast", "probe_slow")}
+    return {name: {"time": time, "v(y)": falling, "i(vsup_vdd)": np.zeros_like(time)}
+            for name in ("probe_fast", "probe_slow")}
 
 
 def test_probe_tail_reaches_the_settling_point():
-    tail = characterise.settle_tail(probe_run(), probe_vectors(0.0))
+    settling = characterise.settle_tail(probe_run(), probe_vectors(0.0))
     ramp_end = characterise.RAMP_START + characterise.full_ramp(characterise.SLEW_INDEX_NS[0] * 1e-9)
-    assert tail == pytest.approx(3e-7 - 0.006 / 6e6 - ramp_end, rel=0.01)
+    assert settling.tail == pytest.approx(3e-7 - 0.006 / 6e6 - ramp_end, rel=0.01)
+    assert settling.output_tail == settling.tail
 
 
 def test_probe_that_never_settles_fails():
@@ -159,3 +161,145 @@ def test_netlist_without_the_cell_fails(tmp_path):
     netlist.write_text(".subckt other A Y VDD VSS\n.ends\n")
     with pytest.raises(CharacteriseError, match="no .subckt"):
         characterise.subcircuit_ports(netlist, "lift_inv_1")
+
+
+# LEVEL SHIFTER SUPPLIES
+# A swings to VDD (0.6 V) and X to VDDH (1.2 V), so a swapped supply moves every figure.
+
+TYP = characterise.Corner("typ_0p60V_25C", "tt", 0.6, 25.0, {"vddh": 1.2})
+SHIFTER = "lift_shift_mirror_1"
+
+
+def shifter_run(input_rises=True, corner=TYP):
+    arc = logic.arcs("A", "X", ["A"])[0]
+    return characterise.ArcRun(SHIFTER, arc, input_rises, (), corner)
+
+
+def shifter_point(input_rises, load=4e-15, leakage_power=1e-9):
+    """A 1 ns input ramp from 0.1 ns and a 2 ns output ramp from 3 ns, with known energies."""
+    time = np.linspace(0.0, 20e-9, 20001)
+    ramp_in = np.clip((time - 1e-10) / 1e-9, 0.0, 1.0)
+    ramp_out = np.clip((time - 3e-9) / 2e-9, 0.0, 1.0)
+    if not input_rises:
+        ramp_in, ramp_out = 1.0 - ramp_in, 1.0 - ramp_out
+    charging = np.where((time > 3e-9) & (time < 5e-9), load * 1.2 / 2e-9, 0.0) if input_rises else 0.0
+    internal_vdd = np.where((time > 1e-9) & (time < 3e-9), 1e-6, 0.0)  # 1.2 fJ at 0.6 V
+    internal_vddh = np.where((time > 1e-9) & (time < 2e-9), 0.5e-6, 0.0)  # 0.6 fJ at 1.2 V
+    input_current = np.where((time > 1e-10) & (time < 1.1e-9), 7e-15 * 0.6 / 1e-9, 0.0)
+    return {"time": time, "v(a)": 0.6 * ramp_in, "v(x)": 1.2 * ramp_out,
+            "i(vsup_vdd)": -internal_vdd,
+            "i(vsup_vddh)": -(charging + internal_vddh + leakage_power / 1.2),
+            "i(vin_a)": -input_current if input_rises else input_current}
+
+
+@pytest.mark.parametrize("input_rises", [True, False])
+def test_shifter_edge_thresholds_follow_each_pin_supply(input_rises):
+    # A crosses 0.3 V at 0.6 ns, X crosses 0.6 V at 4 ns and 0.24 and 0.96 V 1.2 ns apart.
+    # Measured against one supply, the delay would be 2.9 ns or the output would not settle.
+    result = characterise.measure_point(shifter_run(input_rises), shifter_point(input_rises), 4e-15, 1e-9)
+    assert result.delay * 1e9 == pytest.approx(3.4, rel=1e-3)
+    assert result.transition * 1e9 == pytest.approx(1.2, rel=1e-3)
+
+
+def test_shifter_energy_takes_the_load_cv2_at_vddh():
+    result = characterise.measure_point(shifter_run(True), shifter_point(True), 4e-15, 1e-9)
+    # 1.2 fJ from VDD and 0.6 fJ from VDDH, after 5.76 fJ of load at VDDH (1.44 fJ at VDD)
+    assert result.energy * 1e15 == pytest.approx(1.8, rel=0.005)
+    assert result.input_charge * 1e15 == pytest.approx(7 * 0.6, rel=0.005)
+
+
+def test_shifter_bench_biases_vddh_and_drives_a_from_vdd(root):
+    run = shifter_run(True)
+    body = characterise.bench_body(SHIFTER, TYP, root / "views" / "spice" / f"{SHIFTER}.spice",
+                                   "models.lib", run.drives(TYP), {"X": "{load}"})
+    assert "vsup_vdd vdd 0 0.6" in body
+    assert "vsup_vddh vddh 0 1.2" in body
+    assert any(line.startswith("vin_a a 0 pwl(") and line.endswith(" 0.6)") for line in body)
+
+
+def test_shifter_leakage_states_drive_a_at_vdd(tmp_path, root):
+    job, states = characterise.leakage_job(SHIFTER, TYP, root / "views" / "spice" / f"{SHIFTER}.spice",
+                                           "models.lib", tmp_path)
+    assert states == [(0,), (1,)]
+    assert "alterparam level_a=6.000000e-01" in job.deck()
+    data = {"i(vsup_vdd)": np.array([-1e-12]), "i(vsup_vddh)": np.array([-2e-10]), "i(vin_a)": np.array([-3e-12])}
+    assert characterise.static_power(data, SHIFTER, TYP, (1,)) * 1e12 == pytest.approx(
+        0.6 * 1 + 1.2 * 200 + 0.6 * 3)
+
+
+# MISSING VDDH
+
+def test_corner_without_vddh_fails_before_any_simulation(tmp_path, cases, capsys):
+    corners = read_corners(cases / "corner_without_vddh.toml")
+    characterise.check_supplies(["lift_inv_1", "lift_tap"], corners)
+    with pytest.raises(CharacteriseError, match="no voltage for supply VDDH"):
+        characterise.check_supplies([SHIFTER], corners)
+
+    work = tmp_path / "work"
+    code = characterise.main(["--limits", str(cases / "corner_without_vddh.toml"), "--extracted", str(tmp_path),
+                              "--lef", str(cases / "lef"), "--work", str(work), "--out", str(tmp_path / "lib"),
+                              SHIFTER])
+    assert code == 1
+    assert "no vddh in its params" in capsys.readouterr().err
+    assert not work.exists()
+
+
+def test_vddh_that_is_not_a_number_fails():
+    corner = characterise.Corner("typ_0p60V_25C", "tt", 0.6, 25.0, {"vddh": "high"})
+    with pytest.raises(CharacteriseError, match="not a voltage"):
+        corner.supply("VDDH")
+
+
+# SETTLING OF THE SHIFTER
+
+def shifter_probe(final_level=1.2, excess=0.0, decay=1e-6, stop=20e-6):
+    """X rises to final_level by 3 ns; VDDH then draws `excess` amperes decaying with `decay` s."""
+    time = np.concatenate((np.linspace(0.0, 10e-9, 1001), np.linspace(10.01e-9, stop, 2000)))
+    output = np.clip((time - 1e-9) / 2e-9, 0.0, 1.0) * final_level
+    tail = np.where(time > 2e-7, excess * np.exp(-(time - 2e-7) / decay), 0.0) if decay else excess
+    vectors = {"time": time, "v(x)": output, "i(vsup_vdd)": np.zeros_like(time),
+               "i(vsup_vddh)": -tail * np.ones_like(time)}
+    return {"probe_fast": vectors, "probe_slow": vectors}
+
+
+def test_shifter_output_settles_against_vddh():
+    settling = characterise.settle_tail(shifter_run(), shifter_probe())
+    assert settling.tail == settling.output_tail
+    assert settling.tail < 10e-9
+    with pytest.raises(characterise.Unsettled, match="output does not settle"):
+        characterise.settle_tail(shifter_run(), shifter_probe(final_level=0.6))
+
+
+def test_inner_node_energy_extends_the_tail():
+    # 120 fJ decaying over 1 us from 0.2 us: within 2% of 32 fF * 1.44 V^2 (0.92 fJ) after
+    # ln(120 / 0.9216) = 4.87 us more.
+    settling = characterise.settle_tail(shifter_run(), shifter_probe(excess=100e-9))
+    ramp_end = characterise.RAMP_START + characterise.full_ramp(characterise.SLEW_INDEX_NS[0] * 1e-9)
+    assert settling.tail == pytest.approx(0.2e-6 + 4.869e-6 - ramp_end, rel=0.01)
+    assert settling.output_tail < 10e-9
+
+
+def test_energy_still_drifting_at_the_window_end_is_unsettled():
+    with pytest.raises(characterise.Unsettled, match="drifts"):
+        characterise.settle_tail(shifter_run(), shifter_probe(excess=100e-9, stop=4.5e-6))
+    with pytest.raises(characterise.Unsettled, match="drifts"):
+        characterise.settle_tail(shifter_run(), shifter_probe(excess=1e-9, decay=None))
+
+
+def fake_probes(excess, decay):
+    def run(job, osdi):
+        assert all(stop == job.runs[0][3] for _, _, _, stop in job.runs)
+        return shifter_probe(excess=excess, decay=decay, stop=job.runs[0][3])
+    return run
+
+
+def test_probe_window_doubles_until_the_energy_settles(monkeypatch, tmp_path, root):
+    # The drift over a window's second half falls below 0.46 fJ once the window passes 11.5 us.
+    monkeypatch.setattr(characterise, "run_job", fake_probes(100e-9, 1e-6))
+    netlist = root / "views" / "spice" / f"{SHIFTER}.spice"
+    settling = characterise.probe(shifter_run(), netlist, "models.lib", tmp_path, [], 0.0)
+    assert settling.window == pytest.approx(4 * characterise.first_probe_window())
+
+    monkeypatch.setattr(characterise, "run_job", fake_probes(1e-9, None))
+    with pytest.raises(characterise.Unsettled, match="drifts"):
+        characterise.probe(shifter_run(), netlist, "models.lib", tmp_path, [], 0.0)

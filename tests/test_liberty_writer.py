@@ -2,8 +2,9 @@ import math
 
 import pytest
 
-from keenlift import liberty
-from keenlift.characterise import CharacteriseError, boundary
+from keenlift import characterise, liberty, verilog
+from keenlift.characterise import CharacteriseError, Corner, PointResult, boundary
+from keenlift.liberty_reader import parse_liberty, read_liberty, read_table
 
 SLEWS = (0.1, 1.0)
 LOADS = (0.001, 0.004)
@@ -96,3 +97,110 @@ def test_boundary_without_a_failing_or_passing_end_fails():
 def test_boundary_that_runs_out_of_steps_fails():
     with pytest.raises(CharacteriseError, match="after 3 steps"):
         boundary(lambda value: value >= 0.37, 0.0, 1.0, 1e-9, steps=3)
+
+
+# LEVEL SHIFTER
+
+CORNERS = (Corner("typ_0p60V_25C", "tt", 0.6, 25.0, {"vddh": 1.2}),
+           Corner("slow_0p54V_m40C", "ss", 0.54, -40.0, {"vddh": 1.2}))
+
+
+def uniform_tables(runs, input_charge):
+    rows, columns = len(characterise.SLEW_INDEX_NS), len(characterise.LOAD_INDEX_FF)
+    return {run: [[PointResult(1e-9 + row * 1e-10 + column * 1e-11, 1e-10, 2e-14, input_charge)
+                   for column in range(columns)] for row in range(rows)] for run in runs}
+
+
+def shifter_library(cases, corner_index=0):
+    corner = CORNERS[corner_index]
+    runs = characterise.plan(["lift_shift_mirror_1"], [corner])
+    measured = uniform_tables(runs, 7e-15 * corner.vdd)
+    leakage = {("lift_shift_mirror_1", corner.name): [((0,), 7.5e-10), ((1,), 3.9e-10)]}
+    view = characterise.assemble(corner, CORNERS, ["lift_shift_mirror_1"], runs,
+                                 measured, leakage, cases / "lef")
+    return liberty.write(view, characterise.SLEW_INDEX_NS,
+                         tuple(load * 1e-3 for load in characterise.LOAD_INDEX_FF), characterise.CONSTRAINT_INDEX_NS)
+
+
+def test_level_shifter_library_text(cases):
+    written = shifter_library(cases)
+    assert "  voltage_map (VDDH, 1.2);" in written
+    cell = parse_liberty(written).group("cell", "lift_shift_mirror_1")
+    assert cell.attribute("area") == "58.0608"
+    assert cell.attribute("is_level_shifter") == "true"
+    assert cell.attribute("level_shifter_type") == "LH"
+    assert cell.attribute("input_voltage_range") == ["0.54", "0.6"]
+    assert cell.attribute("output_voltage_range") == ["1.2", "1.2"]
+    assert [(pin.args[0], pin.attribute("pg_type")) for pin in cell.groups("pg_pin")] == [
+        ("VDD", "primary_power"), ("VDDH", "primary_power"), ("VSS", "primary_ground")]
+    assert cell.group("pg_pin", "VDD").attribute("std_cell_main_rail") == "true"
+    assert cell.group("pg_pin", "VDDH").attribute("std_cell_main_rail", None) is None
+
+    source, output = cell.group("pin", "A"), cell.group("pin", "X")
+    assert (source.attribute("related_power_pin"), source.attribute("related_ground_pin")) == ("VDD", "VSS")
+    assert (output.attribute("related_power_pin"), output.attribute("related_ground_pin")) == ("VDDH", "VSS")
+    assert source.attribute("level_shifter_data_pin") == "true"
+    assert source.attribute("input_voltage_range") == ["0.54", "0.6"]
+    assert output.attribute("output_voltage_range") == ["1.2", "1.2"]
+    assert source.attribute("capacitance") == "0.007"  # charge over the swing of VDD, not VDDH
+    assert output.attribute("function") == "A"
+    assert output.group("timing").attribute("timing_sense") == "positive_unate"
+
+
+def test_level_shifter_pin_without_a_range_fails():
+    pins = [liberty.PinView("A", "input", rise_capacitance=0.007, fall_capacitance=0.007, power="VDD"),
+            liberty.PinView("X", "output", power="VDDH", voltage_range=(1.2, 1.2))]
+    supplies = {"VDD": "primary_power", "VDDH": "primary_power", "VSS": "primary_ground"}
+    cell = liberty.CellView("lift_shift_mirror_1", 58.0608, supplies, pins=pins, level_shifter="LH")
+    view = liberty.LibraryView("lift_typ_0p60V_25C", "typ_0p60V_25C", "tt", 0.6, 25, [cell], {"VDDH": 1.2})
+    with pytest.raises(liberty.LibertyWriteError, match="voltage range"):
+        text(view)
+    pins[1].power = "VDDQ"
+    pins[0].voltage_range = (0.54, 0.6)
+    with pytest.raises(liberty.LibertyWriteError, match="VDDQ is not a supply"):
+        text(view)
+
+
+def test_verilog_model_of_the_level_shifter(cases):
+    model = verilog.model(parse_liberty(shifter_library(cases)).group("cell", "lift_shift_mirror_1"))
+    assert "module lift_shift_mirror_1 (X, A);" in model
+    assert "  assign X = A;" in model
+    assert "(A => X) = (1.330, 1.330);" in model  # middle entry, 1 ns + 3 * 0.1 ns + 3 * 0.01 ns
+    assert "VDD" not in model
+
+
+# INVERTER AND TAP
+# The committed Liberty of lift_inv_1 and lift_tap at commit 4715662 is rebuilt from its own
+# figures and must come out byte for byte.
+
+def committed_figures(library, corner):
+    cell = library.group("cell", "lift_inv_1")
+    runs = characterise.plan(["lift_inv_1"], [corner])
+    timing = cell.group("pin", "Y").group("timing")
+    power = cell.group("pin", "Y").group("internal_power")
+    source = cell.group("pin", "A")
+    measured = {}
+    for run in runs:
+        edge = run.arc.output_edge(run.input_rises)
+        delay, slew = read_table(timing, f"cell_{edge}"), read_table(timing, f"{edge}_transition")
+        energy = read_table(power, f"{edge}_power")
+        capacitance = float(source.attribute("rise_capacitance" if run.input_rises else "fall_capacitance"))
+        charge = capacitance * 1e-12 * corner.vdd
+        measured[run] = [[PointResult(delay.entry(row, column) * 1e-9, slew.entry(row, column) * 1e-9,
+                                      energy.entry(row, column) * 1e-12, charge)
+                          for column in range(len(delay.index_2))] for row in range(len(delay.index_1))]
+    states = {group.attribute("when"): float(group.attribute("value")) * 1e-12 for group in cell.groups("leakage_power")}
+    leakage = {("lift_inv_1", corner.name): [((0,), states["!A"]), ((1,), states["A"])]}
+    return runs, measured, leakage
+
+
+@pytest.mark.parametrize("corner_index", [0, 1])
+def test_inverter_and_tap_liberty_unchanged(cases, corner_index):
+    corner = CORNERS[corner_index]
+    golden = cases / f"inv_tap_{corner.name}.lib"
+    runs, measured, leakage = committed_figures(read_liberty(golden), corner)
+    view = characterise.assemble(corner, list(CORNERS), ["lift_inv_1", "lift_tap"], runs, measured, leakage,
+                                 cases / "lef")
+    written = liberty.write(view, characterise.SLEW_INDEX_NS,
+                            tuple(load * 1e-3 for load in characterise.LOAD_INDEX_FF), characterise.CONSTRAINT_INDEX_NS)
+    assert written == golden.read_text()

@@ -64,7 +64,7 @@ def ramp_pair(output_end):
 
 def test_edge_gives_delay_and_transition():
     time, source, output = ramp_pair(0.0)
-    delay, transition = edge(time, source, output, 1.0, True, False, 1.0)
+    delay, transition = edge(time, source, output, 1.0, 1.0, True, False, 1.0)
     assert delay == pytest.approx(5.0 - 1.5)
     assert transition == pytest.approx(2.4)
 
@@ -72,14 +72,14 @@ def test_edge_gives_delay_and_transition():
 def test_edge_whose_output_does_not_settle_fails():
     time, source, output = ramp_pair(0.1)
     with pytest.raises(MeasureError, match="not within"):
-        edge(time, source, output, 1.0, True, False, 1.0)
+        edge(time, source, output, 1.0, 1.0, True, False, 1.0)
 
 
 def test_output_that_moves_before_the_input_midpoint_gives_a_negative_delay():
     time = np.linspace(0.0, 10.0, 1001)
     source = np.clip((time - 1.0) / 8.0, 0.0, 1.0)
     output = np.clip(1.0 - (time - 1.5), 0.0, 1.0)
-    delay, _ = edge(time, source, output, 1.0, True, False, 1.0)
+    delay, _ = edge(time, source, output, 1.0, 1.0, True, False, 1.0)
     assert delay == pytest.approx(2.0 - 5.0)
 
 
@@ -88,4 +88,4 @@ def test_coarse_output_edge_fails():
     source = np.array([0.0, 0.0, 1.0, 1.0, 1.0])
     output = np.array([1.0, 1.0, 1.0, 0.0, 0.0])
     with pytest.raises(MeasureError, match="fewer than"):
-        edge(time, source, output, 1.0, True, False, 1.0)
+        edge(time, source, output, 1.0, 1.0, True, False, 1.0)

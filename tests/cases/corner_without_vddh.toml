@@ -1,0 +1,5 @@
+[[corner]]
+name = "typ_0p60V_25C"
+process = "tt"
+vdd = 0.60
+temp = 25
