@@ -244,12 +244,19 @@ pin's max_transition or max_capacitance.
      - DC power of every source in each input state, the gate leakage of high inputs
        included. cell_leakage_power is the largest state.
 
-Every window ends at least two probe tails after its ramp, where a probe tail is the
-time that the cell needs to settle within 1% after a ramp into its largest load. A point
-fails if its output has not settled within 2% of the rail, if fewer than eight simulator
-points lie on its 20 to 80% edge, or if ngspice reports an error or stops early. The
-transient runs with ``trtol=1 reltol=1e-4 chgtol=1e-16``, because with the default charge
-tolerance the slew of a fast edge into 0.5 fF was 12% long.
+Every window ends at least two probe tails after its ramp. A probe tail is the time after
+a ramp into the largest load until the output is within 1% of its rail and the supply
+energy, less leakage, is within 2% of that load's CV\ :sup:`2` of its final value. The
+energy term matters only for cells whose inner nodes keep moving after the output has
+settled, such as the shifter. The first probe window is 4.5 us, and it is doubled, up to
+six times, while the output has not settled or the energy still changes by more than half
+the tolerance over the window's second half. A point fails if its output has not settled
+within 2% of the rail, or if ngspice reports an error or stops early. A point with fewer
+than eight simulator points on its 20 to 80% edge is run again for delay and slew alone,
+in a window that ends two output tails after the ramp, with eight times as many steps, and
+fails if it is still that coarse. Its energy and pin charge come from the whole window.
+The transient runs with ``trtol=1 reltol=1e-4 chgtol=1e-16``, because with the default
+charge tolerance the slew of a fast edge into 0.5 fF was 12% long.
 
 The pin capacitance and the energy are checked once against separate simulations in
 ``tests/test_characterised_figures.py``. At typ_0p60V_25C the capacitance of A is
@@ -276,6 +283,72 @@ a factor of two in the internal energy exceeds.
 The three runs were made one after the other on an 8-core machine, and wrote the same
 files. They hold one arc with two input edges at two corners, 196 table points, 8 probe runs
 and 4 leakage states.
+
+Level shifters
+~~~~~~~~~~~~~~
+
+Each signal pin belongs to one supply, the cell's first primary power pin unless
+``pin_supplies`` in ``keenlift/library.py`` names another. lift_shift_mirror_1 has A on VDD
+and X on VDDH. Every supply other than VSS gets a source at the corner's voltage, VDDH from
+``params = {vddh = 1.20}``, and a corner without it stops the run before any simulation. An
+input is driven to its own supply, and the delay, slew and settling thresholds of each pin
+are shares of its own supply. The load's CV\ :sup:`2` is taken at the output's supply, the
+pin capacitance is the charge over the input's swing, and energy and leakage add up every
+source.
+
+.. list-table:: Liberty of a level shifter
+   :header-rows: 1
+
+   * - Attribute
+     - Where
+     - Value
+   * - ``voltage_map (VDDH, 1.2)``
+     - library
+     - the corner's vddh
+   * - ``is_level_shifter``, ``level_shifter_type``
+     - cell
+     - true, LH
+   * - ``input_voltage_range``, ``output_voltage_range``
+     - cell, and the data pin or output
+     - lowest and highest value of the pin's supply over the corners, 0.54 to 0.6 V and
+       1.2 to 1.2 V
+   * - ``std_cell_main_rail``
+     - pg_pin VDD
+     - true, because the cell has two primary power pins and VDD is the row rail
+   * - ``level_shifter_data_pin``
+     - A
+     - true
+   * - ``related_power_pin``
+     - A, X
+     - VDD, VDDH (related_ground_pin VSS)
+
+The inverter's and the tap's groups do not change, and a library that holds a shifter only
+adds the VDDH voltage_map to the header. ``tests/test_shifter_delay.py`` characterises the
+shifter's schematic on a two by two grid at typ_0p60V_25C and compares the 1 ns, 4 fF point
+with a deck written by hand, to 1% for the delays and 3% for the slews.
+
+Until the shifter is drawn, its schematic netlist stood in for the extracted one in a run of
+all three cells (``python -m keenlift.characterise -j 3`` with the extracted inverter and
+tap, 94 s). The inverter's and the tap's groups came out equal to the committed files.
+OpenSTA 3.1.0 and Yosys 0.69 read both libraries without a warning. The shifter's slow
+corner falling edge needed a probe window of 36 us and a tail of 8.95 us, and 29 points on
+three runs were run again at the finer step. No point failed to settle.
+
+.. list-table:: lift_shift_mirror_1 on the schematic stand-in, fastest and slowest table points
+   :header-rows: 1
+
+   * - Corner
+     - cell_rise
+     - cell_fall
+     - Leakage, A low and high
+   * - typ_0p60V_25C
+     - 1.18 to 5.92 ns, 1.68 ns at 1 ns and 4 fF
+     - 1.05 to 9.06 ns, 1.61 ns at 1 ns and 4 fF
+     - 751 pW, 391 pW
+   * - slow_0p54V_m40C
+     - 3.22 to 29.9 ns, 3.84 ns at 1 ns and 4 fF
+     - 2.77 to 20.3 ns, 3.36 ns at 1 ns and 4 fF
+     - 23.2 pW, 8.81 pW
 
 Sign-off
 --------
