@@ -1,7 +1,10 @@
 import os
+import re
 from pathlib import Path
 
 import pytest
+
+from keenlift.ngspice import SimulationError, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -24,3 +27,15 @@ def kit_liberty():
     if not path.exists():
         pytest.fail(f"the kit Liberty {path} is missing")
     return path
+
+
+def batch(folder, deck, name="check"):
+    """Run one deck in batch mode and return its output; any ngspice error fails the test."""
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        output = run_deck(folder, name, deck)
+    except SimulationError as error:
+        pytest.fail(str(error))
+    if re.search(r"error|aborted", output, re.IGNORECASE):
+        pytest.fail(f"ngspice failed:\n{output[-2000:]}")
+    return output

@@ -1,10 +1,9 @@
-import re
-import subprocess
-
 import pytest
 
 from keenlift.characterise import pdk_files, read_corners
 from keenlift.liberty_reader import read_liberty, read_table
+
+from conftest import batch
 
 # Second simulations of the figures that signoff checks only to a factor of 1.35 or as a
 # sum of both edges. Each deck is written here by hand, apart from the characteriser.
@@ -24,12 +23,7 @@ def built(root):
 def run_ngspice(folder, deck):
     _, osdi = pdk_files()
     (folder / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in osdi))
-    (folder / "check.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, text=True,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    if result.returncode != 0 or re.search(r"error|aborted", result.stdout, re.IGNORECASE):
-        pytest.fail(f"ngspice failed:\n{result.stdout[-2000:]}")
-    return result.stdout
+    return batch(folder, deck)
 
 
 def header(corner, netlist):

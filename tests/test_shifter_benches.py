@@ -7,10 +7,13 @@ import pytest
 from keenlift import rawfile, waveform
 from keenlift.characterise import pdk_files, read_corners
 
+from conftest import batch
+
 # Second simulations of the figures that benches/convert.sp prints and signoff does not
-# simulate again: energy per conversion, the two delays and the lowest VDDL. The figures
-# come from `signoff sim` on the schematic, which is what the spec rows judge until the
-# layout exists. The decks here are written apart from the bench and measured in Python.
+# simulate again: energy per conversion, the two delays and the lowest VDDL. Both the bench
+# (`signoff sim --schematic`) and the decks here run the schematic, so the comparison
+# checks the bench's measurements, not the extraction. The decks are written apart from
+# the bench and measured in Python.
 
 CELL = "lift_shift_mirror_1"
 HALF = 5e-6
@@ -64,11 +67,7 @@ quit
 .endc
 .end
 """
-    (folder / "check.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, text=True,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    if result.returncode != 0 or re.search(r"error|aborted", result.stdout, re.IGNORECASE):
-        pytest.fail(f"ngspice failed:\n{result.stdout[-2000:]}")
+    batch(folder, deck)
     vectors = rawfile.read(folder / "check.raw")
     return {name: rawfile.vector(vectors, name) for name in ("time", "v(a)", "v(x)", "i(vh)", "i(vl)")}
 
@@ -142,14 +141,8 @@ rzb zb vss 1meg
 def run_bench(root, folder, bench, cell, vdd=0.6):
     lines = (root / bench).read_text().splitlines()
     deck = "\n".join([lines[0], f".param vdd={vdd}", ".param vddh=1.2", cell, *lines[1:]]) + "\n"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "bench.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, text=True,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    if result.returncode != 0 or re.search(r"error|aborted", result.stdout, re.IGNORECASE):
-        pytest.fail(f"ngspice failed:\n{result.stdout[-2000:]}")
     figures = {}
-    for name, value in FIGURE.findall(result.stdout):
+    for name, value in FIGURE.findall(batch(folder, deck, "bench")):
         figures.setdefault(name, []).append(float(value))
     return figures
 

@@ -1,11 +1,12 @@
 import re
-import subprocess
 
 import pytest
 
 from keenlift import characterise, liberty
 from keenlift.characterise import pdk_files, read_corners
 from keenlift.liberty_reader import parse_liberty, read_table
+
+from conftest import batch
 
 # One delay of lift_shift_mirror_1 from the characteriser, on a two by two grid, against a
 # deck written here by hand. Both simulate the schematic netlist at typ_0p60V_25C.
@@ -43,12 +44,8 @@ meas tran fall_slew trig v(x_down) val={0.8 * vddh} fall=1 targ v(x_down) val={0
 def run_hand_deck(folder, deck):
     _, osdi = pdk_files()
     (folder / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in osdi))
-    (folder / "hand.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, text=True,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    if result.returncode != 0 or re.search(r"error|aborted", result.stdout, re.IGNORECASE):
-        pytest.fail(f"ngspice failed:\n{result.stdout[-2000:]}")
-    figures = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.MULTILINE))
+    output = batch(folder, deck, "hand")
+    figures = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", output, re.MULTILINE))
     for name in ("rise_delay", "fall_delay", "rise_slew", "fall_slew"):
         if name not in figures:
             pytest.fail(f"ngspice gave no {name}:\n{result.stdout[-2000:]}")
