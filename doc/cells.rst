@@ -327,14 +327,15 @@ adds the VDDH voltage_map to the header. ``tests/test_shifter_delay.py`` charact
 shifter's schematic on a two by two grid at typ_0p60V_25C and compares the 1 ns, 4 fF point
 with a deck written by hand, to 1% for the delays and 3% for the slews.
 
-Until the shifter is drawn, its schematic netlist stood in for the extracted one in a run of
-all three cells (``python -m keenlift.characterise -j 3`` with the extracted inverter and
-tap, 94 s). The inverter's and the tap's groups came out equal to the committed files.
-OpenSTA 3.1.0 and Yosys 0.69 read both libraries without a warning. The shifter's slow
-corner falling edge needed a probe window of 36 us and a tail of 8.95 us, and 29 points on
-three runs were run again at the finer step. No point failed to settle.
+The shifter's tables below come from the characterisation in ``.ci/run`` on a fresh clone
+at commit 2821cfa (all three cells, ``-j 8``, 95 s), on the netlist that ``signoff extract``
+wrote from the layout. signoff's rebuilt check found them equal to the committed files. Some points of the shifter's tables were run again at the finer step, and no point
+failed to settle. Before the layout existed,
+a run with the schematic standing in for the extracted netlist showed that the inverter's
+and the tap's groups come out equal to the committed files, and that OpenSTA 3.1.0 and
+Yosys 0.69 read both libraries without a warning.
 
-.. list-table:: lift_shift_mirror_1 on the schematic stand-in, fastest and slowest table points
+.. list-table:: lift_shift_mirror_1, fastest and slowest table points, extracted
    :header-rows: 1
 
    * - Corner
@@ -342,18 +343,18 @@ three runs were run again at the finer step. No point failed to settle.
      - cell_fall
      - Leakage, A low and high
    * - typ_0p60V_25C
-     - 1.18 to 5.92 ns, 1.68 ns at 1 ns and 4 fF
-     - 1.05 to 9.06 ns, 1.61 ns at 1 ns and 4 fF
-     - 751 pW, 391 pW
+     - 1.48 to 6.43 ns, 1.97 ns at 1 ns and 4 fF
+     - 1.35 to 9.75 ns, 1.90 ns at 1 ns and 4 fF
+     - 745 pW, 388 pW
    * - slow_0p54V_m40C
-     - 3.22 to 29.9 ns, 3.84 ns at 1 ns and 4 fF
-     - 2.77 to 20.3 ns, 3.36 ns at 1 ns and 4 fF
-     - 23.2 pW, 8.81 pW
+     - 4.62 to 36.0 ns, 5.17 ns at 1 ns and 4 fF
+     - 3.52 to 21.3 ns, 4.10 ns at 1 ns and 4 fF
+     - 22.4 pW, 8.31 pW
 
 Sign-off
 --------
 
-.. list-table:: ``signoff run signoff/lift.toml`` in ``.ci/run`` on a fresh clone at commit 9dc1119
+.. list-table:: ``signoff run signoff/lift.toml`` in ``.ci/run`` on a fresh clone at commit 2821cfa
    :header-rows: 1
 
    * - Cell
@@ -371,5 +372,10 @@ Sign-off
      - pass
      - not compared (no device)
      - liberty passes; no output to simulate, no arc
+   * - lift_shift_mirror_1
+     - 61.2864 um\ :sup:`2`
+     - pass (abutment in the double-height rows)
+     - pass
+     - pass at both corners
 
 The views' rebuilt check passes for the SPICE, LEF, Liberty and Verilog files.

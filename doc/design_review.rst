@@ -27,8 +27,9 @@ Plan review
      - Double-height shifters with VSS at top and bottom and VDD in the middle. The island
        keeps 0.94 um from each VSS edge and 1.8 um from each side (1.87 um with the side
        overhang of row 15).
-     - signoff drc and abutment of lift_shift_mirror_1 and lift_shift_cross_1. Not run yet,
-       the shifters are not drawn.
+     - signoff drc and abutment of lift_shift_mirror_1 pass at commit 2821cfa, with the cell
+       stacked on itself and beside every cell in the double-height rows.
+       lift_shift_cross_1 is not drawn yet.
    * - 2
      - At ss, -40 C and VDDL 0.36 V the rival's NMOS cannot beat a long-L PMOS at 1.2 V, so
        the rival fails logic and arcs at a 0.36 V slow corner.
@@ -41,7 +42,9 @@ Plan review
        build step no item changes and the faults check fails.
      - blocker
      - Each fault has a build command that redraws only the shifter's GDS.
-     - signoff faults. Not run yet, the faults come with the shifter layout.
+     - signoff faults passes at commit 2821cfa. Both builds run ``make gds-shift_mirror``,
+       which redraws only the shifter. The engine gives every drawing its own temp folder,
+       because two PCell loads at once had collided on one file name of the kit's.
    * - 4
      - With MP3's drain cut, P floats to VDDH and MP2 turns off, so the standby current falls
        and a 5 nA limit alone never catches it.
@@ -50,7 +53,8 @@ Plan review
      - ``benches/static_current.sp`` measures the state currents only once X has settled,
        and ``tests/test_shifter_benches.py`` shows that it prints no mirror_idd_na for a
        stand-in cell whose X stays low or ends 0.1% short of a rail band. The fault
-       feedback_drain_cut itself comes with the layout and has not run yet.
+       feedback_drain_cut is caught by spec:static_current at commit 2821cfa, because
+       neither corner prints mirror_idd_na.
    * - 5
      - ORFS buffers output ports with a VDDL buffer, which undoes the shift, and routed LVS
        still passes.
@@ -77,7 +81,8 @@ Plan review
      - The kit's ntap1 PCell draws nBuLay, whose NBL rules no row cell can meet.
      - serious
      - Ties are drawn from Activ, Cont and Metal1 by the engine.
-     - ``tests/test_stick.py`` (no row cell holds 32/0); signoff drc of lift_tap.
+     - ``tests/test_stick.py`` (no row cell holds 32/0); signoff drc of lift_tap and of
+       lift_shift_mirror_1, whose VDDL and VDDH ties are drawn the same way.
    * - 9
      - At the slow corner the feedback limits NODE_A to about 0.5 V, near MN3's threshold,
        and a long-L MP3 only adds drop and capacitance.
@@ -87,13 +92,15 @@ Plan review
      - The sizing run reports NODE_A at the end of every half period (``doc/shifter.rst``).
        With a 1:2 mirror of L = 1 um, NODE_A ends its high half periods at 0.71 V at the
        slow corner's lowest VDDL (0.28 V) and at 1.20 V at 0.54 V (commit a468cf4). Spec
-       lowest_vddl_slow is met on the schematic at 0.28 V. The layout is not drawn yet.
+       lowest_vddl_slow is met at 0.28 V on the schematic and at 0.29 V after extraction
+       (commit 2821cfa).
    * - 10
      - With the probe's sizes a single-height shifter needs about 30 sites.
      - serious
      - Superseded by row 1. The long-L PMOS stand along the island's height, budget 17 to
        19 sites.
-     - figure lift_shift_mirror_1.area_um2 of signoff lvs. Not run yet.
+     - figure lift_shift_mirror_1.area_um2 of signoff lvs: 61.29 um2, 19 sites by two rows
+       (commit 2821cfa).
    * - 11
      - The stage budgets did not add up on 8 cores and broke the 60 minute limit on 2 cores.
      - serious
@@ -108,20 +115,23 @@ Plan review
        anonymous net and LVS and extraction fail.
      - blocker
      - A VDDL tie inside the piece.
-     - signoff lvs and pex of both shifters. Not run yet.
+     - signoff lvs and pex of lift_shift_mirror_1 pass at commit 2821cfa, and the extracted
+       MP6 has its body on VDD and the island's PMOS on VDDH. The rival is not drawn yet.
    * - 13
      - With the island 0.9 um from the top and bottom edges, an NMOS drain contact between
        island and VSS rail misses by 0.04 um.
      - serious
      - Island 0.94 um from those edges, NMOS in the side strips.
-     - signoff drc and abutment of the shifters. Not run yet.
+     - signoff drc and abutment of lift_shift_mirror_1 pass at commit 2821cfa. Its NMOS lie
+       in the side strips and above and below the VDDL piece.
    * - 14
      - The detailed placer does not match a double-height cell's rails to its rows, and with
        SYMMETRY X it could flip a shifter onto an odd row and short VDD to VSS.
      - serious
      - SYMMETRY Y only, shifters placed by script on even rows and fixed, and a test of the
        routed DEF.
-     - own test on the routed DEF and signoff routed. Not run yet.
+     - LEF of lift_shift_mirror_1 with SYMMETRY Y (signoff lef passes). The own test on the
+       routed DEF and signoff routed are not run yet.
 
 Second review
 -------------
@@ -145,12 +155,13 @@ Second review
      - Every row cell's NWell band overhangs each side edge by 0.07 um, and the engine keeps
        PMOS Activ 0.24 um from the side edges so that the PCell's NWell stays inside that
        overhang. The shifters must keep their islands 1.87 um and their NMOS Activ 0.38 um
-       from a side edge with no band (pending row of lift_shift_mirror_1).
+       from a side edge with no band, or clear of the height of a neighbour's band.
      - Kit DRC (run_drc.py, no density) on a one-site cell drawn by
        ``tests/cases/nwell_edge_probe.py``: NW.a fails with no overhang and passes with
        0.07 um. A four-site cell with two parallel PMOS fingers showed no NW rule in either
-       case. ``tests/test_stick.py`` covers the PMOS side limit. signoff drc and abutment of
-       lift_inv_1 and lift_tap pass with the overhang.
+       case. ``tests/test_stick.py`` covers the PMOS side limit and the shifter's margins.
+       signoff drc and abutment of lift_inv_1, lift_tap and lift_shift_mirror_1 pass with the
+       overhang.
 
 Open questions
 --------------

@@ -18,13 +18,12 @@ supply on the Metal1 rails. VDDH is a separate Metal2 pin that only the shifters
 | --- | --- | --- | --- |
 | lift_inv_1 | Y = !A | 3 | drawn and characterised, signed off in drc, abutment, lvs, pex, lef, original, logic, liberty, arcs |
 | lift_tap | ties NWell to VDD and substrate to VSS | 2 | drawn, signed off in drc, abutment, lvs, pex, lef, liberty |
-| lift_shift_mirror_1 | X = A, VDDL in, VDDH out | not drawn (double height planned) | schematic sized; its standby current and lowest VDDL meet the specification on the schematic, not yet signed off |
+| lift_shift_mirror_1 | X = A, VDDL in, VDDH out | 19, two rows high | drawn and characterised, signed off in drc, abutment, lvs, pex, lef, original, logic, liberty, arcs; its standby current and lowest VDDL meet the specification after extraction |
 
 The other cells of release 1 (the rival shifter, nand2, nor2, buf, tie, latch and fill
-cells), the shifter's layout and Liberty, the routed block and the planted faults are not
-built yet. Each is a row of `signoff/pending`. `doc/cells.rst` describes the row template,
-the cells and their characterisation, and `doc/shifter.rst` the shifter's circuit, sizing
-and benches.
+cells) and the routed block are not built yet. Each is a row of `signoff/pending`.
+`doc/cells.rst` describes the row template, the cells and their characterisation, and
+`doc/shifter.rst` the shifter's circuit, sizing, layout, benches and planted faults.
 
 ## Tools
 
@@ -64,5 +63,5 @@ empty HOME, prints the time of each stage and then `signoff/pending`.
 | `views/` | committed views: spice, lef, lib, verilog |
 | `benches/` | ngspice testbenches that signoff runs, and hand-written check decks |
 | `signoff/` | `lift.toml`, the locked `lift.limits.toml`, and `pending` |
-| `tests/` | pytest; `tests/cases/` holds inputs we wrote, `tests/fixtures/` files from elsewhere |
+| `tests/` | pytest; `tests/cases/` holds inputs we wrote, `tests/fixtures/` files from elsewhere, `tests/faults/` the patches that signoff's faults check plants (each is redrawn with `make gds-FAMILY`) |
 | `doc/` | engineering notes: cells, the shifter, design review |
