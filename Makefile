@@ -1,4 +1,5 @@
-PYTHON ?= python3
+PYTHON ?=      # forces the interpreter of .venv
+PYTHON_HDL ?=  # forces the interpreter of .venv-hdl
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK = ihp-sg13g2
@@ -25,19 +26,33 @@ TYPICAL = lift_typ_0p60V_25C
 all: venvs gds extract views
 
 # VENVS
+# Each venv records its interpreter in .python. The stamp is rewritten only when the choice
+# changes, so a new interpreter rebuilds the venv and an unchanged one does not.
+SELECT = python3 keenlift/python_select.py
+
 venvs: $(VENV)/.installed $(VENV_HDL)/.installed
 
-$(VENV)/.installed: requirements.txt
-	rm -rf $(VENV)
-	$(PYTHON) -m venv $(VENV)
+$(VENV)/.python: FORCE
+	@$(SELECT) --venv $(VENV) --low 3.11 --high 3.13 --variable PYTHON --force "$(PYTHON)" \
+	  --reason "tomllib needs 3.11 or newer" --stamp $@
+
+$(VENV_HDL)/.python: FORCE
+	@$(SELECT) --venv $(VENV_HDL) --low 3.11 --high 3.12 --variable PYTHON_HDL --force "$(PYTHON_HDL)" \
+	  --reason "hdl21 7.0.0 needs below 3.13 and pandas 3.1.2 needs 3.11 or newer" --stamp $@
+
+$(VENV)/.installed: requirements.txt $(VENV)/.python
+	find $(VENV) -mindepth 1 -maxdepth 1 ! -name .python -exec rm -rf {} +
+	$$(head -n 1 $(VENV)/.python) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-$(VENV_HDL)/.installed: requirements-hdl.txt
-	rm -rf $(VENV_HDL)
-	$(PYTHON) -m venv $(VENV_HDL)
+$(VENV_HDL)/.installed: requirements-hdl.txt $(VENV_HDL)/.python
+	find $(VENV_HDL) -mindepth 1 -maxdepth 1 ! -name .python -exec rm -rf {} +
+	$$(head -n 1 $(VENV_HDL)/.python) -m venv $(VENV_HDL)
 	$(VENV_HDL)/bin/pip install --quiet --disable-pip-version-check -r requirements-hdl.txt
 	touch $@
+
+FORCE:
 
 # LAYOUT
 gds: build/gds/.drawn
@@ -97,6 +112,17 @@ update-views: views
 # Not part of the build; the committed shifter sizes are its result (doc/shifter.rst).
 sizing: $(VENV)/.installed
 	$(PY) -m cells.shift_mirror.sizing --jobs $(JOBS)
+
+# DOCUMENTS
+# Both outputs are committed. readme-table reads the committed views, so run it after
+# update-views.
+.PHONY: pictures readme-table
+
+pictures: build/gds/.drawn keenlift/pictures.py keenlift/library.py
+	$(PY) -m keenlift.pictures --gds build/gds --out doc/pictures
+
+readme-table: $(VENV)/.installed keenlift/celltable.py keenlift/liberty_reader.py
+	$(PY) -m keenlift.celltable --lib views/lib/$(TYPICAL).lib --lef views/lef --readme README.md
 
 # TESTS AND SIGN-OFF
 test: all

@@ -18,8 +18,8 @@ from keenlift.ngspice import KIT, MODEL_LIBRARY, OPTIONS
 
 # TABLE INDICES
 # One grid serves both corners, as in the kit's own files. The slews run from a fast
-# edge at typ_0p60V_25C to a one-times cell at its largest load at slow_0p54V_m40C,
-# which is about eleven times slower. Loads are for drive 1 and scale with the drive.
+# edge at typ_0p60V_25C to a one-times cell at its largest load at slow_0p54V_m40C.
+# Loads are for drive 1 and scale with the drive.
 SLEW_INDEX_NS = (0.04, 0.12, 0.35, 1.0, 3.0, 9.0, 27.0)
 LOAD_INDEX_FF = (0.5, 1.0, 2.0, 4.0, 8.0, 16.0, 32.0)
 CONSTRAINT_INDEX_NS = (0.12, 1.0, 9.0)
@@ -403,14 +403,20 @@ def leakage_job(cell, corner, netlist, library, work):
 
 
 def static_power(data, cell, corner, state):
-    """Power that every source gives in one settled state, gate leakage of the inputs included."""
+    """Power that every source gives in one settled state, by power pin.
+
+    The gate leakage of an input that is held high is booked to the supply that the pin
+    swings to, because that supply drives it in a circuit.
+    """
     spec = CELLS[cell]
-    total = 0.0
+    power = {}
     for supply in sources(spec):
-        total -= corner.supply(supply) * float(rawfile.vector(data, f"i(vsup_{node(supply)})")[0])
+        power[supply] = -corner.supply(supply) * float(rawfile.vector(data, f"i(vsup_{node(supply)})")[0])
     for pin, level in zip(spec.inputs(), state):
-        total -= pin_voltage(spec, corner, pin) * level * float(rawfile.vector(data, f"i(vin_{node(pin)})")[0])
-    return total
+        supply = spec.supply_of(pin)
+        power[supply] -= (pin_voltage(spec, corner, pin) * level
+                          * float(rawfile.vector(data, f"i(vin_{node(pin)})")[0]))
+    return power
 
 
 # MEASURES
@@ -421,18 +427,25 @@ class PointResult:
     transition: float  # s
     energy: float  # J, internal: supplies less leakage and the load's CV^2
     input_charge: float  # C, drawn from the input source, signed
+    supply_energy: dict = field(default_factory=dict)  # power pin -> J, the same split by supply
 
 
 def supply_energy(data, spec, corner, start, stop):
-    total = 0.0
+    """Energy drawn from each power pin between two times."""
+    energy = {}
     for supply in sources(spec):
         current = rawfile.vector(data, f"i(vsup_{node(supply)})")
-        total += -corner.supply(supply) * waveform.integral(data["time"], current, start, stop)
-    return total
+        energy[supply] = -corner.supply(supply) * waveform.integral(data["time"], current, start, stop)
+    return energy
 
 
 def measure_point(run, data, load, leakage_power, edge_data=None):
-    """Figures of one table point; delay and slew come from edge_data where it is given."""
+    """Figures of one table point; delay and slew come from edge_data where it is given.
+
+    leakage_power holds the settled power of the final state by power pin. Each supply's
+    energy loses its own leakage, and the supply of the output loses the load's CV^2 on a
+    rising output.
+    """
     spec = CELLS[run.cell]
     output_rises = run.arc.output_edge(run.input_rises) == "rise"
     input_swing = pin_voltage(spec, run.corner, run.arc.related)
@@ -447,12 +460,16 @@ def measure_point(run, data, load, leakage_power, edge_data=None):
     time_points = rawfile.vector(data, "time")
     stop = float(time_points[-1])
     energy = supply_energy(data, spec, run.corner, RAMP_START, stop)
-    energy -= leakage_power * (stop - RAMP_START)
+    if set(leakage_power) != set(energy):
+        raise CharacteriseError(f"{run.cell}: leakage is given for {' '.join(sorted(leakage_power))}, "
+                                f"the supplies are {' '.join(sorted(energy))}")
+    for supply in energy:
+        energy[supply] -= leakage_power[supply] * (stop - RAMP_START)
     if output_rises:
-        energy -= load * output_swing ** 2
+        energy[spec.supply_of(run.arc.output)] -= load * output_swing ** 2
     current = rawfile.vector(data, f"i(vin_{node(run.arc.related)})")
     charge = -waveform.integral(time_points, current, 0.0, stop)
-    return PointResult(delay, transition, energy, charge)
+    return PointResult(delay, transition, sum(energy.values()), charge, energy)
 
 
 def slowest(tables):
@@ -491,9 +508,10 @@ def boundary(passes, fails_at, passes_at, resolution, steps=40):
 
 
 def largest_leakage(states):
+    """The state whose power, summed over the supplies, is largest."""
     if not states:
         raise CharacteriseError("no leakage state")
-    return max(states, key=lambda item: item[1])
+    return max(states, key=lambda item: sum(item[1].values()))
 
 
 # CHARACTERISATION
@@ -556,7 +574,8 @@ def characterise(cells, corners, extracted, lef, work, jobs):
 
         # probes
         final_power = {run: dict(leakage[(run.cell, run.corner.name)])[final_state(run)] for run in runs}
-        probe_futures = [pool.submit(probe, run, netlist[run.cell], library, work, osdi, final_power[run])
+        probe_futures = [pool.submit(probe, run, netlist[run.cell], library, work, osdi,
+                                     sum(final_power[run].values()))
                          for run in runs]
         probes = {run: future.result() for run, future in zip(runs, probe_futures)}
 
@@ -638,8 +657,12 @@ def assemble(corner, corners, cells, runs, measured, leakage, lef):
             continue
 
         states = leakage[(cell, corner.name)]
-        view.leakage = [(when(spec.inputs(), state), power * 1e12) for state, power in states]
-        view.cell_leakage = largest_leakage(states)[1] * 1e12
+        split = len(spec.power_pins()) > 1
+        view.leakage = [(when(spec.inputs(), state), sum(power.values()) * 1e12) for state, power in states]
+        if split:
+            view.supply_leakage = [(when(spec.inputs(), state), supply, power[supply] * 1e12)
+                                   for state, power in states for supply in spec.power_pins()]
+        view.cell_leakage = sum(largest_leakage(states)[1].values()) * 1e12
         loads = load_index(spec)
 
         charges = {pin: {"rise": [], "fall": []} for pin in spec.inputs()}
@@ -662,6 +685,9 @@ def assemble(corner, corners, cells, runs, measured, leakage, lef):
                                                            for row in chosen]
                     timing.energy[f"{edge}_power"] = [[point.energy * 1e12 for point in row]
                                                       for row in chosen]
+                    for supply in spec.power_pins() if split else ():
+                        timing.supply_energy.setdefault(supply, {})[f"{edge}_power"] = [
+                            [point.supply_energy[supply] * 1e12 for point in row] for row in chosen]
                     middle = chosen[len(chosen) // 2][len(chosen[0]) // 2]
                     charges[arc.related]["rise" if input_rises else "fall"].append(
                         abs(middle.input_charge))

@@ -13,6 +13,8 @@ PREAMBLE = 'VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
 METAL_NAMES = {template.METAL1: "Metal1", template.METAL2: "Metal2"}
 PIN_LAYERS = {template.METAL1: template.METAL1_PIN, template.METAL2: template.METAL2_PIN}
 TEXT_LAYERS = {template.METAL1_TEXT: template.METAL1, template.METAL2_TEXT: template.METAL2}
+DEVICE_LAYERS = {template.ACTIV: "Activ", template.GATPOLY: "GatPoly", template.CONT: "Cont"}
+ANTENNA_MODEL = "OXIDE1"
 
 METAL2_PIN_NAME = "VDDH"
 POWER_PINS = {"VDD", "VDDH"}
@@ -38,6 +40,8 @@ class Pin:
     use: str
     shape: str | None
     ports: tuple
+    gate_area: int | None = None  # nm2, inputs
+    diff_area: int | None = None  # nm2, outputs
 
 
 @dataclass(frozen=True)
@@ -72,6 +76,11 @@ def um(nm):
     whole, fraction = divmod(abs(nm), 1000)
     text = f"{whole}.{fraction:03d}".rstrip("0").rstrip(".")
     return f"-{text}" if nm < 0 else text
+
+
+def um2(area):
+    whole, fraction = divmod(area, 1000000)
+    return f"{whole}.{fraction:06d}".rstrip("0").rstrip(".")
 
 
 def where(point, dbu):
@@ -170,6 +179,93 @@ def find_polygon(polygons, point):
     return None
 
 
+# ANTENNA AREAS
+
+class Connectivity:
+    """Nets of the cell from Activ up to Metal2, with gates cut out of Activ."""
+
+    def __init__(self, layout, cell, needed_by):
+        for layer, name in DEVICE_LAYERS.items():
+            index = layout.find_layer(*layer)
+            if index is None or kdb.Region(cell.begin_shapes_rec(index)).is_empty():
+                raise LefError(
+                    f"{cell.name}: no {name} ({layer[0]}/{layer[1]}) shapes, so the antenna areas of "
+                    f"{', '.join(needed_by)} cannot be measured"
+                )
+
+        self.netlist = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
+        self.dbu = layout.dbu
+
+        def make(layer, name):
+            index = layout.find_layer(*layer)
+            if index is None:
+                return self.netlist.make_layer(name)
+            return self.netlist.make_layer(index, name)
+
+        self.activ = make(template.ACTIV, "activ")
+        self.poly = make(template.GATPOLY, "poly")
+        contact = make(template.CONT, "contact")
+        self.metal = {template.METAL1: make(template.METAL1, "metal1"), template.METAL2: make(template.METAL2, "metal2")}
+        via = make(template.VIA1, "via1")
+        self.diffusion = self.activ - self.poly
+        self.netlist.register(self.diffusion, "diffusion")
+
+        # Poly touches diffusion at every gate edge, and must not be connected to it.
+        stack = [self.poly, self.diffusion, contact, self.metal[template.METAL1], via, self.metal[template.METAL2]]
+        for layer in stack:
+            self.netlist.connect(layer)
+        for lower, upper in [(self.poly, contact), (self.diffusion, contact), (contact, self.metal[template.METAL1]),
+                             (self.metal[template.METAL1], via), (via, self.metal[template.METAL2])]:
+            self.netlist.connect(lower, upper)
+        self.netlist.extract_netlist()
+
+    def nets(self, labels):
+        found = {}
+        for label in labels:
+            net = self.netlist.probe_net(self.metal[label.metal], label.point)
+            if net is not None:
+                found[net.cluster_id] = net
+        return list(found.values())
+
+    def shapes(self, nets, layer):
+        shapes = kdb.Region()
+        for net in nets:
+            shapes += self.netlist.shapes_of_net(net, layer, True)
+        return shapes
+
+    def to_nm2(self, shapes):
+        return round(shapes.area() * (self.dbu * 1000) ** 2)
+
+    def gate_area(self, labels):
+        return self.to_nm2(self.shapes(self.nets(labels), self.poly) & self.activ)
+
+    def diff_area(self, labels):
+        return self.to_nm2(self.shapes(self.nets(labels), self.diffusion))
+
+
+def antenna_areas(layout, cell, labels, directions):
+    """Gate area of every input and diffusion area of every output, in nm2, from the drawn devices."""
+    signals = [name for name, direction in directions.items() if direction in ("INPUT", "OUTPUT")]
+    if not signals:
+        return {}
+    connectivity = Connectivity(layout, cell, signals)
+
+    areas = {}
+    for name in signals:
+        own_labels = [label for label in labels if label.name == name]
+        if directions[name] == "INPUT":
+            area = connectivity.gate_area(own_labels)
+            if area <= 0:
+                raise LefError(f"{cell.name}: input {name} reaches no gate (GatPoly over Activ)")
+            areas[name] = (area, None)
+        else:
+            area = connectivity.diff_area(own_labels)
+            if area <= 0:
+                raise LefError(f"{cell.name}: output {name} reaches no source or drain (Activ through Cont)")
+            areas[name] = (None, area)
+    return areas
+
+
 # ABSTRACT
 
 def cell_abstract(gds_path, cell_name, directions, *, cell_class="CORE", symmetry="X Y"):
@@ -236,6 +332,8 @@ def cell_abstract(gds_path, cell_name, directions, *, cell_class="CORE", symmetr
                 f"{cell_name}: {METAL_NAMES[metal]} pin shape at {where(first_centre(orphan), dbu)} has no label"
             )
 
+    areas = antenna_areas(layout, cell, labels, directions)
+
     pins = []
     for name, direction in directions.items():
         if name in POWER_PINS:
@@ -246,7 +344,8 @@ def cell_abstract(gds_path, cell_name, directions, *, cell_class="CORE", symmetr
             use = "SIGNAL"
         shape = "ABUTMENT" if name in RAIL_PINS else None
         ordered = sorted(ports[name], key=lambda port: (port.layer, port.rects))
-        pins.append(Pin(name, direction, use, shape, tuple(ordered)))
+        gate_area, diff_area = areas.get(name, (None, None))
+        pins.append(Pin(name, direction, use, shape, tuple(ordered), gate_area, diff_area))
 
     # obstructions
     obstructions = []
@@ -279,6 +378,11 @@ def render_cell(abstract):
         lines += [f"  PIN {pin.name}", f"    DIRECTION {pin.direction} ;", f"    USE {pin.use} ;"]
         if pin.shape:
             lines.append(f"    SHAPE {pin.shape} ;")
+        layer = pin.ports[0].layer
+        if pin.diff_area is not None:
+            lines.append(f"    ANTENNADIFFAREA {um2(pin.diff_area)} LAYER {layer} ;")
+        if pin.gate_area is not None:
+            lines += [f"    ANTENNAMODEL {ANTENNA_MODEL} ;", f"      ANTENNAGATEAREA {um2(pin.gate_area)} LAYER {layer} ;"]
         for port in pin.ports:
             lines += ["    PORT", f"      LAYER {port.layer} ;"]
             lines += rect_lines(port.rects, "        ")

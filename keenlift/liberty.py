@@ -22,6 +22,7 @@ class TimingView:
     tables: dict = field(default_factory=dict)  # cell_rise, ... or rise_constraint, ... in ns
     energy: dict = field(default_factory=dict)  # rise_power, fall_power in pJ
     kind: str = "combinational"
+    supply_energy: dict = field(default_factory=dict)  # power pin -> rise_power, fall_power in pJ
 
 
 @dataclass
@@ -47,6 +48,7 @@ class CellView:
     attributes: dict = field(default_factory=dict)
     pins: list = field(default_factory=list)
     leakage: list = field(default_factory=list)  # (when, pW)
+    supply_leakage: list = field(default_factory=list)  # (when, power pin, pW)
     cell_leakage: float = None  # pW
     level_shifter: str = ""  # level_shifter_type, empty for other cells
 
@@ -180,6 +182,54 @@ def level_shifter_lines(cell):
     return lines
 
 
+def power_down_function(powers, ground):
+    """An output is undefined while any power pin is low or the ground pin is high."""
+    return " + ".join([f"!{name}" for name in powers] + [ground])
+
+
+def leakage_lines(cell, powers):
+    """Leakage by state, and by power pin as well where the cell has more than one."""
+    if len(powers) > 1 and cell.leakage:
+        if not cell.supply_leakage:
+            raise LibertyWriteError(f"{cell.name}: leakage of a cell with {len(powers)} power pins "
+                                    f"needs a value per power pin")
+        entries = cell.supply_leakage
+    else:
+        entries = [(condition, None, value) for condition, value in cell.leakage]
+    lines = []
+    for condition, supply, value in entries:
+        if supply is not None and supply not in powers:
+            raise LibertyWriteError(f"{cell.name}: leakage of {supply}, which is not a power pin")
+        lines += ["    leakage_power () {", f"      value : {number(value)};", f'      when : "{condition}";']
+        if supply is not None:
+            lines.append(f'      related_pg_pin : "{supply}";')
+        lines.append("    }")
+    return lines
+
+
+def internal_power_lines(cell, pin, timing, powers):
+    """One internal_power group, or one per power pin where the cell has more than one."""
+    if len(powers) > 1:
+        missing = [name for name in powers if name not in timing.supply_energy]
+        if missing:
+            raise LibertyWriteError(f"{cell.name}/{pin.name}: no energy of {' '.join(missing)} "
+                                    f"from {timing.related}")
+        groups = [(name, timing.supply_energy[name]) for name in powers]
+    else:
+        groups = [(None, timing.energy)]
+    lines = []
+    for supply, energy in groups:
+        lines += ["      internal_power () {", f'        related_pin : "{timing.related}";']
+        if supply is not None:
+            lines.append(f'        related_pg_pin : "{supply}";')
+        for kind in ("rise_power", "fall_power"):
+            if kind not in energy:
+                raise LibertyWriteError(f"{cell.name}/{pin.name}: no {kind} from {timing.related}")
+            lines += table_lines(kind, "energy_7x7", timing.slews, timing.loads, energy[kind], 8)
+        lines.append("      }")
+    return lines
+
+
 def cell_lines(cell):
     lines = [f"  cell ({cell.name}) {{", f"    area : {number(cell.area)};"]
     lines += [f"    {key} : {value};" for key, value in cell.attributes.items()]
@@ -187,11 +237,9 @@ def cell_lines(cell):
         lines += level_shifter_lines(cell)
     if cell.cell_leakage is not None:
         lines.append(f"    cell_leakage_power : {number(cell.cell_leakage)};")
-    for condition, value in cell.leakage:
-        lines += ["    leakage_power () {", f"      value : {number(value)};",
-                  f'      when : "{condition}";', "    }"]
     powers = [name for name, kind in cell.supplies.items() if kind == "primary_power"]
     ground = next((name for name, kind in cell.supplies.items() if kind == "primary_ground"), None)
+    lines += leakage_lines(cell, powers)
     for name, kind in cell.supplies.items():
         lines += [f"    pg_pin ({name}) {{", f"      voltage_name : {name};", f"      pg_type : {kind};"]
         # With two primary power pins, the first is the row rail.
@@ -224,6 +272,8 @@ def cell_lines(cell):
             lines.append(f"      max_transition : {number(pin.max_transition)};")
         if pin.function:
             lines.append(f'      function : "{pin.function}";')
+        if pin.direction == "output" and ground is not None:
+            lines.append(f'      power_down_function : "{power_down_function(powers, ground)}";')
         if pin.max_capacitance is not None:
             lines.append(f"      max_capacitance : {number(pin.max_capacitance)};")
         for timing in pin.timing:
@@ -245,13 +295,7 @@ def cell_lines(cell):
                                      timing.tables[kind], 8)
             lines.append("      }")
         for timing in (timing for timing in pin.timing if timing.kind == "combinational"):
-            lines += ["      internal_power () {", f'        related_pin : "{timing.related}";']
-            for kind in ("rise_power", "fall_power"):
-                if kind not in timing.energy:
-                    raise LibertyWriteError(f"{cell.name}/{pin.name}: no {kind} from {timing.related}")
-                lines += table_lines(kind, "energy_7x7", timing.slews, timing.loads,
-                                     timing.energy[kind], 8)
-            lines.append("      }")
+            lines += internal_power_lines(cell, pin, timing, powers)
         lines.append("    }")
     lines.append("  }")
     return lines

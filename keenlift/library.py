@@ -42,5 +42,6 @@ CELLS = {
                                 symmetry="Y",
                                 supplies={"VDD": "primary_power", "VDDH": "primary_power",
                                           "VSS": "primary_ground"},
-                                pin_supplies={"A": "VDD", "X": "VDDH"}, level_shifter="LH"),
+                                pin_supplies={"A": "VDD", "X": "VDDH"}, level_shifter="LH",
+                                liberty={"dont_use": "true"}),
 }

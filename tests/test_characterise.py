@@ -33,11 +33,18 @@ def test_slowest_of_nothing_or_of_mismatched_tables_fails():
 
 
 def test_largest_leakage_state_in_either_order():
-    states = [((0,), 5.9e-12), ((1,), 13.6e-12)]
-    assert largest_leakage(states) == ((1,), 13.6e-12)
-    assert largest_leakage(states[::-1]) == ((1,), 13.6e-12)
+    states = [((0,), {"VDD": 5.9e-12}), ((1,), {"VDD": 13.6e-12})]
+    assert largest_leakage(states) == states[1]
+    assert largest_leakage(states[::-1]) == states[1]
     with pytest.raises(CharacteriseError):
         largest_leakage([])
+
+
+def test_largest_leakage_state_sums_the_supplies_in_either_order():
+    # the first state is larger on VDDH alone, the second in the sum
+    states = [((0,), {"VDD": 1e-12, "VDDH": 10e-12}), ((1,), {"VDD": 9e-12, "VDDH": 3e-12})]
+    assert largest_leakage(states) == states[1]
+    assert largest_leakage(states[::-1]) == states[1]
 
 
 # CORNERS
@@ -196,16 +203,36 @@ def shifter_point(input_rises, load=4e-15, leakage_power=1e-9):
 def test_shifter_edge_thresholds_follow_each_pin_supply(input_rises):
     # A crosses 0.3 V at 0.6 ns, X crosses 0.6 V at 4 ns and 0.24 and 0.96 V 1.2 ns apart.
     # Measured against one supply, the delay would be 2.9 ns or the output would not settle.
-    result = characterise.measure_point(shifter_run(input_rises), shifter_point(input_rises), 4e-15, 1e-9)
+    result = characterise.measure_point(shifter_run(input_rises), shifter_point(input_rises), 4e-15, {"VDD": 0.0, "VDDH": 1e-9})
     assert result.delay * 1e9 == pytest.approx(3.4, rel=1e-3)
     assert result.transition * 1e9 == pytest.approx(1.2, rel=1e-3)
 
 
 def test_shifter_energy_takes_the_load_cv2_at_vddh():
-    result = characterise.measure_point(shifter_run(True), shifter_point(True), 4e-15, 1e-9)
+    result = characterise.measure_point(shifter_run(True), shifter_point(True), 4e-15, {"VDD": 0.0, "VDDH": 1e-9})
     # 1.2 fJ from VDD and 0.6 fJ from VDDH, after 5.76 fJ of load at VDDH (1.44 fJ at VDD)
     assert result.energy * 1e15 == pytest.approx(1.8, rel=0.005)
     assert result.input_charge * 1e15 == pytest.approx(7 * 0.6, rel=0.005)
+
+
+@pytest.mark.parametrize("input_rises", [True, False])
+def test_shifter_energy_by_supply(input_rises):
+    result = characterise.measure_point(shifter_run(input_rises), shifter_point(input_rises), 4e-15,
+                                        {"VDD": 0.0, "VDDH": 1e-9})
+    # the load's CV^2 and the leakage come off VDDH alone
+    assert result.supply_energy["VDD"] * 1e15 == pytest.approx(1.2, abs=0.005)
+    assert result.supply_energy["VDDH"] * 1e15 == pytest.approx(0.6, abs=0.005)
+
+
+def test_shifter_leakage_booked_to_the_wrong_supply_shows():
+    # 1 nW over the 19.9 ns after the ramp starts is 0.0199 fJ, moved from VDDH to VDD
+    result = characterise.measure_point(shifter_run(True), shifter_point(True), 4e-15,
+                                        {"VDD": 1e-9, "VDDH": 0.0})
+    assert result.energy * 1e15 == pytest.approx(1.8, rel=0.005)
+    assert result.supply_energy["VDD"] * 1e15 == pytest.approx(1.2 - 0.0199, abs=0.002)
+    assert result.supply_energy["VDDH"] * 1e15 == pytest.approx(0.6 + 0.0199, abs=0.005)
+    with pytest.raises(CharacteriseError, match="leakage is given for VDD, the supplies are VDD VDDH"):
+        characterise.measure_point(shifter_run(True), shifter_point(True), 4e-15, {"VDD": 1e-9})
 
 
 def test_shifter_bench_biases_vddh_and_drives_a_from_vdd(root):
@@ -223,8 +250,10 @@ def test_shifter_leakage_states_drive_a_at_vdd(tmp_path, root):
     assert states == [(0,), (1,)]
     assert "alterparam level_a=6.000000e-01" in job.deck()
     data = {"i(vsup_vdd)": np.array([-1e-12]), "i(vsup_vddh)": np.array([-2e-10]), "i(vin_a)": np.array([-3e-12])}
-    assert characterise.static_power(data, SHIFTER, TYP, (1,)) * 1e12 == pytest.approx(
-        0.6 * 1 + 1.2 * 200 + 0.6 * 3)
+    power = characterise.static_power(data, SHIFTER, TYP, (1,))
+    # the gate leakage of A is booked to VDD, the supply that A swings to
+    assert power["VDD"] * 1e12 == pytest.approx(0.6 * 1 + 0.6 * 3)
+    assert power["VDDH"] * 1e12 == pytest.approx(1.2 * 200)
 
 
 # MISSING VDDH

@@ -1,21 +1,29 @@
 import re
+from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
 from keenlift import lef, template
+from keenlift.library import CELLS
 
 CELL = "lift_toy_1"
 PINS = {"A": "INPUT", "Y": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
+BUILT_GDS = Path(__file__).resolve().parents[1] / "build" / "gds"
 
 
 # TOY CELL
 
 class Toy:
-    """Inverter-sized cell, 1.44 x 3.36 um, with a rail pair, pins A and Y and an unlabelled strap."""
+    """Inverter-sized cell, 1.44 x 3.36 um, with a rail pair, pins A and Y and an unlabelled strap.
 
-    def __init__(self, boundary=True, unlabelled=()):
+    One transistor has its gate on A and its drain on Y: a 0.13 x 0.40 um channel and a drain
+    0.37 um long beside it.
+    """
+
+    def __init__(self, boundary=True, unlabelled=(), omit=(), gate_contact=True, drain_contact=True):
         self.unlabelled = unlabelled
+        self.omit = omit
         self.layout = kdb.Layout()
         self.layout.dbu = template.DBU
         self.cell = self.layout.create_cell(CELL)
@@ -27,8 +35,18 @@ class Toy:
         self.pin("Y", 960, 600, 1200, 2800)
         self.box(template.METAL1, 600, 700, 760, 2600)
 
+        # transistor
+        self.box(template.ACTIV, 660, 900, 1300, 1300)
+        self.box(template.GATPOLY, 800, 800, 930, 1400)
+        self.box(template.GATPOLY, 260, 1400, 930, 1700)
+        if gate_contact:
+            self.box(template.CONT, 300, 1480, 460, 1640)
+        if drain_contact:
+            self.box(template.CONT, 1000, 1020, 1160, 1180)
+
     def box(self, layer, left, bottom, right, top):
-        self.cell.shapes(self.layout.layer(*layer)).insert(kdb.Box(left, bottom, right, top))
+        if layer not in self.omit:
+            self.cell.shapes(self.layout.layer(*layer)).insert(kdb.Box(left, bottom, right, top))
 
     def text(self, layer, name, x, y):
         self.cell.shapes(self.layout.layer(*layer)).insert(kdb.Text(name, kdb.Trans(kdb.Point(x, y))))
@@ -84,7 +102,7 @@ def test_macro(tmp_path):
     assert "RECT 0 3.14 1.44 3.58 ;" in vdd
 
     pin_a = block(text, "  PIN A", "  END A")
-    assert "DIRECTION INPUT ;\n    USE SIGNAL ;\n    PORT" in pin_a
+    assert "DIRECTION INPUT ;\n    USE SIGNAL ;\n" in pin_a
     assert "RECT 0.215 1.4 0.5 1.8 ;" in pin_a
     assert "SHAPE" not in pin_a
     assert "RECT 0.96 0.6 1.2 2.8 ;" in block(text, "  PIN Y", "  END Y")
@@ -157,6 +175,11 @@ FAULTS = {
     "label not in list": (Toy, WITHOUT_Y, "label Y is not in the pin list"),
     "short": (lambda: with_change(lambda toy: toy.box(template.METAL1, 1040, 2800, 1200, 3140)), PINS, "same Metal1 net"),
     "missing boundary": (lambda: Toy(boundary=False), PINS, "no prBoundary"),
+    "missing Activ": (lambda: Toy(omit=(template.ACTIV,)), PINS, "no Activ (1/0) shapes"),
+    "missing GatPoly": (lambda: Toy(omit=(template.GATPOLY,)), PINS, "no GatPoly (5/0) shapes"),
+    "missing Cont": (lambda: Toy(omit=(template.CONT,)), PINS, "no Cont (6/0) shapes"),
+    "input without gate": (lambda: Toy(gate_contact=False), PINS, "input A reaches no gate"),
+    "output without drain": (lambda: Toy(drain_contact=False), PINS, "output Y reaches no source or drain"),
 }
 
 
@@ -180,3 +203,140 @@ def test_fault(tmp_path, fault):
 def test_missing_cell(tmp_path):
     with pytest.raises(lef.LefError, match="cell lift_nand2_1 not found"):
         run_cli(tmp_path, Toy(), PINS, cell="lift_nand2_1")
+
+
+# ANTENNA AREAS
+
+def area(text, pin, statement):
+    found = re.findall(rf"^\s*{statement} (\S+) LAYER Metal1 ;$", block(text, f"  PIN {pin}", f"  END {pin}"), re.MULTILINE)
+    assert len(found) == 1, f"{pin} has {len(found)} {statement} lines"
+    return float(found[0])
+
+
+def test_toy_antenna(tmp_path):
+    text = build(tmp_path, Toy())
+    assert "USE SIGNAL ;\n    ANTENNAMODEL OXIDE1 ;\n      ANTENNAGATEAREA 0.052 LAYER Metal1 ;\n    PORT" in text
+    assert "USE SIGNAL ;\n    ANTENNADIFFAREA 0.148 LAYER Metal1 ;\n    PORT" in text
+    for pin in ("VDD", "VSS"):
+        assert "ANTENNA" not in block(text, f"  PIN {pin}", f"  END {pin}")
+
+
+def strapped_toy(vias):
+    """The gate contact lands on the unlabelled Metal1 strap, which reaches A only through Metal2."""
+    toy = Toy(gate_contact=False)
+    toy.box(template.CONT, 600, 1480, 760, 1640)
+    toy.box(template.METAL2, 300, 1650, 420, 2420)
+    toy.box(template.METAL2, 300, 2300, 740, 2420)
+    if vias:
+        toy.box(template.VIA1, 300, 1650, 420, 1770)
+        toy.box(template.VIA1, 620, 2300, 740, 2420)
+    return toy
+
+
+def test_gate_through_metal2(tmp_path):
+    assert area(build(tmp_path, strapped_toy(vias=True)), "A", "ANTENNAGATEAREA") == 0.052
+
+
+def test_strap_without_vias(tmp_path):
+    with pytest.raises(lef.LefError, match="input A reaches no gate"):
+        build(tmp_path, strapped_toy(vias=False))
+
+
+# BUILT CELLS
+
+def built(name):
+    path = BUILT_GDS / f"{name}.gds"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; the cells must be drawn first")
+    return path
+
+
+def built_lef(tmp_path, name, gds=None):
+    out = tmp_path / f"{name}.lef"
+    lef.write_cell(out, lef.cell_abstract(gds or built(name), name, CELLS[name].directions(),
+                                          cell_class=CELLS[name].lef_class, symmetry=CELLS[name].symmetry))
+    return out.read_text()
+
+
+def edited(tmp_path, name, change):
+    layout = kdb.Layout()
+    layout.read(str(built(name)))
+    cell = layout.cell(name)
+    change(layout, cell)
+    path = tmp_path / "edited" / f"{name}.gds"
+    path.parent.mkdir()
+    layout.write(str(path))
+    return path
+
+
+def drop_layer(layer):
+    def change(layout, cell):
+        layout.clear_layer(layout.find_layer(*layer))
+    return change
+
+
+def drop_contacts(keep):
+    def change(layout, cell):
+        contacts = layout.find_layer(*template.CONT)
+        shapes = cell.shapes(contacts)
+        gone = [shape for shape in shapes.each() if not keep(layout, cell, shape.polygon)]
+        assert gone, "no contact was removed"
+        for shape in gone:
+            shapes.erase(shape)
+    return change
+
+
+def off_gatpoly(layout, cell, contact):
+    return kdb.Region(contact).interacting(lef.region(layout, cell, template.GATPOLY)).is_empty()
+
+
+def off_output(layout, cell, contact):
+    label = next(text for text in kdb.Texts(cell.begin_shapes_rec(layout.find_layer(*template.METAL1_TEXT))).each()
+                 if text.string == "Y")
+    metal = next(polygon for polygon in lef.region(layout, cell, template.METAL1).merged().each()
+                 if polygon.inside(label.position()))
+    return kdb.Region(contact).interacting(kdb.Region(metal)).is_empty()
+
+
+def test_inverter_gate_area(tmp_path):
+    # lift_inv_1.spice: xmn w=700n l=130n, xmp w=930n l=130n
+    expected = 0.70 * 0.13 + 0.93 * 0.13  # 0.091 + 0.1209 = 0.2119 um2
+    assert area(built_lef(tmp_path, "lift_inv_1"), "A", "ANTENNAGATEAREA") == pytest.approx(expected, rel=0.01)
+
+
+def test_inverter_diff_area(tmp_path):
+    # Both drains are drawn 0.34 um long beside the gate (Activ right edge 1.125, gate right edge 0.785).
+    expected = 0.34 * 0.70 + 0.34 * 0.93  # 0.238 + 0.3162 = 0.5542 um2
+    assert area(built_lef(tmp_path, "lift_inv_1"), "Y", "ANTENNADIFFAREA") == pytest.approx(expected, rel=0.01)
+
+
+def test_shifter_areas(tmp_path):
+    text = built_lef(tmp_path, "lift_shift_mirror_1")
+
+    # lift_shift_mirror_1.spice: A drives xmn5 300n x 500n, xmp6 1000n x 300n and xmn1 1000n x 300n
+    gate = 0.30 * 0.50 + 1.00 * 0.30 + 1.00 * 0.30  # 0.15 + 0.3 + 0.3 = 0.75 um2
+    assert area(text, "A", "ANTENNAGATEAREA") == pytest.approx(gate, rel=0.01)
+
+    # X is the drain of xmn6 (w 500n) and xmp7 (w 800n), each 0.34 um long
+    diffusion = 0.34 * 0.50 + 0.34 * 0.80  # 0.17 + 0.272 = 0.442 um2
+    assert area(text, "X", "ANTENNADIFFAREA") == pytest.approx(diffusion, rel=0.01)
+
+
+def test_tap_has_no_antenna(tmp_path):
+    assert "ANTENNA" not in built_lef(tmp_path, "lift_tap")
+
+
+BUILT_FAULTS = {
+    "GatPoly removed": (drop_layer(template.GATPOLY), "no GatPoly (5/0) shapes"),
+    "Activ removed": (drop_layer(template.ACTIV), "no Activ (1/0) shapes"),
+    "gate contact removed": (drop_contacts(off_gatpoly), "input A reaches no gate"),
+    "drain contacts removed": (drop_contacts(off_output), "output Y reaches no source or drain"),
+}
+
+
+@pytest.mark.parametrize("fault", BUILT_FAULTS)
+def test_built_fault(tmp_path, fault):
+    change, message = BUILT_FAULTS[fault]
+    gds = edited(tmp_path, "lift_inv_1", change)
+    with pytest.raises(lef.LefError, match=re.escape(message)):
+        built_lef(tmp_path, "lift_inv_1", gds)

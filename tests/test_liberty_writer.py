@@ -102,12 +102,13 @@ def test_boundary_that_runs_out_of_steps_fails():
 # LEVEL SHIFTER
 
 CORNERS = (Corner("typ_0p60V_25C", "tt", 0.6, 25.0, {"vddh": 1.2}),
-           Corner("slow_0p54V_m40C", "ss", 0.54, -40.0, {"vddh": 1.2}))
+           Corner("slow_0p54V_m40C", "ss", 0.54, -40.0, {"vddh": 1.08}))
 
 
 def uniform_tables(runs, input_charge):
     rows, columns = len(characterise.SLEW_INDEX_NS), len(characterise.LOAD_INDEX_FF)
-    return {run: [[PointResult(1e-9 + row * 1e-10 + column * 1e-11, 1e-10, 2e-14, input_charge)
+    return {run: [[PointResult(1e-9 + row * 1e-10 + column * 1e-11, 1e-10, 2e-14, input_charge,
+                               {"VDD": 0.5e-14, "VDDH": 1.5e-14})
                    for column in range(columns)] for row in range(rows)] for run in runs}
 
 
@@ -115,7 +116,8 @@ def shifter_library(cases, corner_index=0):
     corner = CORNERS[corner_index]
     runs = characterise.plan(["lift_shift_mirror_1"], [corner])
     measured = uniform_tables(runs, 7e-15 * corner.vdd)
-    leakage = {("lift_shift_mirror_1", corner.name): [((0,), 7.5e-10), ((1,), 3.9e-10)]}
+    leakage = {("lift_shift_mirror_1", corner.name): [((0,), {"VDD": 0.5e-10, "VDDH": 7.0e-10}),
+                                                      ((1,), {"VDD": 0.3e-10, "VDDH": 3.6e-10})]}
     view = characterise.assemble(corner, CORNERS, ["lift_shift_mirror_1"], runs,
                                  measured, leakage, cases / "lef")
     return liberty.write(view, characterise.SLEW_INDEX_NS,
@@ -130,7 +132,8 @@ def test_level_shifter_library_text(cases):
     assert cell.attribute("is_level_shifter") == "true"
     assert cell.attribute("level_shifter_type") == "LH"
     assert cell.attribute("input_voltage_range") == ["0.54", "0.6"]
-    assert cell.attribute("output_voltage_range") == ["1.2", "1.2"]
+    assert cell.attribute("output_voltage_range") == ["1.08", "1.2"]
+    assert cell.attribute("dont_use") == "true"
     assert [(pin.args[0], pin.attribute("pg_type")) for pin in cell.groups("pg_pin")] == [
         ("VDD", "primary_power"), ("VDDH", "primary_power"), ("VSS", "primary_ground")]
     assert cell.group("pg_pin", "VDD").attribute("std_cell_main_rail") == "true"
@@ -141,10 +144,45 @@ def test_level_shifter_library_text(cases):
     assert (output.attribute("related_power_pin"), output.attribute("related_ground_pin")) == ("VDDH", "VSS")
     assert source.attribute("level_shifter_data_pin") == "true"
     assert source.attribute("input_voltage_range") == ["0.54", "0.6"]
-    assert output.attribute("output_voltage_range") == ["1.2", "1.2"]
+    assert output.attribute("output_voltage_range") == ["1.08", "1.2"]
     assert source.attribute("capacitance") == "0.007"  # charge over the swing of VDD, not VDDH
     assert output.attribute("function") == "A"
     assert output.group("timing").attribute("timing_sense") == "positive_unate"
+    assert output.attribute("power_down_function") == "!VDD + !VDDH + VSS"
+    assert source.attribute("power_down_function", None) is None
+
+
+def test_level_shifter_energy_and_leakage_by_power_pin(cases):
+    cell = parse_liberty(shifter_library(cases)).group("cell", "lift_shift_mirror_1")
+    groups = cell.group("pin", "X").groups("internal_power")
+    assert [group.attribute("related_pg_pin") for group in groups] == ["VDD", "VDDH"]
+    for group, expected in zip(groups, (0.005, 0.015)):
+        for kind in ("rise_power", "fall_power"):
+            assert read_table(group, kind).entry(3, 3) == pytest.approx(expected)
+    leakage = [(group.attribute("when"), group.attribute("related_pg_pin"), float(group.attribute("value")))
+               for group in cell.groups("leakage_power")]
+    assert leakage == [("!A", "VDD", 50.0), ("!A", "VDDH", 700.0), ("A", "VDD", 30.0), ("A", "VDDH", 360.0)]
+    assert float(cell.attribute("cell_leakage_power")) == pytest.approx(750.0)
+
+
+def test_level_shifter_without_energy_or_leakage_of_a_power_pin_fails(cases):
+    corner = CORNERS[0]
+    runs = characterise.plan(["lift_shift_mirror_1"], [corner])
+    measured = uniform_tables(runs, 7e-15 * corner.vdd)
+    leakage = {("lift_shift_mirror_1", corner.name): [((0,), {"VDD": 0.5e-10, "VDDH": 7.0e-10}),
+                                                      ((1,), {"VDD": 0.3e-10, "VDDH": 3.6e-10})]}
+    view = characterise.assemble(corner, CORNERS, ["lift_shift_mirror_1"], runs, measured, leakage, cases / "lef")
+    cell = view.cells[0]
+    del cell.pins[1].timing[0].supply_energy["VDDH"]
+    with pytest.raises(liberty.LibertyWriteError, match="no energy of VDDH"):
+        text(view)
+    view = characterise.assemble(corner, CORNERS, ["lift_shift_mirror_1"], runs, measured, leakage, cases / "lef")
+    view.cells[0].supply_leakage = []
+    with pytest.raises(liberty.LibertyWriteError, match="needs a value per power pin"):
+        text(view)
+    view.cells[0].supply_leakage = [("!A", "VDDQ", 1.0)]
+    with pytest.raises(liberty.LibertyWriteError, match="VDDQ, which is not a power pin"):
+        text(view)
 
 
 def test_level_shifter_pin_without_a_range_fails():
@@ -163,15 +201,15 @@ def test_level_shifter_pin_without_a_range_fails():
 
 def test_verilog_model_of_the_level_shifter(cases):
     model = verilog.model(parse_liberty(shifter_library(cases)).group("cell", "lift_shift_mirror_1"))
-    assert "module lift_shift_mirror_1 (X, A);" in model
-    assert "  assign X = A;" in model
+    assert "module lift_shift_mirror_1 (\n`ifdef USE_POWER_PINS\n  VDD, VDDH, VSS,\n`endif\n  X, A);" in model
+    assert "  assign X = (~VDD | ~VDDH | VSS) === 1'b0 ? A : 1'bx;\n`else\n  assign X = A;\n`endif" in model
     assert "(A => X) = (1.330, 1.330);" in model  # middle entry, 1 ns + 3 * 0.1 ns + 3 * 0.01 ns
-    assert "VDD" not in model
 
 
 # INVERTER AND TAP
-# The committed Liberty of lift_inv_1 and lift_tap at commit 4715662 is rebuilt from its own
-# figures and must come out byte for byte.
+# The committed Liberty of lift_inv_1 and lift_tap at commit 4715662, with the
+# power_down_function line that was added later, is rebuilt from its own figures and must
+# come out byte for byte.
 
 def committed_figures(library, corner):
     cell = library.group("cell", "lift_inv_1")
@@ -190,7 +228,7 @@ def committed_figures(library, corner):
                                       energy.entry(row, column) * 1e-12, charge)
                           for column in range(len(delay.index_2))] for row in range(len(delay.index_1))]
     states = {group.attribute("when"): float(group.attribute("value")) * 1e-12 for group in cell.groups("leakage_power")}
-    leakage = {("lift_inv_1", corner.name): [((0,), states["!A"]), ((1,), states["A"])]}
+    leakage = {("lift_inv_1", corner.name): [((0,), {"VDD": states["!A"]}), ((1,), {"VDD": states["A"]})]}
     return runs, measured, leakage
 
 

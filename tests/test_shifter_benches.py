@@ -17,7 +17,6 @@ from conftest import batch
 
 CELL = "lift_shift_mirror_1"
 HALF = 5e-6
-VDDH = 1.2
 FIGURE = re.compile(r"^([a-z_0-9]+) = ([-+0-9.eE]+)$", re.MULTILINE)
 
 
@@ -54,7 +53,7 @@ def simulate(root, folder, corner, vddl):
 .temp {corner.temp}
 .option trtol=1 reltol=1e-4 chgtol=1e-16
 .include {root / "views" / "spice" / f"{CELL}.spice"}
-vh vddh 0 {VDDH}
+vh vddh 0 {corner.supply("VDDH")}
 vl vddl 0 {vddl}
 va a 0 pulse(0 {vddl} {HALF} 1n 1n {HALF} {2 * HALF})
 xdut a x vddl vddh 0 {CELL}
@@ -72,10 +71,10 @@ quit
     return {name: rawfile.vector(vectors, name) for name in ("time", "v(a)", "v(x)", "i(vh)", "i(vl)")}
 
 
-def converts(wave):
+def converts(wave, vddh):
     ends = [(index + 1) * HALF - 10e-9 for index in range(4)]
     levels = np.interp(ends, wave["time"], wave["v(x)"])
-    low, high = 0.1 * VDDH, 0.9 * VDDH
+    low, high = 0.1 * vddh, 0.9 * vddh
     return bool(levels[0] <= low and levels[1] >= high and levels[2] <= low and levels[3] >= high)
 
 
@@ -90,11 +89,12 @@ def test_energy_and_delays_against_the_raw_waveforms(root, corners, tmp_path):
     wave = simulate(root, tmp_path, corner, corner.vdd)
     time = wave["time"]
 
-    power = -(VDDH * wave["i(vh)"] + corner.vdd * wave["i(vl)"])
+    vddh = corner.supply("VDDH")
+    power = -(vddh * wave["i(vh)"] + corner.vdd * wave["i(vl)"])
     energy_fj = waveform.integral(time, power, 4.9e-6, 14.9e-6) / 2 * 1e15
     assert energy_fj == pytest.approx(single(figures, "mirror_energy_fj"), rel=0.005)
 
-    half_in, half_out = corner.vdd / 2, VDDH / 2
+    half_in, half_out = corner.vdd / 2, vddh / 2
     for rising, name in ((True, "mirror_rise_ns"), (False, "mirror_fall_ns")):
         start = HALF if rising else 2 * HALF
         trigger = waveform.crossing(time, wave["v(a)"], half_in, rising, after=start - 1e-9)
@@ -109,8 +109,9 @@ def test_lowest_vddl_against_separate_runs(root, corners, tmp_path, corner_name)
     lowest = single(figures, "mirror_vddl_min_v")
     assert single(figures, "convert_below_v") == pytest.approx(lowest - 0.01)
 
-    assert converts(simulate(root, tmp_path / "at", corner, lowest))
-    assert not converts(simulate(root, tmp_path / "below", corner, round(lowest - 0.01, 3)))
+    vddh = corner.supply("VDDH")
+    assert converts(simulate(root, tmp_path / "at", corner, lowest), vddh)
+    assert not converts(simulate(root, tmp_path / "below", corner, round(lowest - 0.01, 3)), vddh)
 
 
 # BENCH LOGIC ON STUB CELLS
