@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from cells.shift_mirror import circuit, sizing
@@ -5,6 +7,9 @@ from cells.shift_mirror import circuit, sizing
 Run = sizing.Run
 SizingError = sizing.SizingError
 
+CASES = Path(__file__).parent / "cases"
+TYP, SLOW = "typ_0p60V_25C", "slow_0p54V_m40C"
+VDDH = {TYP: 1.2, SLOW: 1.08}
 LOW, HIGH = 0.0, 1.2
 GOOD_X = (LOW, HIGH, LOW, HIGH)
 
@@ -33,7 +38,24 @@ def result_line(vddl, rise="2e-09", fall="3e-09", skip=None, extra=""):
     ((HIGH, LOW, HIGH, LOW), False),
 ])
 def test_conversion_needs_every_half_period_near_its_rail(x, converts):
-    assert make_run(300, x=x).converts() is converts
+    assert make_run(300, x=x).converts(1.2) is converts
+
+
+@pytest.mark.parametrize("x, converts", [
+    ((0.107, 0.973, 0.107, 0.973), True),
+    ((0.109, 1.08, LOW, 1.08), False),
+    ((LOW, 1.08, LOW, 0.971), False),
+])
+def test_conversion_rails_follow_the_given_vddh(x, converts):
+    assert make_run(300, x=x).converts(1.08) is converts
+
+
+@pytest.mark.parametrize("corner, converts", [(TYP, False), (SLOW, True)])
+def test_sweep_judges_levels_against_its_corner_vddh(corner, converts):
+    result = sizing.Sweep(corner, VDDH[corner])
+    result.runs[300] = make_run(300, x=(LOW, 1.0, LOW, 1.0))
+    assert (result.lowest() == 300) is converts
+    assert (" 0.30  yes " in sizing.format_sweep(result)) is converts
 
 
 @pytest.mark.parametrize("idd", [(0, 0, 3e-9, 1e-9), (0, 0, 1e-9, 3e-9)])
@@ -49,7 +71,7 @@ def test_delay_is_the_slower_edge_in_both_orders():
 
 # SWEEP
 def sweep_of(levels_mv, failing=()):
-    result = sizing.Sweep("slow_0p54V_m40C")
+    result = sizing.Sweep(SLOW, VDDH[SLOW])
     for vddl in levels_mv:
         x = (LOW, LOW, LOW, LOW) if vddl in failing else GOOD_X
         result.runs[vddl] = make_run(vddl, x=x)
@@ -74,24 +96,25 @@ def test_no_lowest_when_the_corner_level_fails():
 
 @pytest.mark.parametrize("threshold_mv", [50, 60, 280, 530, 540])
 def test_search_finds_the_threshold_and_runs_just_below(monkeypatch, threshold_mv):
-    def fake(folder, library, sizes, corner, levels_mv, name):
+    def fake(folder, library, sizes, corner, vddh, levels_mv, name):
+        assert vddh == VDDH[SLOW]
         return {vddl: make_run(vddl, x=GOOD_X if vddl >= threshold_mv else (LOW,) * 4)
                 for vddl in levels_mv}
 
     monkeypatch.setattr(sizing, "simulate", fake)
-    result = sizing.sweep(None, None, circuit.SIZES, "slow_0p54V_m40C", "fake")
+    result = sizing.sweep(None, None, circuit.SIZES, SLOW, VDDH[SLOW], "fake")
     assert result.lowest() == threshold_mv
     below = threshold_mv - sizing.RESOLUTION_MV
     if below >= sizing.FLOOR_MV:
-        assert not result.runs[below].converts()
+        assert not result.runs[below].converts(VDDH[SLOW])
 
 
 def test_search_stops_when_the_corner_level_fails(monkeypatch):
-    def fake(folder, library, sizes, corner, levels_mv, name):
+    def fake(folder, library, sizes, corner, vddh, levels_mv, name):
         return {vddl: make_run(vddl, x=(LOW,) * 4) for vddl in levels_mv}
 
     monkeypatch.setattr(sizing, "simulate", fake)
-    result = sizing.sweep(None, None, circuit.SIZES, "slow_0p54V_m40C", "fake")
+    result = sizing.sweep(None, None, circuit.SIZES, SLOW, VDDH[SLOW], "fake")
     assert result.lowest() is None
     assert list(result.runs) == [540]
 
@@ -100,7 +123,7 @@ def test_search_stops_when_the_corner_level_fails(monkeypatch):
 def test_parses_a_result_line():
     runs = sizing.parse_runs(result_line(0.3), [300])
     run = runs[300]
-    assert run.converts()
+    assert run.converts(1.2)
     assert run.rise_delay == 2e-9 and run.fall_delay == 3e-9
     assert run.idd[0] == pytest.approx(1.01e-10)
 
@@ -138,12 +161,19 @@ def test_unexpected_level_fails():
 
 
 # CHOICE
+def per_corner(value):
+    return value if isinstance(value, dict) else {TYP: value, SLOW: value}
+
+
 def candidate(label, slow_mv=300, typ_mv=140, standby=1e-9, delay=5e-9, sizes=None):
+    """standby and delay are one value for both corners or a dict by corner."""
     chosen = sizing.Candidate(label, sizes or dict(circuit.SIZES))
-    for corner, lowest in (("typ_0p60V_25C", typ_mv), ("slow_0p54V_m40C", slow_mv)):
+    standby, delay = per_corner(standby), per_corner(delay)
+    for corner, lowest in ((TYP, typ_mv), (SLOW, slow_mv)):
         top = round(sizing.CORNERS[corner][2] * 1000)
-        result = sizing.Sweep(corner)
-        result.runs[top] = make_run(top, idd=(0, 0, standby, standby), rise=delay, fall=delay)
+        result = sizing.Sweep(corner, VDDH[corner])
+        result.runs[top] = make_run(top, idd=(0, 0, standby[corner], standby[corner]),
+                                    rise=delay[corner], fall=delay[corner])
         if lowest is not None and lowest != top:
             result.runs[lowest] = make_run(lowest)
         chosen.sweeps[corner] = result
@@ -162,6 +192,35 @@ def test_a_value_just_past_a_limit_is_a_problem(changes, problem):
 
 def test_values_at_the_limits_pass():
     assert candidate("c", slow_mv=400, typ_mv=250, standby=5e-9).problems() == []
+
+
+@pytest.mark.parametrize("worse", [TYP, SLOW])
+def test_standby_and_delay_are_the_worse_corner(worse):
+    better = SLOW if worse == TYP else TYP
+    chosen = candidate("c", standby={worse: 3e-9, better: 1e-9}, delay={worse: 7e-9, better: 2e-9})
+    assert chosen.standby() == 3e-9
+    assert chosen.delay() == 7e-9
+
+
+@pytest.mark.parametrize("missing", [TYP, SLOW])
+def test_no_delay_at_either_corner_is_no_delay(missing):
+    other = SLOW if missing == TYP else TYP
+    chosen = candidate("c", delay={missing: None, other: 2e-9})
+    assert chosen.delay() is None
+    assert "no delay at a corner VDDL" in chosen.problems()
+
+
+@pytest.mark.parametrize("worse", [TYP, SLOW])
+def test_standby_past_the_limit_at_one_corner_is_a_problem(worse):
+    better = SLOW if worse == TYP else TYP
+    chosen = candidate("c", standby={worse: 5.01e-9, better: 1e-9})
+    assert "standby 5.01 nA" in chosen.problems()
+
+
+@pytest.mark.parametrize("slow_mv, typ_mv", [(310, 140), (300, 160)])
+def test_stretch_needs_both_corners(slow_mv, typ_mv):
+    assert not candidate("c", slow_mv=slow_mv, typ_mv=typ_mv).stretch_met()
+    assert candidate("c", slow_mv=300, typ_mv=150).stretch_met()
 
 
 def test_gate_area_past_the_limit_is_a_problem():
@@ -196,6 +255,38 @@ def test_apply_keeps_the_unchanged_dimension():
     sizes = sizing.apply(circuit.SIZES, {"mp2": (3000, None)})
     assert sizes["mp2"] == (3000, circuit.SIZES["mp2"][1])
     assert circuit.SIZES["mp2"] != sizes["mp2"]
+
+
+# SUPPLIES
+def test_locked_corners_give_their_own_vddh():
+    assert sizing.supplies(sizing.LIMITS) == VDDH
+
+
+def test_deck_runs_at_the_given_vddh():
+    deck = sizing.write_deck("models.lib", "mos_ss", -40, 1.08, circuit.SIZES, [540], "title")
+    assert ".param vddl=0.6 vddh=1.08\n" in deck
+    assert "targ v(x) val=0.54 rise=1" in deck
+    assert "targ v(x) val=0.54 fall=1" in deck
+
+
+@pytest.mark.parametrize("case, message", [
+    ("sizing_slow_without_vddh.toml", "corner slow_0p54V_m40C gives no voltage for supply VDDH"),
+    ("sizing_vddh_not_a_number.toml", "vddh = 'high' is not a voltage"),
+    ("corner_without_vddh.toml", "no \\[\\[corner\\]\\] slow_0p54V_m40C"),
+    ("corner_without_temp.toml", "corner without name, process, vdd and temp"),
+    ("absent.toml", "absent.toml"),
+])
+def test_missing_or_garbled_vddh_fails(case, message):
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.supplies(CASES / case)
+
+
+def test_run_without_vddh_fails_before_any_simulation(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(sizing, "LIMITS", CASES / "sizing_slow_without_vddh.toml")
+    out = tmp_path / "sizing"
+    assert sizing.main(["--out", str(out)]) == 1
+    assert "no vddh in its params" in capsys.readouterr().err
+    assert not out.exists()
 
 
 # DEVICE SURVEY

@@ -5,9 +5,11 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from cells.shift_mirror import circuit
 from cells.shift_mirror.circuit import microns
+from keenlift.characterise import CharacteriseError, read_corners
 from keenlift.ngspice import (OPTIONS, SimulationError, kit_models, run_deck, run_folder,
                               sizing_arguments)
 
@@ -17,7 +19,7 @@ CORNERS = {
     "typ_0p60V_25C": ("mos_tt", 25, 0.60),
     "slow_0p54V_m40C": ("mos_ss", -40, 0.54),
 }
-VDDH = 1.2  # V
+LIMITS = Path("signoff/lift.limits.toml")  # VDDH of each corner
 LOAD = "5f"
 
 # STIMULUS
@@ -57,7 +59,7 @@ class Run:
     rise_delay: float  # s, or None where X never crossed
     fall_delay: float
 
-    def converts(self, vddh=VDDH):
+    def converts(self, vddh):
         for index, level in enumerate(self.x):
             high = index % 2 == 1
             if high and level < (1 - RAIL_SHARE) * vddh:
@@ -81,6 +83,7 @@ class Run:
 @dataclass
 class Sweep:
     corner: str
+    vddh: float  # V
     runs: dict = field(default_factory=dict)  # VDDL mV -> Run
 
     def lowest(self):
@@ -88,7 +91,7 @@ class Sweep:
         ordered = sorted(self.runs)
         lowest = None
         for vddl_mv in reversed(ordered):
-            if not self.runs[vddl_mv].converts():
+            if not self.runs[vddl_mv].converts(self.vddh):
                 break
             lowest = vddl_mv
         return lowest
@@ -102,6 +105,20 @@ class Sweep:
         return (max(below) if below else FLOOR_MV, lowest)
 
 
+# SUPPLIES
+
+def supplies(path):
+    """VDDH of each sizing corner, from the corner's params in the limits file."""
+    try:
+        corners = {corner.name: corner for corner in read_corners(path)}
+        missing = [name for name in CORNERS if name not in corners]
+        if missing:
+            raise SizingError(f"{path}: no [[corner]] {', '.join(missing)}")
+        return {name: corners[name].supply("VDDH") for name in CORNERS}
+    except CharacteriseError as error:
+        raise SizingError(str(error)) from None
+
+
 # DECK
 
 def stimulus():
@@ -113,7 +130,7 @@ def read_points():
     return [(index + 1) * HALF_PERIOD_US - SETTLE_US for index in range(HALF_PERIODS)]
 
 
-def write_deck(library, section, temperature, sizes, vddls_mv, title):
+def write_deck(library, section, temperature, vddh, sizes, vddls_mv, title):
     half = HALF_PERIOD_US
     stop = HALF_PERIODS * half
     reads = []
@@ -132,7 +149,7 @@ def write_deck(library, section, temperature, sizes, vddls_mv, title):
     return f"""* {title}
 .lib {library} {section}
 .temp {temperature}
-.param vddl=0.6 vddh={VDDH}
+.param vddl=0.6 vddh={vddh:g}
 .option {OPTIONS}
 {circuit.subcircuit(sizes)}
 vh vddh 0 {{vddh}}
@@ -149,8 +166,8 @@ foreach level {levels}
   tran 1n {stop}u
   let rise = {UNMEASURED}
   let fall = {UNMEASURED}
-  meas tran rise trig v(a) val=$level/2 rise=1 targ v(x) val={VDDH / 2} rise=1
-  meas tran fall trig v(a) val=$level/2 fall=1 targ v(x) val={VDDH / 2} fall=1
+  meas tran rise trig v(a) val=$level/2 rise=1 targ v(x) val={vddh / 2:g} rise=1
+  meas tran fall trig v(a) val=$level/2 fall=1 targ v(x) val={vddh / 2:g} fall=1
 {reads_text}
   echo "RESULT vddl=$level rise=$&rise fall=$&fall {fields}"
 end
@@ -233,10 +250,10 @@ def pdk_paths():
     return kit_models([section for section, _, _ in CORNERS.values()])
 
 
-def simulate(folder, library, sizes, corner, vddls_mv, name):
+def simulate(folder, library, sizes, corner, vddh, vddls_mv, name):
     section, temperature, _ = CORNERS[corner]
     title = f"{circuit.NAME} sizing run {name}, {corner}"
-    deck = write_deck(library, section, temperature, sizes, vddls_mv, title)
+    deck = write_deck(library, section, temperature, vddh, sizes, vddls_mv, title)
     output = run_deck(folder, name, deck)
     try:
         return parse_runs(output, vddls_mv)
@@ -244,12 +261,12 @@ def simulate(folder, library, sizes, corner, vddls_mv, name):
         raise SizingError(f"{name}: {error}, see {folder / (name + '.log')}") from None
 
 
-def sweep(folder, library, sizes, corner, label, points=()):
+def sweep(folder, library, sizes, corner, vddh, label, points=()):
     """The corner's VDDL and the given points, then bisection to the resolution and a run
     just below the result."""
     top = round(CORNERS[corner][2] * 1000)
-    result = Sweep(corner)
-    result.runs.update(simulate(folder, library, sizes, corner, sorted({top, *points}),
+    result = Sweep(corner, vddh)
+    result.runs.update(simulate(folder, library, sizes, corner, vddh, sorted({top, *points}),
                                 f"{label}_{corner}_sweep"))
     step = 0
     while True:
@@ -264,7 +281,7 @@ def sweep(folder, library, sizes, corner, label, points=()):
         else:
             middle = max((low + high) // 2 // RESOLUTION_MV * RESOLUTION_MV, low + RESOLUTION_MV)
         step += 1
-        result.runs.update(simulate(folder, library, sizes, corner, [middle],
+        result.runs.update(simulate(folder, library, sizes, corner, vddh, [middle],
                                     f"{label}_{corner}_bisect{step}"))
 
 
@@ -453,12 +470,12 @@ def best(candidates):
     return min(fitting, key=lambda candidate: candidate.rank())
 
 
-def evaluate(pool, folder, library, candidates, points=()):
+def evaluate(pool, folder, library, vddh, candidates, points=()):
     """Both corners of every candidate, one ngspice process a corner at a time."""
     def one(job):
         candidate, corner = job
         label = re.sub(r"[^a-z0-9]+", "_", candidate.label.lower())
-        return sweep(folder, library, candidate.sizes, corner, label, points)
+        return sweep(folder, library, candidate.sizes, corner, vddh[corner], label, points)
 
     jobs = [(candidate, corner) for candidate in candidates for corner in CORNERS]
     for (candidate, corner), result in zip(jobs, pool.map(one, jobs)):
@@ -496,7 +513,7 @@ def format_sweep(result):
         node_a = " ".join(f"{value:6.3f}" for value in run.node_a)
         node_b = " ".join(f"{value:6.3f}" for value in run.node_b)
         lines.append(
-            f"{vddl_mv / 1000:5.2f} {'yes' if run.converts() else 'no':>4} {node_a:>28} "
+            f"{vddl_mv / 1000:5.2f} {'yes' if run.converts(result.vddh) else 'no':>4} {node_a:>28} "
             f"{node_b:>28} {run.standby * 1e9:7.2f} {nanoseconds(run.rise_delay):>8} "
             f"{nanoseconds(run.fall_delay):>8}")
     return "\n".join(lines)
@@ -515,6 +532,7 @@ def main(argv=None):
                                  "build/sizing/shift_mirror", argv)
     start = time.monotonic()
     try:
+        vddh = supplies(LIMITS)
         library, spiceinit = pdk_paths()
         folder = run_folder(arguments.out, spiceinit, fresh=True)
 
@@ -522,18 +540,19 @@ def main(argv=None):
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
             surveys = dict(zip(CORNERS, pool.map(lambda corner: survey(folder, library, corner),
                                                  CORNERS)))
-            current = evaluate(pool, folder, library, [Candidate("start", dict(circuit.SIZES))])[0]
+            current = evaluate(pool, folder, library, vddh,
+                               [Candidate("start", dict(circuit.SIZES))])[0]
             tried.append(current)
             for round_number in range(1, ROUNDS + 1):
                 variants = [Candidate(f"r{round_number} {label}", apply(current.sizes, changes))
                             for label, changes in VARIANTS]
                 variants = [variant for variant in variants if variant.sizes != current.sizes]
-                tried += evaluate(pool, folder, library, variants)
+                tried += evaluate(pool, folder, library, vddh, variants)
                 chosen = best([current] + variants)
                 if chosen is current:
                     break
                 current = chosen
-            final = evaluate(pool, folder, library,
+            final = evaluate(pool, folder, library, vddh,
                              [Candidate(f"{current.label}, swept", current.sizes)], SWEEP_MV)[0]
             tried.append(final)
         runs = sum(len(candidate.sweeps[corner].runs) for candidate in tried for corner in CORNERS)
@@ -541,8 +560,9 @@ def main(argv=None):
         print(f"sizing: {error}", file=sys.stderr)
         return 1
 
+    levels = ", ".join(f"{vddh[corner]:g} V at {corner}" for corner in CORNERS)
     report = "\n\n".join([
-        f"{circuit.NAME} sizing, VDDH {VDDH} V, {LOAD}F on X, "
+        f"{circuit.NAME} sizing, VDDH {levels}, {LOAD}F on X, "
         f"{1 / (2 * HALF_PERIOD_US):g} MHz square wave on A",
         *(format_survey(corner, table) for corner, table in surveys.items()),
         format_candidates(tried),
