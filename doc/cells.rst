@@ -49,6 +49,12 @@ has no VDDL band, without breaking the kit's NWell rules. A one-site cell alone 
 0.24 um from the side edges. A shifter must keep its VDDH island 1.87 um, and its NMOS
 Activ 0.38 um, from a side edge that has no band.
 
+The pictures of this page are drawn from the GDS under ``build/gds`` by ``make pictures``.
+lift_shift_mirror_1 is shown below, and ``doc/shifter.rst`` describes its layout.
+
+.. image:: pictures/lift_shift_mirror_1.png
+   :alt: Layout of lift_shift_mirror_1
+
 Devices come from the kit's SG13_dev nmos and pmos PCells, one finger each, placed 0.51 um
 apart where two gates share a diffusion, so that their contact columns coincide. The
 engine flattens them and keeps Activ, GatPoly, Cont, Metal1, pSD and NWell. The PCells'
@@ -61,6 +67,9 @@ lift_inv_1
 The inverter is three sites wide (1.44 um, 4.84 um\ :sup:`2`). Its gate is contacted
 between the two diffusions, at the 0.72 um column on the 1.47 um track. Y is a strap on the
 1.20 um column that joins both drains and reaches the 1.05, 1.47 and 1.89 um tracks.
+
+.. image:: pictures/lift_inv_1.png
+   :alt: Layout of lift_inv_1
 
 .. list-table::
    :header-rows: 1
@@ -111,8 +120,9 @@ the row leaves for a contacted PMOS drain.
      - 0.999
 
 A second simulation, the flat deck ``benches/inv_fo4_check.sp`` with another input
-waveform, was run once with ngspice at 0.70/0.93 um and gave 434.7 ps falling and 434.4 ps
-rising, equal to the sizing run's figures.
+waveform, gives 434.7 ps falling and 434.4 ps rising at 0.70/0.93 um, equal to the sizing
+run's figures. It was run with ``ngspice -b`` at commit e6f043d, in a folder that holds the
+deck and the kit's ``.spiceinit``, with ``PDK=ihp-sg13g2``.
 
 Two sites (0.96 um) do not fit. A one-finger PCell has 0.81 um of Activ, and Act.b
 (0.21 um) across the abutment leaves 0.105 um on each side, so one gate needs 1.02 um.
@@ -166,12 +176,11 @@ energy_vs_kit, leakage_vs_kit).
      - 1.999 fJ
      - 0.0410 pW
 
-Our inverter takes 1.3% less energy and 12 to 19% less leakage, and is 2.9% (typ) and
-10.2% (slow) slower on its worse edge, the rise. The kit's wider PMOS (1.12 um against
-0.93 um) is the reason, and at the slow corner the PMOS is the weaker device. The delay
-row is missed and stays on the pending list. A second, separately written deck with a
-pulse source, a 0.5 ps step and its own crossing search in Python gave the same four
-delays at both corners to 0.1 ps.
+Worked out from the table, our inverter takes 1.3% (typ) and 1.5% (slow) less energy and
+12 to 19% less leakage. Its worse edge, the fall at typ and the rise at slow, is 2.9% (typ)
+and 10.2% (slow) slower than the kit cell's worse edge, which is the fall at both corners.
+The kit's wider PMOS (1.12 um against 0.93 um) is the main reason, and at the slow corner
+the PMOS is the weaker device. The delay row is missed and stays on the pending list.
 
 lift_tap
 --------
@@ -183,6 +192,9 @@ inside the band's top edge (NW.e). The pSD of the P+ tie stops 0.155 um inside t
 edges, because a neighbour's NMOS diffusion may lie 0.105 um from its edge, and its area
 must reach pSD.k (0.25 um\ :sup:`2`). One site is too narrow, because the N+ tie would
 have less than NW.e's 0.24 um of NWell around it. LEF gives the tap CLASS CORE WELLTAP.
+
+.. image:: pictures/lift_tap.png
+   :alt: Layout of lift_tap
 
 Liberty
 -------
@@ -211,13 +223,14 @@ value, which is also signoff's driver.
    * - Constraints (latch)
      - 0.12, 1, 9 ns on both axes
 
-At 0.6 V the cells are about 17 times slower than the kit's at 1.2 V, and the slow corner
-(ss, 0.54 V, -40 C) is another eleven times slower than typ, so the kit's slew index
-(0.019 to 2.5 ns) would not reach our edges. One grid still serves both corners, as in the
-kit. Its slews start below the fastest edge at typ (86 ps from lift_inv_1 into 0.5 fF) and
-end above the slowest edge at slow that the loads allow (18 ns from a drive-1 cell into
-32 fF), with a factor of about three between points. The loads start below one input
-(2.7 fF) and end at twelve inputs, which covers the block's nets. The largest index is the
+The kit's slew index (0.019 to 2.5 ns) is made for its cells at 1.2 V and would not reach
+our edges at 0.6 V, nor those of the slow corner (ss, 0.54 V, -40 C). One grid still
+serves both corners, as in the kit. Its slews start below the fastest edge at typ (86 ps
+from lift_inv_1 into 0.5 fF) and end above the slowest edge at slow that the loads allow
+(18 ns from lift_inv_1 into 32 fF), with a factor of about three between points. The loads
+start below one input (2.7 fF, A of lift_inv_1 at typ) and end at about twelve inputs,
+which covers the block's nets. These three figures are from the Liberty files that
+``python -m keenlift.characterise -j 8`` wrote at commit 2a68ca5. The largest index is the
 pin's max_transition or max_capacitance.
 
 .. list-table::
@@ -255,8 +268,8 @@ within 2% of the rail, or if ngspice reports an error or stops early. A point wi
 than eight simulator points on its 20 to 80% edge is run again for delay and slew alone,
 in a window that ends two output tails after the ramp, with eight times as many steps, and
 fails if it is still that coarse. Its energy and pin charge come from the whole window.
-The transient runs with ``trtol=1 reltol=1e-4 chgtol=1e-16``, because with the default
-charge tolerance the slew of a fast edge into 0.5 fF was 12% long.
+The transient runs with ``trtol=1 reltol=1e-4 chgtol=1e-16``, because the default charge
+tolerance loses charge on the femtofarad nodes of a fast edge.
 
 The pin capacitance and the energy are checked once against separate simulations in
 ``tests/test_characterised_figures.py``. At typ_0p60V_25C the capacitance of A is
@@ -265,8 +278,9 @@ output follows and the Miller share is present), and at slow_0p54V_m40C it is 2.
 against 2.573 fF. At the middle point of typ (1 ns, 4 fF) the rising output's
 rise_power plus the load's CV\ :sup:`2` is 2.3123 fJ against 2.3124 fJ from ngspice's own
 ``integ`` measure of the supply current in a separate deck, and fall_power is -0.0987 fJ
-against -0.0982 fJ. The test allows 5% of the rising edge's energy, which a swapped edge or
-a factor of two in the internal energy exceeds.
+against -0.0982 fJ. The test allows 5% of the rising edge's energy on both edges, which
+catches a factor of two in rise_power but not in fall_power, whose whole value is smaller
+than that tolerance.
 
 .. list-table:: Characterisation of lift_inv_1 and lift_tap at both corners, commit 2a68ca5
    :header-rows: 1
@@ -290,11 +304,17 @@ Level shifters
 Each signal pin belongs to one supply, the cell's first primary power pin unless
 ``pin_supplies`` in ``keenlift/library.py`` names another. lift_shift_mirror_1 has A on VDD
 and X on VDDH. Every supply other than VSS gets a source at the corner's voltage, VDDH from
-``params = {vddh = 1.20}``, and a corner without it stops the run before any simulation. An
-input is driven to its own supply, and the delay, slew and settling thresholds of each pin
-are shares of its own supply. The load's CV\ :sup:`2` is taken at the output's supply, the
-pin capacitance is the charge over the input's swing, and energy and leakage add up every
-source.
+the corner's ``params`` (1.20 V at typ, 1.08 V at slow, the kit's own slow supply), and a
+corner without it stops the run before any simulation. An input is driven to its own
+supply, and the delay, slew and settling thresholds of each pin are shares of its own
+supply. The pin capacitance is the charge over the input's swing.
+
+Energy and leakage are kept per power pin. Each supply's energy loses its own share of the
+final state's leakage, and the output's supply alone loses the load's CV\ :sup:`2`. The
+gate leakage of a high input is booked to the supply that the input swings to. A cell with
+one power pin gets one internal_power group and one leakage_power group per state, as
+before. A cell with more gets one group per power pin, each with its related_pg_pin, and
+cell_leakage_power is the largest state summed over the pins.
 
 .. list-table:: Liberty of a level shifter
    :header-rows: 1
@@ -304,14 +324,14 @@ source.
      - Value
    * - ``voltage_map (VDDH, 1.2)``
      - library
-     - the corner's vddh
+     - the corner's vddh, 1.08 in the slow file
    * - ``is_level_shifter``, ``level_shifter_type``
      - cell
      - true, LH
    * - ``input_voltage_range``, ``output_voltage_range``
      - cell, and the data pin or output
      - lowest and highest value of the pin's supply over the corners, 0.54 to 0.6 V and
-       1.2 to 1.2 V
+       1.08 to 1.2 V
    * - ``std_cell_main_rail``
      - pg_pin VDD
      - true, because the cell has two primary power pins and VDD is the row rail
@@ -321,40 +341,135 @@ source.
    * - ``related_power_pin``
      - A, X
      - VDD, VDDH (related_ground_pin VSS)
+   * - ``power_down_function``
+     - X
+     - "!VDD + !VDDH + VSS", because X is not A while either supply is off
+   * - ``internal_power``, ``leakage_power``
+     - X, cell
+     - one group per related_pg_pin, VDD and VDDH
+   * - ``dont_use``
+     - cell
+     - true, so that synthesis never maps a buffer onto a shifter
 
-The inverter's and the tap's groups do not change, and a library that holds a shifter only
-adds the VDDH voltage_map to the header. ``tests/test_shifter_delay.py`` characterises the
-shifter's schematic on a two by two grid at typ_0p60V_25C and compares the 1 ns, 4 fF point
-with a deck written by hand, to 1% for the delays and 3% for the slews.
+Every output of every cell carries a power_down_function over its cell's power and ground
+pins, "!VDD + VSS" on the row cells. The tap is dont_use and dont_touch. A library that
+holds a shifter adds the VDDH voltage_map to the header. ``tests/test_shifter_delay.py``
+characterises the shifter's schematic on a two by two grid at typ_0p60V_25C and compares
+the 1 ns, 4 fF point with a deck written by hand, to 1% for the delays and 3% for the
+slews.
 
-The shifter's tables below come from the characterisation in ``.ci/run`` on a fresh clone
-at commit 2821cfa (all three cells, ``-j 8``, 95 s), on the netlist that ``signoff extract``
-wrote from the layout. signoff's rebuilt check found them equal to the committed files. Some points of the shifter's tables were run again at the finer step, and no point
-failed to settle. Before the layout existed,
-a run with the schematic standing in for the extracted netlist showed that the inverter's
-and the tap's groups come out equal to the committed files, and that OpenSTA 3.1.0 and
-Yosys 0.69 read both libraries without a warning.
+The shifter's tables below come from ``make lib`` (``python -m keenlift.characterise -j 8``,
+62.6 s for all three cells) in ``.ci/run`` on a fresh clone at commit 8a4ad8b, on the
+netlist that ``signoff extract`` wrote from the layout. signoff's rebuilt check found them equal to the
+committed files. Some points of the shifter's tables were run again at the finer step, and
+no point failed to settle. OpenSTA 3.1.0 and Yosys 0.69 read both libraries in signoff's
+liberty check without a warning.
 
-.. list-table:: lift_shift_mirror_1, fastest and slowest table points, extracted
+.. list-table:: lift_shift_mirror_1, fastest and slowest table points, extracted, commit 8a4ad8b
    :header-rows: 1
 
    * - Corner
      - cell_rise
      - cell_fall
-     - Leakage, A low and high
+     - Leakage, A low and high (VDD plus VDDH)
    * - typ_0p60V_25C
      - 1.48 to 6.43 ns, 1.97 ns at 1 ns and 4 fF
      - 1.35 to 9.75 ns, 1.90 ns at 1 ns and 4 fF
-     - 745 pW, 388 pW
+     - 29.1 + 715.7 pW, 7.2 + 380.7 pW
    * - slow_0p54V_m40C
-     - 4.62 to 36.0 ns, 5.17 ns at 1 ns and 4 fF
-     - 3.52 to 21.3 ns, 4.10 ns at 1 ns and 4 fF
-     - 22.4 pW, 8.31 pW
+     - 16.9 to 134.5 ns, 17.2 ns at 1 ns and 4 fF
+     - 6.15 to 23.4 ns, 6.44 ns at 1 ns and 4 fF
+     - 0.29 + 11.17 pW, 0.30 + 4.50 pW
+
+With VDDH at 1.08 V the slow corner's rise is three to four times slower than it was at
+1.2 V (4.62 to 36.0 ns in the tables of commit 2821cfa). The slowest rise, 134.5 ns, is
+that of the 27 ns input edge, whose output starts only long after the input has settled.
+signoff's arcs check simulates that point after A fell 100 ns earlier, and then the output
+rises later still, so the point is on the pending list (``doc/shifter.rst``, Open points).
+
+The per-pin split is checked once in ``tests/test_shifter_energy.py`` against a separate
+deck with the stimulus of ``benches/convert.sp`` (a 100 kHz square wave with 1 ns edges on
+A, 5 fF on X) at the corner's VDDL. The Liberty's period energy is the rise_power and
+fall_power of each pin at 0.6 ns and 5 fF, interpolated in the tables, plus the load's
+CV\ :sup:`2` on VDDH and each pin's leakage over its half period. Per conversion (half a
+period) the sum is within 5%, and each pin within 10%.
+
+.. list-table:: Period energy by power pin, ``tests/test_shifter_energy.py`` on the tree of commit 8a4ad8b
+   :header-rows: 1
+
+   * - Corner
+     - VDD, Liberty
+     - VDD, deck
+     - VDDH, Liberty
+     - VDDH, deck
+   * - typ_0p60V_25C
+     - 2.25 fJ
+     - 2.24 fJ
+     - 79.2 fJ
+     - 80.1 fJ
+   * - slow_0p54V_m40C
+     - 1.60 fJ
+     - 1.66 fJ
+     - 178.4 fJ
+     - 210.2 fJ
+
+At typ the energy per conversion is 40.7 fJ from the Liberty against 41.2 fJ from the
+deck, and the convert bench reports the same 41.2 fJ. At slow the deck takes 15% more
+from VDDH than the Liberty gives, and the test case is a listed miss. Most of the gap is on
+the falling edge, and its cause is not explained yet (``doc/shifter.rst``, Open points).
+
+LEF
+---
+
+``keenlift/lef.py`` writes each cell's LEF from its GDS: size, site, symmetry, pins on
+their labelled Metal1 (VDDH on Metal2) and the rest of the metal as obstructions. Each
+signal pin also gets ANTENNAMODEL OXIDE1, as the kit's LEF has it. An input gets
+ANTENNAGATEAREA, the GatPoly over Activ of every gate on its net, and an output gets
+ANTENNADIFFAREA, the source and drain Activ on its net. The nets come from the drawn
+Activ, GatPoly, Cont, Metal1, Via1 and Metal2, and a signal pin that reaches no gate or no
+diffusion stops the writer.
+
+.. list-table:: Antenna areas in the LEF, and the hand calculation in ``tests/test_lef.py``
+   :header-rows: 1
+
+   * - Pin
+     - LEF
+     - Hand calculation
+   * - lift_inv_1 A, gate
+     - 0.2119 um\ :sup:`2`
+     - 0.13 x 0.70 + 0.13 x 0.93
+   * - lift_inv_1 Y, diffusion
+     - 0.5542 um\ :sup:`2`
+     - 0.34 x 0.70 + 0.34 x 0.93
+   * - lift_shift_mirror_1 A, gate
+     - 0.75 um\ :sup:`2`
+     - 0.30 x 0.50 (MN5) + 1.00 x 0.30 (MP6) + 1.00 x 0.30 (MN1)
+   * - lift_shift_mirror_1 X, diffusion
+     - 0.442 um\ :sup:`2`
+     - 0.34 x 0.50 (MN6) + 0.34 x 0.80 (MP7)
+
+Verilog models
+--------------
+
+``keenlift/verilog.py`` writes one gate-level model per cell from the typ Liberty file,
+with the function of each output and specify delays from the middle of its tables. A
+model is read with ``read_verilog -lib`` in synthesis, so that Yosys keeps the cell as a
+black box instead of flattening it (a shifter would become a wire). With
+``USE_POWER_PINS`` defined, the model has VDD and VSS ports, and VDDH on a shifter, and
+each output is x unless its power_down_function is false, that is while a supply is low,
+high-impedance or unknown. ``tests/test_verilog_sim.py`` runs the models in Icarus Verilog
+with each supply low, high, z and x in turn.
+
+``tests/test_synth_dont_use.py`` maps a design that needs a buffer with Yosys and ABC on
+the typ Liberty and finds no shifter in the result. ABC refuses a library of fewer than
+three cell classes, so the test adds larger stand-in cells to a copy of the Liberty. With
+dont_use taken off the shifter in that copy, the shifter is mapped as the buffer, so the
+test catches a missing dont_use.
 
 Sign-off
 --------
 
-.. list-table:: ``signoff run signoff/lift.toml`` in ``.ci/run`` on a fresh clone at commit 2821cfa
+.. list-table:: ``signoff run signoff/lift.toml`` in ``.ci/run`` on a fresh clone at commit 8a4ad8b
    :header-rows: 1
 
    * - Cell
@@ -376,6 +491,7 @@ Sign-off
      - 61.2864 um\ :sup:`2`
      - pass (abutment in the double-height rows)
      - pass
-     - pass at both corners
+     - logic and liberty pass at both corners; arcs pass at typ, and at slow fail at one
+       point (delay and slew of the rise from a 27 ns edge), which is pending
 
 The views' rebuilt check passes for the SPICE, LEF, Liberty and Verilog files.

@@ -163,6 +163,98 @@ Second review
        signoff drc and abutment of lift_inv_1, lift_tap and lift_shift_mirror_1 pass with the
        overhang.
 
+Review of the shifter's views
+-----------------------------
+
+After the shifter was drawn, its views and its figures outside its own benches were read
+again. The cases were run on the extracted netlist and the committed views. The figures in
+the failing cases are the review's and were not run again here, except where the last
+column names a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - Two shifters under a VDDH grid in OpenROAD: pdngen prints PDN-1041 and skips the
+       standard cell, so no via reaches either Metal2 bar. Routing VDDH as a signal stops
+       with DRT-0305, because a POWER net is not routable.
+     - blocker
+     - Shifters in a fixed column with their bars aligned. VDDH joins them by the smallest
+       drawn means, a Metal2 strap along the column or a via stack written by the block's
+       script, and the block's notes say which.
+     - signoff routed (DRC and LVS of the block). Not run yet: the routed block will run it.
+   * - 17
+     - With VDDL off and VDDH up, X sits at VDDH and the cell draws microamps, while the
+       Liberty said X = A and at most 745 pW. A power-aware tool saw no corruption.
+     - serious
+     - power_down_function "!VDD + !VDDH + VSS" on X, "!VDD + VSS" on every row cell's
+       output. The README and ``doc/shifter.rst`` say that X needs isolation while VDDL is
+       off.
+     - ``tests/test_views_liberty.py`` reads the committed Liberty files, and
+       ``tests/test_liberty_writer.py`` the writer's text. The static bench's VDDL-off rows
+       give 6.0 uA at typ and 14.0 uA at slow with X at VDDH (``signoff run`` in ``.ci/run`` on
+       a fresh clone at commit 8a4ad8b), and stay pending. The study's VDDL-off rows are not run yet: the
+       study will run them.
+   * - 18
+     - ABC read the typ Liberty and kept the shifter as a mappable buffer (function A,
+       61 um2). Only the tap was dont_use.
+     - serious
+     - Shifters, taps, ties and fill are dont_use.
+     - ``tests/test_synth_dont_use.py`` maps a design that needs a buffer with Yosys and ABC
+       and finds no shifter, and finds one with dont_use taken off. The tie and fill cells
+       are not drawn yet, and get dont_use with their cells.
+   * - 19
+     - VDDH was 1.2 V at both corners, so the Liberty's output range had zero width and the
+       slow tables did not bound a VDDH domain timed at the kit's slow supply (1.08 V).
+     - serious
+     - The slow corner's VDDH is 1.08 V, in the locked specification.
+     - signoff spec at slow_0p54V_m40C in ``.ci/run`` on a fresh clone at commit 8a4ad8b: lowest VDDL 0.29 V
+       (limit 0.40 V), standby 0.0431 nA (limit 5 nA). The Liberty's output range is 1.08 to
+       1.2 V. At 1.08 V the slow rise takes 17.7 ns and a conversion 105.9 fJ, against
+       5.06 ns and 54.4 fJ at 1.2 V, and one point of the slow arcs is pending
+       (``doc/shifter.rst``, Open points).
+   * - 20
+     - The LEF had no antenna data, so check_antennas after routing saw no gate area on A
+       (about 0.75 um2) and reported no violation.
+     - serious
+     - The LEF writer gives ANTENNAMODEL OXIDE1 with ANTENNAGATEAREA on inputs and
+       ANTENNADIFFAREA on outputs, measured from the layout.
+     - ``tests/test_lef.py`` compares lift_inv_1's A (0.2119 um2) and Y (0.5542 um2) and the
+       shifter's A (0.75 um2) and X (0.442 um2) with W x L and the contacted diffusion from
+       the device sizes, and fails on a missing layer. check_antennas in a routed block is
+       not run yet: the routed block will run it.
+   * - 21
+     - The Verilog models had no supply ports, so a power-aware testbench could not connect
+       VDDH, and a model read as an ordinary module let Yosys flatten the shifter into a
+       wire.
+     - serious
+     - Supply ports under USE_POWER_PINS, each output x unless its power_down_function is
+       false, and the docs say that models are read with read_verilog -lib.
+     - ``tests/test_verilog_sim.py`` runs the committed models in Icarus Verilog with every
+       supply low, high, z and x.
+   * - 22
+     - The lowest VDDL depends on the driver and the rate. With lift_inv_1 on VDDL driving A
+       and 10 fF on X it is 0.176, 0.263 and 0.359 V at tt and 0.351, 0.443 and 0.508 V at
+       ss, at 0.1, 1 and 10 MHz, against 0.136 and 0.285 V with an ideal ramp and 5 fF.
+     - serious
+     - The study states the driver, load and rate of every figure, sweeps the rate, and
+       drives A from a library cell.
+     - The study's tables. Not run yet: the study will run them.
+   * - 23
+     - At the slow corner a row cell drawn at L = 0.13 um is about twice as slow as one at
+       Ln 0.3 um and Lp 0.2 um of the same widths (FO4 on the schematic, 6.1 against
+       2.9 ns), and the lowest VDDL of a shifter driven from such a cell rises with it.
+     - serious
+     - Gate lengths of the row cells chosen by a sizing run at both corners.
+     - The inverter bench beside sg13g2_inv_1 at both corners. Not run yet with new gate
+       lengths: the resizing of lift_inv_1 and lift_nand2_1 will run it.
+
 Open questions
 --------------
 

@@ -39,3 +39,12 @@ def batch(folder, deck, name="check"):
     if re.search(r"error|aborted", output, re.IGNORECASE):
         pytest.fail(f"ngspice failed:\n{output[-2000:]}")
     return output
+
+
+def built_views(root, cell):
+    """The extracted netlist of a cell and the folder of built Liberty files."""
+    netlist = root / "build" / "extracted" / f"{cell}.spice"
+    libraries = root / "build" / "views" / "lib"
+    if not netlist.is_file() or not list(libraries.glob("*.lib")):
+        pytest.fail("extracted netlist or Liberty missing; run make first")
+    return netlist, libraries

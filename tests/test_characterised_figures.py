@@ -3,7 +3,7 @@ import pytest
 from keenlift.characterise import pdk_files, read_corners
 from keenlift.liberty_reader import read_liberty, read_table
 
-from conftest import batch
+from conftest import batch, built_views
 
 # Second simulations of the figures that signoff checks only to a factor of 1.35 or as a
 # sum of both edges. Each deck is written here by hand, apart from the characteriser.
@@ -13,11 +13,7 @@ CELL = "lift_inv_1"
 
 @pytest.fixture
 def built(root):
-    netlist = root / "build" / "extracted" / f"{CELL}.spice"
-    libraries = root / "build" / "views" / "lib"
-    if not netlist.is_file() or not list(libraries.glob("*.lib")):
-        pytest.fail("extracted netlist or Liberty missing; run make first")
-    return netlist, libraries
+    return built_views(root, CELL)
 
 
 def run_ngspice(folder, deck):

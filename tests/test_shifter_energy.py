@@ -4,7 +4,7 @@ import pytest
 from keenlift.characterise import pdk_files, read_corners
 from keenlift.liberty_reader import read_liberty, read_table
 
-from conftest import batch
+from conftest import batch, built_views
 
 # The Liberty's energy and leakage of the shifter, per power pin, against a second
 # simulation written here with the stimulus of benches/convert.sp at the corner's VDDL:
@@ -18,11 +18,7 @@ LOAD_FF = 5.0
 
 @pytest.fixture
 def built(root):
-    netlist = root / "build" / "extracted" / f"{CELL}.spice"
-    libraries = root / "build" / "views" / "lib"
-    if not netlist.is_file() or not list(libraries.glob("*.lib")):
-        pytest.fail("extracted netlist or Liberty missing; run make first")
-    return netlist, libraries
+    return built_views(root, CELL)
 
 
 def interpolate(table, slew_ns, load_pf):

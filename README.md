@@ -27,8 +27,9 @@ in `views/`.
 
 The other cells of release 1 (the rival shifter, nand2, nor2, buf, tie, latch and fill
 cells) and the routed block are not built yet. Each is a row of `signoff/pending`.
-`doc/cells.rst` describes the row template, the cells and their characterisation, and
-`doc/shifter.rst` the shifter's circuit, sizing, layout, benches and planted faults.
+`doc/cells.rst` describes the row template, the cells and their characterisation, with a
+picture of each cell that `make pictures` renders from its GDS, and `doc/shifter.rst` the
+shifter's circuit, sizing, layout, benches and planted faults.
 
 ## Using the library
 
@@ -77,7 +78,7 @@ The shifters need more care than the row cells:
   dont_touch, because every other cell runs from VDDL.
 - Shifters, taps, ties and fill are dont_use, so synthesis never maps logic onto them.
 - A shifter draws microamps while VDDL is off and VDDH is up: 6.0 uA at typ and 14.0 uA at
-  slow, with X at VDDH (`signoff run signoff/lift.toml` at commit RUNCOMMIT). The Liberty
+  slow, with X at VDDH (`signoff run signoff/lift.toml` in `.ci/run` on a fresh clone at commit 8a4ad8b). The Liberty
   marks X with power_down_function "!VDD + !VDDH + VSS", and X needs an isolation cell on
   the VDDH side while VDDL is off.
 
