@@ -106,9 +106,12 @@ Plan review
      - serious
      - Budgets per stage on 8 and 2 cores, 3 by 3 constraint tables, bisection for the
        lowest VDDL, stage times printed by CI.
-     - ``.ci/run`` prints each stage's time. Pinned to two cores (``taskset -c 0,1``) on a
-       fresh clone at commit fb35628 it took 35 s to install, 2 s to build and 21 s to test.
-       Characterisation, the block and the faults are not built yet, so their budgets have
+     - ``.ci/run`` prints each stage's time. On a fresh clone at commit 8a4ad8b, with
+       characterisation of three cells, the shifter's benches and both planted faults, it
+       took 48 s to install, 2 s for layout and extraction, 64 s to characterise, 2 s to
+       build and 143 s to test on 8 cores (4.3 min in all). Pinned to two cores
+       (``taskset -c 0,1``) at the same commit it took 63, 3, 96, 3 and 167 s (5.5 min).
+       The other cells and the block are not built yet, so their share of the budget has
        not been measured.
    * - 12
      - The input inverter's VDDL NWell piece inside a shifter has no tie, so its body is an
