@@ -49,6 +49,12 @@ has no VDDL band, without breaking the kit's NWell rules. A one-site cell alone 
 0.24 um from the side edges. A shifter must keep its VDDH island 1.87 um, and its NMOS
 Activ 0.38 um, from a side edge that has no band.
 
+Ties follow the same wells. A VDD or VDDH tie lies 0.24 um inside an NWell of its net
+(NW.e), and a substrate tie keeps 0.24 um from every NWell, the neighbours' overhangs
+included (NW.f). A tie's Activ is at least 0.30 um each way, so that its contact keeps
+Cnt.c. Gate poly ends 0.18 um past Activ and must stay 0.09 um, half of Gat.b, inside the
+cell, so that two abutted cells keep the poly spacing.
+
 The pictures of this page are drawn from the GDS under ``build/gds`` by ``make pictures``.
 lift_shift_mirror_1 is shown below, and ``doc/shifter.rst`` describes its layout.
 
@@ -142,6 +148,15 @@ one fall, and holds the load's share. Leakage is the supply power, the mean of t
 input states. The ratios are stretch rows of ``signoff/lift.toml`` (delay_vs_kit,
 energy_vs_kit, leakage_vs_kit).
 
+``tests/test_inv_compare.py`` runs the bench's deck in CI on the extracted lift_inv_1 and
+the kit's schematic netlist of sg13g2_inv_1, where signoff uses its own extraction of the
+kit's layout. It checks both cells' energy against the supply integral of a separate deck
+(2%), their leakage against a DC operating point (1%), and lift_inv_1's leakage against
+the mean of the Liberty's two states (5%). The Liberty gives 9.77 pW against the bench's
+9.66 pW at typ, because it books the gate leakage of the high input to VDD. Stand-in cells
+with known edge delays check that delay_ratio takes each cell's worse edge, in all four
+orders.
+
 .. list-table:: ``signoff run signoff/lift.toml --only spec`` (bench inv) at commit 2a68ca5
    :header-rows: 1
 
@@ -179,8 +194,11 @@ energy_vs_kit, leakage_vs_kit).
 Worked out from the table, our inverter takes 1.3% (typ) and 1.5% (slow) less energy and
 12 to 19% less leakage. Its worse edge, the fall at typ and the rise at slow, is 2.9% (typ)
 and 10.2% (slow) slower than the kit cell's worse edge, which is the fall at both corners.
-The kit's wider PMOS (1.12 um against 0.93 um) is the main reason, and at the slow corner
-the PMOS is the weaker device. The delay row is missed and stays on the pending list.
+At typ the ratio therefore sets fall against fall, and the kit's wider PMOS (1.12 um
+against 0.93 um) does not explain it. Our NMOS is 0.70 um against the kit's 0.74 um, but we
+have not separated that from the wiring of the two layouts. At slow our rise is the worse
+edge, 22% slower than the kit's rise, and there the narrower PMOS is the likely cause. The
+delay row is missed and stays on the pending list.
 
 lift_tap
 --------
@@ -252,7 +270,7 @@ pin's max_transition or max_capacitance.
        gate-drain capacitance, so fall_power can be slightly negative.
    * - Pin capacitance
      - charge drawn from the input source over the whole edge, over the swing, at the
-       middle table point, the larger over side states
+       middle table point, the largest over all side states, not only the slowest one
    * - Leakage
      - DC power of every source in each input state, the gate leakage of high inputs
        included. cell_leakage_power is the largest state.
@@ -278,9 +296,9 @@ output follows and the Miller share is present), and at slow_0p54V_m40C it is 2.
 against 2.573 fF. At the middle point of typ (1 ns, 4 fF) the rising output's
 rise_power plus the load's CV\ :sup:`2` is 2.3123 fJ against 2.3124 fJ from ngspice's own
 ``integ`` measure of the supply current in a separate deck, and fall_power is -0.0987 fJ
-against -0.0982 fJ. The test allows 5% of the rising edge's energy on both edges, which
-catches a factor of two in rise_power but not in fall_power, whose whole value is smaller
-than that tolerance.
+against -0.0982 fJ. The test holds each edge to 5% of its own value, so a factor of two or
+a change of sign in either rise_power or fall_power fails it. Doubling, zeroing and
+negating lift_inv_1's fall_power in a copy of the typ Liberty each failed the test.
 
 .. list-table:: Characterisation of lift_inv_1 and lift_tap at both corners, commit 2a68ca5
    :header-rows: 1

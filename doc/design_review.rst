@@ -162,7 +162,8 @@ Second review
      - Kit DRC (run_drc.py, no density) on a one-site cell drawn by
        ``tests/cases/nwell_edge_probe.py``: NW.a fails with no overhang and passes with
        0.07 um. A four-site cell with two parallel PMOS fingers showed no NW rule in either
-       case. ``tests/test_stick.py`` covers the PMOS side limit and the shifter's margins.
+       case. ``tests/test_stick.py`` has a case just inside and one just outside each limit of the
+       engine, among them the PMOS side limit and all four margins of the shifter's island.
        signoff drc and abutment of lift_inv_1, lift_tap and lift_shift_mirror_1 pass with the
        overhang.
 

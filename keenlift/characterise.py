@@ -676,9 +676,10 @@ def assemble(corner, corners, cells, runs, measured, leakage, lef):
                 timing = liberty.TimingView(arc.related, arc.sense, SLEW_INDEX_NS,
                                             tuple(load * 1e-3 for load in loads))
                 for input_rises in (True, False):
-                    chosen = slowest([measured[run] for run in runs
-                                      if run.cell == cell and run.corner == corner
-                                      and run.arc == arc and run.input_rises == input_rises])
+                    tables = [measured[run] for run in runs
+                              if run.cell == cell and run.corner == corner
+                              and run.arc == arc and run.input_rises == input_rises]
+                    chosen = slowest(tables)
                     edge = arc.output_edge(input_rises)
                     timing.tables[f"cell_{edge}"] = [[point.delay * 1e9 for point in row] for row in chosen]
                     timing.tables[f"{edge}_transition"] = [[point.transition * 1e9 for point in row]
@@ -688,9 +689,12 @@ def assemble(corner, corners, cells, runs, measured, leakage, lef):
                     for supply in spec.power_pins() if split else ():
                         timing.supply_energy.setdefault(supply, {})[f"{edge}_power"] = [
                             [point.supply_energy[supply] * 1e12 for point in row] for row in chosen]
-                    middle = chosen[len(chosen) // 2][len(chosen[0]) // 2]
-                    charges[arc.related]["rise" if input_rises else "fall"].append(
-                        abs(middle.input_charge))
+
+                    # The pin charge is the largest over side states, not that of the slowest
+                    # state, because another state can load the input more.
+                    row, column = len(chosen) // 2, len(chosen[0]) // 2
+                    charges[arc.related]["rise" if input_rises else "fall"].extend(
+                        abs(table[row][column].input_charge) for table in tables)
                 pin_view.timing.append(timing)
             view.pins.append(pin_view)
 

@@ -167,9 +167,15 @@ def build(stick, out_dir):
         if tie.net == "VSS":
             implant = (max(x1 - 0.12, 0.155), max(y1 - 0.12, 0.155),
                        min(x2 + 0.12, width - 0.155), min(y2 + 0.12, height - 0.155))
-            if implant[0] > x1 - 0.03 or implant[1] > y1 - 0.03 or \
-                    (implant[2] - implant[0]) * (implant[3] - implant[1]) < 0.25:
-                raise StickError(f"{stick.name}: substrate tie {tie.rect} leaves no room for its pSD")
+
+            # compared in nm, because the sums above land off the grid in floating point
+            left, bottom, right, top = (round(value / template.DBU) for value in implant)
+            a1, b1, a2, b2 = (round(value / template.DBU) for value in tie.rect)
+            if left > a1 - 30 or bottom > b1 - 30 or right < a2 + 30 or top < b2 + 30:
+                raise StickError(f"{stick.name}: substrate tie {tie.rect} leaves no room for pSD.c1 (0.03 um) "
+                                 "inside the cell's pSD margin (0.155 um, half of pSD.b)")
+            if (right - left) * (top - bottom) < 250000:
+                raise StickError(f"{stick.name}: pSD of substrate tie {tie.rect} is smaller than pSD.k (0.25 um2)")
             add(template.PSD, implant)
 
     # WELLS AND IMPLANTS
@@ -179,8 +185,7 @@ def build(stick, out_dir):
         for box in stick.implants:
             add(template.PSD, box)
     else:
-        add(template.NWELL, (-template.NWELL_SIDE_OVERHANG, template.NWELL_BOTTOM,
-                             width + template.NWELL_SIDE_OVERHANG, height))
+        add(template.NWELL, stick.band)
         if any(strip.kind == "pmos" for strip in stick.strips):
             add(template.PSD, (0, template.NWELL_BOTTOM, width, height))
 

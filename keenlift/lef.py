@@ -1,4 +1,6 @@
 import argparse
+import math
+import numbers
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -66,7 +68,11 @@ class Label:
 
 def to_nm(value, dbu, what):
     """Convert a database coordinate to integer nanometres on the kit grid."""
+    if not isinstance(value, numbers.Real) or not isinstance(dbu, numbers.Real):
+        raise LefError(f"{what}: coordinate {value!r} at database unit {dbu!r} is not a number")
     micron = value * dbu
+    if not dbu > 0 or not math.isfinite(micron):
+        raise LefError(f"{what}: coordinate {value!r} at database unit {dbu!r} is not a finite length")
     if abs(round(micron / template.DBU) * template.DBU - micron) > 1e-9:
         raise LefError(f"{what}: coordinate {micron:.6g} um is off the {template.DBU} um grid")
     return round(micron * 1000)
@@ -116,14 +122,18 @@ def cell_size(layout, cell):
     if boundary.is_empty():
         raise LefError(f"{cell.name}: no prBoundary (189/4) shape")
     polygons = list(boundary.each())
-    if len(polygons) != 1 or not polygons[0].is_box():
-        raise LefError(f"{cell.name}: prBoundary must be exactly one rectangle")
+    if len(polygons) != 1:
+        raise LefError(f"{cell.name}: {len(polygons)} prBoundary shapes, expected exactly one rectangle")
+    if not polygons[0].is_box():
+        raise LefError(f"{cell.name}: prBoundary is not a rectangle")
 
     box = polygons[0].bbox()
-    if box.left != 0 or box.bottom != 0:
-        raise LefError(f"{cell.name}: prBoundary must start at the origin, found {where(box.p1, layout.dbu)}")
-    width = to_nm(box.right, layout.dbu, cell.name)
-    height = to_nm(box.top, layout.dbu, cell.name)
+    left, bottom, width, height = (to_nm(value, layout.dbu, f"{cell.name} prBoundary")
+                                   for value in (box.left, box.bottom, box.right, box.top))
+    if left or bottom:
+        raise LefError(f"{cell.name}: prBoundary must start at the origin, found ({um(left)}, {um(bottom)})")
+    if width <= 0 or height <= 0:
+        raise LefError(f"{cell.name}: prBoundary {um(width)} x {um(height)} has no area")
 
     site_width = round(template.SITE_WIDTH * 1000)
     row_height = round(template.ROW_HEIGHT * 1000)
@@ -273,7 +283,11 @@ def cell_abstract(gds_path, cell_name, directions, *, cell_class="CORE", symmetr
     dbu = layout.dbu
     width, height = cell_size(layout, cell)
 
+    if not directions:
+        raise LefError(f"{cell_name}: the pin list is empty")
     for name, direction in directions.items():
+        if not isinstance(name, str) or not name or any(character.isspace() for character in name):
+            raise LefError(f"{cell_name}: pin name {name!r} is empty or contains white space")
         if direction not in DIRECTIONS:
             raise LefError(f"{cell_name}: pin {name} has direction {direction}, expected one of {', '.join(DIRECTIONS)}")
 
@@ -286,6 +300,8 @@ def cell_abstract(gds_path, cell_name, directions, *, cell_class="CORE", symmetr
         metal_name = METAL_NAMES[metal]
         if not drawing[metal].non_rectilinear().is_empty():
             raise LefError(f"{cell_name}: {metal_name} has non-Manhattan shapes, which RECT cannot describe")
+        if not pin_shapes[metal].non_rectilinear().is_empty():
+            raise LefError(f"{cell_name}: {metal_name} pin layer has non-Manhattan shapes, which RECT cannot describe")
         stray = pin_shapes[metal] - drawing[metal]
         if not stray.is_empty():
             raise LefError(
@@ -323,7 +339,7 @@ def cell_abstract(gds_path, cell_name, directions, *, cell_class="CORE", symmetr
     for (metal, number), name in owner.items():
         shapes = pin_shapes[metal] & kdb.Region(nets[metal][number])
         claimed[metal] += shapes
-        ports.setdefault(name, []).append(Port(METAL_NAMES[metal], rectangles(shapes, dbu, cell_name)))
+        ports.setdefault(name, []).append(Port(METAL_NAMES[metal], rectangles(shapes, dbu, f"{cell_name} pin {name}")))
 
     for metal in PIN_LAYERS:
         orphan = pin_shapes[metal] - claimed[metal]
@@ -350,7 +366,7 @@ def cell_abstract(gds_path, cell_name, directions, *, cell_class="CORE", symmetr
     # obstructions
     obstructions = []
     for metal in PIN_LAYERS:
-        rects = rectangles(drawing[metal] - claimed[metal], dbu, cell_name)
+        rects = rectangles(drawing[metal] - claimed[metal], dbu, f"{cell_name} {METAL_NAMES[metal]} obstruction")
         if rects:
             obstructions.append(Port(METAL_NAMES[metal], rects))
 
@@ -431,7 +447,7 @@ def write_cell(path, abstract):
 def parse_pins(text):
     directions = {}
     for item in text.split(","):
-        name, colon, direction = item.strip().partition(":")
+        name, colon, direction = (part.strip() for part in item.partition(":"))
         if not colon or not name or not direction:
             raise LefError(f"bad pin entry '{item}', expected NAME:DIRECTION")
         if name in directions:

@@ -110,6 +110,12 @@ class Stick:
     def height(self):
         return round(self.rows * template.ROW_HEIGHT, 3)
 
+    @property
+    def band(self):
+        """NWell band that the template draws in a row cell."""
+        overhang = template.NWELL_SIDE_OVERHANG
+        return (-overhang, template.NWELL_BOTTOM, round(self.width + overhang, 3), self.height)
+
     def rails(self, net):
         """Heights of the rails of a net."""
         heights = template.rail_heights(self.rows)
@@ -183,6 +189,7 @@ def check(stick):
     if stick.rows not in (1, 2):
         raise StickError(f"{stick.name}: rows must be 1 or 2, got {stick.rows!r}")
     width, height = stick.width, stick.height
+    cell = (0.0, 0.0, width, height)
     nwell = template.NWELL_BOTTOM
 
     # WELLS
@@ -202,9 +209,12 @@ def check(stick):
     for well in stick.wells:
         if well.net == "VDDH":
             x1, y1, x2, y2 = well.box
-            if x1 < 1.87 - 1e-9 or x2 > width - 1.87 + 1e-9 or y1 < 0.94 - 1e-9 or y2 > height - 0.94 + 1e-9:
-                raise StickError(f"{stick.name}: island {well.box} must keep 1.87 um from the side edges "
-                                 f"and 0.94 um from the top and bottom edges")
+            if x1 < 1.87 - 1e-9 or x2 > width - 1.87 + 1e-9:
+                raise StickError(f"{stick.name}: island {well.box} lies within 1.87 um of a side edge "
+                                 f"(NW.b1 to a neighbour's band)")
+            if y1 < 0.94 - 1e-9 or y2 > height - 0.94 + 1e-9:
+                raise StickError(f"{stick.name}: island {well.box} lies within 0.94 um of the top or bottom edge "
+                                 f"(NW.b1 to a stacked island)")
 
     # DEVICES
     for index, strip in enumerate(stick.strips):
@@ -219,24 +229,30 @@ def check(stick):
             raise StickError(f"{what}: nets must alternate diffusion and gate, starting and ending on diffusion")
         for net in strip.nets:
             _net(net, what)
-        if strip.w < 0.15 or strip.l < 0.13:
-            raise StickError(f"{what}: w {strip.w} or l {strip.l} below the device minimum")
+        if strip.w < 0.15:
+            raise StickError(f"{what}: w {strip.w} um is below the device minimum of Act.a (0.15 um)")
+        if strip.l < 0.13:
+            raise StickError(f"{what}: l {strip.l} um is below the device minimum of Gat.a (0.13 um)")
         if strip.rotated and not stick.wells:
             raise StickError(f"{what}: rotated devices are drawn in cells with well pieces only")
         box = activ_box(strip)
         if stick.wells:
             _placed_in_pieces(stick, strip, box, what)
-            continue
-        # The PCell draws NWell 0.31 um around a PMOS, which must stay inside the band's side overhang.
-        x1, y1, x2, y2 = box
-        if strip.kind == "nmos":
-            low, high, side = 0.105, nwell - 0.31, 0.105
         else:
-            low, high, side = nwell + 0.31, height - 0.30, round(0.31 - template.NWELL_SIDE_OVERHANG, 3)
-        if x1 < side - 1e-9 or x2 > width - side + 1e-9 or y1 < low - 1e-9 or y2 > high + 1e-9:
-            raise StickError(
-                f"{what}: {strip.kind} Activ ({x1}, {y1}, {x2}, {y2}) lies outside its row region "
-                f"x {side}..{width - side:.3f}, y {low:.3f}..{high:.3f}")
+            # The PCell draws NWell 0.31 um around a PMOS, which must stay inside the band's side overhang.
+            x1, y1, x2, y2 = box
+            if strip.kind == "nmos":
+                low, high, side = 0.105, nwell - 0.31, 0.105
+            else:
+                low, high, side = nwell + 0.31, height - 0.30, round(0.31 - template.NWELL_SIDE_OVERHANG, 3)
+            if x1 < side - 1e-9 or x2 > width - side + 1e-9 or y1 < low - 1e-9 or y2 > high + 1e-9:
+                raise StickError(
+                    f"{what}: {strip.kind} Activ ({x1}, {y1}, {x2}, {y2}) lies outside its row region "
+                    f"x {side}..{width - side:.3f}, y {low:.3f}..{high:.3f}")
+        poly = gate_poly_box(strip)
+        if not inside(poly, cell, 0.09):
+            raise StickError(f"{what}: GatPoly {poly} of the gates lies within 0.09 um of the cell edge "
+                             f"(half of Gat.b)")
 
     for index, contact in enumerate(stick.poly):
         what = f"{stick.name}: poly contact {index}"
@@ -244,27 +260,35 @@ def check(stick):
             raise StickError(f"{what}: not a PolyContact: {contact!r}")
         _net(contact.net, what)
         x, y = _number(contact.x, what), _number(contact.y, what)
-        if not (0.25 <= x <= width - 0.25 and 0.25 <= y <= height - 0.25):
-            raise StickError(f"{what}: ({x}, {y}) lies outside the cell")
+        if not inside((x, y, x, y), cell, 0.25):
+            raise StickError(f"{what}: ({x}, {y}) lies within 0.25 um of the cell edge")
 
+    # A row cell has the template's band, a cell with well pieces faces its neighbours' bands.
+    wells = stick.wells or [Well("VDD", stick.band)]
+    neighbours = neighbour_bands(stick) if stick.wells else []
     for index, tie in enumerate(stick.ties):
         what = f"{stick.name}: tie {index}"
         if not isinstance(tie, Tie) or tie.net not in TIE_NETS:
             raise StickError(f"{what}: a tie goes to one of {', '.join(TIE_NETS)}, got {tie!r}")
         x1, y1, x2, y2 = _box(tie.rect, what)
-        if x1 < 0.105 or x2 > width - 0.105 or y1 < 0.105 or y2 > height - 0.105:
-            raise StickError(f"{what}: Activ {tie.rect} lies outside the cell")
+        if not inside(tie.rect, cell, 0.105):
+            raise StickError(f"{what}: Activ {tie.rect} lies within 0.105 um of the cell edge (half of Act.b)")
+        if x2 - x1 < 0.30 - 1e-9 or y2 - y1 < 0.30 - 1e-9:
+            raise StickError(f"{what}: Activ {tie.rect} is narrower than 0.30 um and cannot hold its 0.16 um "
+                             f"contact with Cnt.c (0.07 um)")
         if tie.net == "VDDH" and tie.rail:
             raise StickError(f"{what}: VDDH has no rail to strap a tie to")
-        if stick.wells and tie.net != "VSS":
-            if not any(well.net == tie.net and inside(tie.rect, well.box, 0.24) for well in stick.wells):
-                raise StickError(f"{what}: a {tie.net} tie must lie 0.24 um inside a {tie.net} well piece")
-        if stick.wells and tie.net == "VSS":
-            if not all(apart(tie.rect, well.box, 0.24) for well in stick.wells):
-                raise StickError(f"{what}: a substrate tie must keep 0.24 um from every well piece")
+        if tie.net != "VSS":
+            if not any(well.net == tie.net and inside(tie.rect, well.box, 0.24) for well in wells):
+                raise StickError(f"{what}: a {tie.net} tie must lie 0.24 um inside an NWell of {tie.net} (NW.e)")
+            continue
+        for other in [well.box for well in wells] + neighbours:
+            if not apart(tie.rect, other, 0.24):
+                raise StickError(f"{what}: a substrate tie must keep 0.24 um from the NWell {other} (NW.f)")
 
     # METAL
     for group in ("straps", "pins", "metal2"):
+        side, rule = (0.105, "M2.b") if group == "metal2" else (0.09, "M1.b")
         shapes = getattr(stick, group)
         if not isinstance(shapes, dict):
             raise StickError(f"{stick.name}: {group} must map nets to boxes")
@@ -274,8 +298,11 @@ def check(stick):
                 raise StickError(f"{stick.name}: {group} of {net} must be a list of boxes")
             for box in boxes:
                 x1, y1, x2, y2 = _box(box, f"{stick.name}: {group} of {net}")
-                if x1 < 0.09 - 1e-9 or x2 > width - 0.09 + 1e-9 or y1 < 0 or y2 > height:
-                    raise StickError(f"{stick.name}: {group} box {box} of {net} reaches the cell edge")
+                if x1 < side - 1e-9 or x2 > width - side + 1e-9:
+                    raise StickError(f"{stick.name}: {group} box {box} of {net} lies within {side} um of a side "
+                                     f"edge (half of {rule})")
+                if y1 < 0 or y2 > height:
+                    raise StickError(f"{stick.name}: {group} box {box} of {net} lies outside the cell")
     for box in list(stick.poly_wires) + list(stick.implants):
         _box(box, f"{stick.name}: poly wire or implant")
     if not isinstance(stick.vias, dict):
@@ -290,11 +317,6 @@ def check(stick):
             if not any(inside((x - 0.145, y - 0.145, x + 0.145, y + 0.145), box) or
                        inside((x - 0.1, y - 0.145, x + 0.1, y + 0.145), box) for box in stick.metal2[net]):
                 raise StickError(f"{stick.name}: Via1 at ({x}, {y}) lies outside the Metal2 of {net}")
-    for net, boxes in stick.metal2.items():
-        for box in boxes:
-            x1, y1, x2, y2 = box
-            if x1 < 0.105 - 1e-9 or x2 > width - 0.105 + 1e-9:
-                raise StickError(f"{stick.name}: Metal2 {box} of {net} lies within 0.105 um of a side edge")
 
     for net, boxes in stick.pins.items():
         if net in ("VDD", "VSS"):
@@ -310,14 +332,30 @@ def _placed_in_pieces(stick, strip, box, what):
         if not any(inside(box, well.box, 0.31) for well in stick.wells):
             raise StickError(f"{what}: pmos Activ {box} lies less than 0.31 um inside every well piece")
         return
-    band = (template.NWELL_BOTTOM, height - template.NWELL_BOTTOM)
-    overhang = template.NWELL_SIDE_OVERHANG
-    neighbours = [(-overhang, band[0], overhang, band[1]), (width - overhang, band[0], width + overhang, band[1])]
     if not inside(box, (0.105, 0.105, width - 0.105, height - 0.105)):
         raise StickError(f"{what}: nmos Activ {box} lies outside the cell's 0.105 um margin")
-    for other in [well.box for well in stick.wells] + neighbours:
+    for other in [well.box for well in stick.wells] + neighbour_bands(stick):
         if not apart(box, other, 0.31):
             raise StickError(f"{what}: nmos Activ {box} lies within 0.31 um of the NWell {other}")
+
+
+def neighbour_bands(stick):
+    """Overhangs of the bands of row cells abutting either side edge of a cell with well pieces."""
+    width, height = stick.width, stick.height
+
+    # A single-row neighbour's band runs to the top of the row; a double row's bands meet
+    # at the shared VDD rail and end NWELL_BOTTOM below the top.
+    top = height if stick.rows == 1 else round(height - template.NWELL_BOTTOM, 3)
+    band = (template.NWELL_BOTTOM, top)
+    overhang = template.NWELL_SIDE_OVERHANG
+    return [(-overhang, band[0], overhang, band[1]),
+            (round(width - overhang, 3), band[0], round(width + overhang, 3), band[1])]
+
+
+def gate_poly_box(strip):
+    """GatPoly of the gates of a strip, with the PCell's end caps of 0.18 um past the channel."""
+    margin = (strip.span - strip.w) / 2  # a dogbone's channel is narrower than its Activ
+    return strip.box((strip.end, strip.length - strip.end), (margin - 0.18, strip.span - margin + 0.18))
 
 
 def column_box(strip, index):

@@ -1,9 +1,11 @@
+import itertools
 import stat
 
 import numpy as np
 import pytest
 
 from keenlift import characterise, logic
+from keenlift.library import Cell
 from keenlift.characterise import (CharacteriseError, Job, PointResult, largest_leakage, read_corners,
                                    run_job, slowest)
 
@@ -92,6 +94,23 @@ def test_probe_tail_reaches_the_settling_point():
     settling = characterise.settle_tail(probe_run(), probe_vectors(0.0))
     ramp_end = characterise.RAMP_START + characterise.full_ramp(characterise.SLEW_INDEX_NS[0] * 1e-9)
     assert settling.tail == pytest.approx(3e-7 - 0.006 / 6e6 - ramp_end, rel=0.01)
+    assert settling.output_tail == settling.tail
+
+
+def falling_probe(start):
+    """Y falls at 6 V/us from `start` and is within 1% of 0 V 99 ns later."""
+    time = np.linspace(0.0, 1e-6, 1001)
+    falling = np.clip(0.6 - (time - start) * 6e6, 0.0, 0.6)
+    return {"time": time, "v(y)": falling, "i(vsup_vdd)": np.zeros_like(time)}
+
+
+@pytest.mark.parametrize("late", ["probe_fast", "probe_slow"])
+def test_probe_tail_is_the_later_of_the_two_probes(late):
+    vectors = {name: falling_probe(5e-7 if name == late else 1e-7) for name in ("probe_fast", "probe_slow")}
+    settling = characterise.settle_tail(probe_run(), vectors)
+    slew = characterise.SLEW_INDEX_NS[0 if late == "probe_fast" else -1]
+    ramp_end = characterise.RAMP_START + characterise.full_ramp(slew * 1e-9)
+    assert settling.tail == pytest.approx(5e-7 + 0.594 / 6e6 - ramp_end, abs=2e-9)
     assert settling.output_tail == settling.tail
 
 
@@ -322,6 +341,19 @@ def fake_probes(excess, decay):
     return run
 
 
+@pytest.mark.parametrize("drifting", ["probe_fast", "probe_slow"])
+def test_energy_tail_is_the_longer_of_the_two_probes(drifting):
+    quiet = shifter_probe()["probe_fast"]
+    loud = shifter_probe(excess=100e-9)["probe_fast"]
+    vectors = {"probe_fast": loud if drifting == "probe_fast" else quiet,
+               "probe_slow": loud if drifting == "probe_slow" else quiet}
+    settling = characterise.settle_tail(shifter_run(), vectors)
+    slew = characterise.SLEW_INDEX_NS[0 if drifting == "probe_fast" else -1]
+    ramp_end = characterise.RAMP_START + characterise.full_ramp(slew * 1e-9)
+    assert settling.tail == pytest.approx(0.2e-6 + 4.869e-6 - ramp_end, abs=15e-9)
+    assert settling.output_tail < 10e-9
+
+
 def test_probe_window_doubles_until_the_energy_settles(monkeypatch, tmp_path, root):
     # The drift over a window's second half falls below 0.46 fJ once the window passes 11.5 us.
     monkeypatch.setattr(characterise, "run_job", fake_probes(100e-9, 1e-6))
@@ -332,3 +364,39 @@ def test_probe_window_doubles_until_the_energy_settles(monkeypatch, tmp_path, ro
     monkeypatch.setattr(characterise, "run_job", fake_probes(1e-9, None))
     with pytest.raises(characterise.Unsettled, match="drifts"):
         characterise.probe(shifter_run(), netlist, "models.lib", tmp_path, [], 0.0)
+
+
+# PIN CAPACITANCE OVER SIDE STATES
+# X = A&B | A&C has three side states for A. The slowest state sets the tables, and the
+# pin capacitance is the largest charge over all three, whichever state draws it.
+
+AO = "lift_test_ao"
+SIDE_STATES = (("B", 0), ("C", 1)), (("B", 1), ("C", 0)), (("B", 1), ("C", 1))
+
+
+@pytest.mark.parametrize("heavy", SIDE_STATES)
+def test_input_capacitance_is_the_largest_over_side_states(monkeypatch, tmp_path, heavy):
+    monkeypatch.setitem(characterise.CELLS, AO, Cell("test", {"A": "INPUT", "B": "INPUT", "C": "INPUT", "X": "OUTPUT"},
+                                                     {"X": "A&B | A&C"}))
+    (tmp_path / f"{AO}.lef").write_text("  SIZE 2.4 BY 3.78 ;\n")
+    runs = characterise.plan([AO], [TYP])
+    slow_state = SIDE_STATES[1]
+
+    def table(run):
+        delay = 2e-9 if run.side_state == slow_state else 1e-9
+        farads = 4e-15 if run.side_state == heavy else 2e-15
+        if run.arc.related != "A":
+            farads = 1e-15
+        return [[PointResult(delay, 1e-10, 1e-15, farads * 0.6, {"VDD": 1e-15}) for _ in range(7)]
+                for _ in range(7)]
+
+    measured = {run: table(run) for run in runs}
+    states = [(state, {"VDD": 1e-11}) for state in itertools.product((0, 1), repeat=3)]
+    library = characterise.assemble(TYP, [TYP], [AO], runs, measured, {(AO, TYP.name): states}, tmp_path)
+    pins = {pin.name: pin for pin in library.cells[0].pins}
+    assert pins["A"].rise_capacitance * 1e3 == pytest.approx(4.0)
+    assert pins["A"].fall_capacitance * 1e3 == pytest.approx(4.0)
+    assert pins["B"].rise_capacitance * 1e3 == pytest.approx(1.0)
+    delays = pins["X"].timing[0].tables["cell_rise"]
+    assert pins["X"].timing[0].related == "A"
+    assert delays[3][3] == pytest.approx(2.0)

@@ -90,6 +90,9 @@ echo "CHARGE $&fall_charge $&rise_charge"
     fall_fj = -fall_charge * corner.vdd * 1e15
     load_fj = load_pf * 1e3 * corner.vdd ** 2
 
-    # the rising edge charges the load, so its supply energy carries CV^2 on top
-    assert rise.entry(3, 3) * 1e3 + load_fj == pytest.approx(rise_fj, rel=0.05)
-    assert abs(fall.entry(3, 3) * 1e3 - fall_fj) < 0.05 * rise_fj
+    # The rising edge charges the load, so its supply energy carries CV^2 on top. Each edge
+    # is held to its own size, because the falling edge's internal energy is small and
+    # negative here, and a tolerance taken from the rising edge would let it double or
+    # change sign.
+    assert rise.entry(3, 3) * 1e3 == pytest.approx(rise_fj - load_fj, rel=0.05)
+    assert fall.entry(3, 3) * 1e3 == pytest.approx(fall_fj, rel=0.05)

@@ -205,6 +205,230 @@ def test_missing_cell(tmp_path):
         run_cli(tmp_path, Toy(), PINS, cell="lift_nand2_1")
 
 
+# SIZE AND BOUNDARY
+
+def boundary_toy(*boxes):
+    toy = Toy(boundary=False)
+    for box in boxes:
+        toy.box(template.PR_BOUNDARY, *box)
+    return toy
+
+
+def size_of(toy):
+    return lef.cell_size(toy.layout, toy.cell)
+
+
+@pytest.mark.parametrize("box, size", [((0, 0, 480, 3360), (480, 3360)), ((0, 0, 1920, 6720), (1920, 6720))])
+def test_size_in_whole_sites(box, size):
+    assert size_of(boundary_toy(box)) == size
+
+
+BOUNDARY_FAULTS = {
+    "width one grid over": ([(0, 0, 1441, 3360)], "size 1.441 x 3.36 is not a multiple of the 0.48 x 3.36 site"),
+    "width one grid under": ([(0, 0, 1439, 3360)], "size 1.439 x 3.36 is not a multiple"),
+    "height one grid over": ([(0, 0, 1440, 3361)], "size 1.44 x 3.361 is not a multiple"),
+    "height one grid under": ([(0, 0, 1440, 6719)], "size 1.44 x 6.719 is not a multiple"),
+    "no width": ([(0, 0, 0, 3360)], "prBoundary 0 x 3.36 has no area"),
+    "left edge off the origin": ([(480, 0, 1920, 3360)], "must start at the origin, found (0.48, 0)"),
+    "bottom edge off the origin": ([(0, -10, 1440, 3350)], "must start at the origin, found (0, -0.01)"),
+    "two boundaries": ([(0, 0, 1440, 3360), (0, 0, 480, 3360)], "2 prBoundary shapes, expected exactly one"),
+    "boundary drawn twice": ([(0, 0, 1440, 3360), (0, 0, 1440, 3360)], "2 prBoundary shapes"),
+    "boundary in two halves": ([(0, 0, 960, 3360), (960, 0, 1440, 3360)], "2 prBoundary shapes"),
+}
+
+
+@pytest.mark.parametrize("fault", BOUNDARY_FAULTS)
+def test_boundary_fault(tmp_path, fault):
+    boxes, message = BOUNDARY_FAULTS[fault]
+    with pytest.raises(lef.LefError, match=re.escape(message)):
+        run_cli(tmp_path, boundary_toy(*boxes), PINS)
+
+
+def test_boundary_that_is_not_a_rectangle(tmp_path):
+    toy = Toy(boundary=False)
+    corners = [(0, 0), (1440, 0), (1440, 3360), (480, 3360), (480, 1680), (0, 1680)]
+    toy.cell.shapes(toy.layout.layer(*template.PR_BOUNDARY)).insert(kdb.Polygon([kdb.Point(*xy) for xy in corners]))
+    with pytest.raises(lef.LefError, match="prBoundary is not a rectangle"):
+        run_cli(tmp_path, toy, PINS)
+
+
+# GRID
+
+def half_nm_toy(boundary=True):
+    """The toy with a 0.5 nm database unit, so a coordinate can fall between grid points."""
+    toy = Toy(boundary=boundary)
+    toy.layout.transform(kdb.ICplxTrans(2.0))
+    toy.layout.dbu = template.DBU / 2
+    return toy
+
+
+def test_finer_database_unit_on_grid(tmp_path):
+    (tmp_path / "fine").mkdir()
+    assert build(tmp_path / "fine", half_nm_toy()) == build(tmp_path, Toy())
+
+
+@pytest.mark.parametrize("value, dbu, expected", [(1440, 0.001, 1440), (2880, 0.0005, 1440), (-441, 0.001, -441)])
+def test_to_nm(value, dbu, expected):
+    assert lef.to_nm(value, dbu, "test") == expected
+
+
+@pytest.mark.parametrize("value, dbu, message", [
+    (1441, 0.0005, "test: coordinate 0.7205 um is off the 0.001 um grid"),
+    (-1441, 0.0005, "test: coordinate -0.7205 um is off the 0.001 um grid"),
+    (14401, 0.0001, "test: coordinate 1.4401 um is off the 0.001 um grid"),
+    (None, 0.001, "is not a number"),
+    ("1440", 0.001, "is not a number"),
+    (1440, None, "is not a number"),
+    (float("nan"), 0.001, "is not a finite length"),
+    (float("inf"), 0.001, "is not a finite length"),
+    (1440, 0.0, "is not a finite length"),
+    (1440, -0.001, "is not a finite length"),
+])
+def test_to_nm_fault(value, dbu, message):
+    with pytest.raises(lef.LefError, match=re.escape(message)):
+        lef.to_nm(value, dbu, "test")
+
+
+# Coordinates below are in 0.5 nm units.
+GRID_FAULTS = {
+    "boundary edge": (
+        (0, 0, 2881, 6720), None, "lift_toy_1 prBoundary: coordinate 1.4405 um is off the 0.001 um grid",
+    ),
+    "boundary origin": (
+        (1, 0, 2881, 6720), None, "lift_toy_1 prBoundary: coordinate 0.0005 um is off the 0.001 um grid",
+    ),
+    "pin edge": (
+        (0, 0, 2880, 6720),
+        lambda toy: toy.pin(None, 2400, 1200, 2401, 5600),
+        "lift_toy_1 pin Y: coordinate 1.2005 um is off the 0.001 um grid",
+    ),
+    "obstruction edge": (
+        (0, 0, 2880, 6720),
+        lambda toy: toy.box(template.METAL1, 2501, 1200, 2800, 2000),
+        "lift_toy_1 Metal1 obstruction: coordinate 1.2505 um is off the 0.001 um grid",
+    ),
+}
+
+
+@pytest.mark.parametrize("fault", GRID_FAULTS)
+def test_off_grid(tmp_path, fault):
+    boundary, change, message = GRID_FAULTS[fault]
+    toy = half_nm_toy(boundary=False)
+    toy.box(template.PR_BOUNDARY, *boundary)
+    if change:
+        change(toy)
+    with pytest.raises(lef.LefError, match=re.escape(message)):
+        run_cli(tmp_path, toy, PINS)
+
+
+# PIN AND METAL SHAPES
+
+def triangle(toy, layer, corners):
+    toy.cell.shapes(toy.layout.layer(*layer)).insert(kdb.Polygon([kdb.Point(*xy) for xy in corners]))
+
+
+def slanted_pin(toy):
+    toy.box(template.METAL1, 1200, 600, 1300, 1000)
+    triangle(toy, template.METAL1_PIN, [(1200, 600), (1300, 600), (1200, 700)])
+
+
+def test_rectilinear_metal_splits_into_rects(tmp_path):
+    toy = Toy()
+    toy.box(template.METAL1, 1250, 600, 1400, 1000)
+    toy.box(template.METAL1, 1250, 1000, 1300, 1400)
+    obstruction = block(build(tmp_path, toy), "  OBS", "  END")
+    assert "RECT 1.25 0.6 1.3 1.4 ;\n      RECT 1.3 0.6 1.4 1 ;" in obstruction
+
+
+SHAPE_FAULTS = {
+    "Metal1 pin off any metal": (
+        lambda toy: toy.box(template.METAL1_PIN, 600, 2800, 760, 3000),
+        PINS,
+        "Metal1 pin shape at (0.680, 2.900) is not on Metal1 drawing",
+    ),
+    "Metal1 pin one grid past its metal": (
+        lambda toy: toy.box(template.METAL1_PIN, 960, 600, 1201, 2800),
+        PINS,
+        "Metal1 pin shape at (1.200, 1.700) is not on Metal1 drawing",
+    ),
+    "Metal2 pin off any metal": (
+        lambda toy: toy.box(template.METAL2_PIN, 0, 2000, 1440, 2200),
+        PINS,
+        "Metal2 pin shape at (0.720, 2.100) is not on Metal2 drawing",
+    ),
+    "Metal2 pin without label": (
+        lambda toy: toy.pin(None, 0, 2000, 1440, 2200, metal=template.METAL2),
+        PINS,
+        "Metal2 pin shape at (0.720, 2.100) has no label",
+    ),
+    "slanted Metal1": (
+        lambda toy: triangle(toy, template.METAL1, [(600, 2700), (760, 2700), (760, 2860)]),
+        PINS,
+        "Metal1 has non-Manhattan shapes",
+    ),
+    "slanted Metal2": (
+        lambda toy: triangle(toy, template.METAL2, [(600, 2700), (760, 2700), (760, 2860)]),
+        PINS,
+        "Metal2 has non-Manhattan shapes",
+    ),
+    "slanted pin shape": (slanted_pin, PINS, "Metal1 pin layer has non-Manhattan shapes"),
+}
+
+
+@pytest.mark.parametrize("fault", SHAPE_FAULTS)
+def test_shape_fault(tmp_path, fault):
+    change, pins, message = SHAPE_FAULTS[fault]
+    with pytest.raises(lef.LefError, match=re.escape(message)):
+        run_cli(tmp_path, with_change(change), pins)
+
+
+# PIN LIST
+
+def run_pins(tmp_path, pin_list):
+    out = tmp_path / "out.lef"
+    try:
+        lef.main(["--gds", str(Toy().save(tmp_path)), "--cell", CELL, "--pins", pin_list, "--out", str(out)])
+    finally:
+        assert not out.exists()
+
+
+def test_pin_entries_are_trimmed_and_upper_cased():
+    assert lef.parse_pins(" A : input ,Y:Output") == {"A": "INPUT", "Y": "OUTPUT"}
+
+
+@pytest.mark.parametrize("pin_list", ["", " ", ","])
+def test_empty_pin_entry(pin_list):
+    with pytest.raises(lef.LefError, match="bad pin entry '.*', expected NAME:DIRECTION"):
+        lef.parse_pins(pin_list)
+
+
+@pytest.mark.parametrize("pin_list, message", [
+    ("A", "bad pin entry 'A', expected NAME:DIRECTION"),
+    (":INPUT", "bad pin entry ':INPUT'"),
+    ("A:", "bad pin entry 'A:'"),
+    ("A: ", "bad pin entry 'A: '"),
+    ("A:INPUT,,Y:OUTPUT", "bad pin entry ''"),
+    ("A:INPUT,Y:OUTPUT,A:OUTPUT", "pin A is listed twice"),
+    ("A:INPUT,Y:OUT,VDD:INOUT,VSS:INOUT", "pin Y has direction OUT, expected one of INPUT, OUTPUT, INOUT"),
+    ("A:IN:PUT,Y:OUTPUT,VDD:INOUT,VSS:INOUT", "pin A has direction IN:PUT"),
+    ("A B:INPUT,Y:OUTPUT,VDD:INOUT,VSS:INOUT", "pin name 'A B' is empty or contains white space"),
+])
+def test_bad_pin_list(tmp_path, pin_list, message):
+    with pytest.raises(lef.LefError, match=re.escape(message)):
+        run_pins(tmp_path, pin_list)
+
+
+@pytest.mark.parametrize("direction", ["OUT", "output", "", None])
+def test_bad_direction(tmp_path, direction):
+    with pytest.raises(lef.LefError, match=re.escape(f"pin Y has direction {direction}, expected one of")):
+        build(tmp_path, Toy(), {**PINS, "Y": direction})
+
+
+def test_empty_pin_list(tmp_path):
+    with pytest.raises(lef.LefError, match="the pin list is empty"):
+        build(tmp_path, Toy(), {})
+
+
 # ANTENNA AREAS
 
 def area(text, pin, statement):
@@ -324,6 +548,16 @@ def test_shifter_areas(tmp_path):
 
 def test_tap_has_no_antenna(tmp_path):
     assert "ANTENNA" not in built_lef(tmp_path, "lift_tap")
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_case_size_matches_built_cell(name):
+    # The characteriser tests read these stand-in LEFs for cell areas.
+    case = Path(__file__).parent / "cases" / "lef" / f"{name}.lef"
+    found = re.findall(r"^  SIZE (\S+) BY (\S+) ;$", case.read_text(), re.MULTILINE)
+    assert len(found) == 1, f"{case} has {len(found)} SIZE lines"
+    layout, cell = lef.load_cell(built(name), name)
+    assert found[0] == tuple(lef.um(value) for value in lef.cell_size(layout, cell))
 
 
 BUILT_FAULTS = {

@@ -128,7 +128,7 @@ def test_level_shifter_library_text(cases):
     written = shifter_library(cases)
     assert "  voltage_map (VDDH, 1.2);" in written
     cell = parse_liberty(written).group("cell", "lift_shift_mirror_1")
-    assert cell.attribute("area") == "58.0608"
+    assert cell.attribute("area") == "61.2864"
     assert cell.attribute("is_level_shifter") == "true"
     assert cell.attribute("level_shifter_type") == "LH"
     assert cell.attribute("input_voltage_range") == ["0.54", "0.6"]
@@ -189,7 +189,7 @@ def test_level_shifter_pin_without_a_range_fails():
     pins = [liberty.PinView("A", "input", rise_capacitance=0.007, fall_capacitance=0.007, power="VDD"),
             liberty.PinView("X", "output", power="VDDH", voltage_range=(1.2, 1.2))]
     supplies = {"VDD": "primary_power", "VDDH": "primary_power", "VSS": "primary_ground"}
-    cell = liberty.CellView("lift_shift_mirror_1", 58.0608, supplies, pins=pins, level_shifter="LH")
+    cell = liberty.CellView("lift_shift_mirror_1", 61.2864, supplies, pins=pins, level_shifter="LH")
     view = liberty.LibraryView("lift_typ_0p60V_25C", "typ_0p60V_25C", "tt", 0.6, 25, [cell], {"VDDH": 1.2})
     with pytest.raises(liberty.LibertyWriteError, match="voltage range"):
         text(view)

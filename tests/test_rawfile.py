@@ -46,9 +46,21 @@ def test_truncated_binary_fails(tmp_path):
         read(path)
 
 
-def test_garbled_ascii_values_fail(cases):
-    with pytest.raises(RawError, match="garbled"):
-        read(cases / "garbled.raw")
+def test_committed_ascii_case_reads(cases):
+    vectors = read(cases / "raw" / "good_ascii.raw")
+    assert [vectors[name][1] for name in vectors] == pytest.approx([1e-10, 0.3, 2e-9])
+
+
+@pytest.mark.parametrize("name, point", [
+    ("wrong_point_index", 1),
+    ("short_row", 2),
+    ("unreadable_number", 1),
+])
+def test_garbled_ascii_values_fail(cases, name, point):
+    path = cases / "raw" / f"{name}.raw"
+    assert path.is_file()
+    with pytest.raises(RawError, match=f"garbled value table near point {point}$"):
+        read(path)
 
 
 def test_garbled_header_fails(tmp_path):

@@ -48,7 +48,7 @@ def run_hand_deck(folder, deck):
     figures = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", output, re.MULTILINE))
     for name in ("rise_delay", "fall_delay", "rise_slew", "fall_slew"):
         if name not in figures:
-            pytest.fail(f"ngspice gave no {name}:\n{result.stdout[-2000:]}")
+            pytest.fail(f"ngspice gave no {name}:\n{output[-2000:]}")
     return {name: float(value) * 1e9 for name, value in figures.items()}
 
 

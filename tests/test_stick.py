@@ -79,9 +79,17 @@ def test_device_just_past_row_limit_fails(tmp_path):
 
 
 def test_device_at_row_limit_passes():
-    nmos = Strip("nmos", x=0.105, y=0.105, w=round(template.NWELL_BOTTOM - 0.31 - 0.105, 3),
+    # the gate end caps, 0.18 um below the Activ, hold the NMOS 0.27 um above the edge
+    nmos = Strip("nmos", x=0.105, y=0.27, w=round(template.NWELL_BOTTOM - 0.31 - 0.27, 3),
                  nets=["VSS", "A", "Y"])
     check(inverter(strips=[nmos], poly=[]))
+
+
+def test_device_just_past_gate_limit_fails():
+    nmos = Strip("nmos", x=0.105, y=0.265, w=round(template.NWELL_BOTTOM - 0.31 - 0.265, 3),
+                 nets=["VSS", "A", "Y"])
+    with pytest.raises(StickError, match="Gat.b"):
+        check(inverter(strips=[nmos], poly=[]))
 
 
 @pytest.mark.parametrize("change", [
@@ -98,7 +106,8 @@ def test_device_at_row_limit_passes():
     {"pins": {"A b": [(0.10, 1.28, 0.84, 1.66)]}},
     {"pins": {"VDD": [(0.10, 1.28, 0.84, 1.66)]}},
     {"ties": [Tie("VDDH", (0.28, 2.8, 0.68, 3.12))]},
-    {"poly": [PolyContact("A", 0.1, 1.47)]},
+    {"ties": [Tie("VSS", (0.28, 0.185, 0.68))]},
+    {"poly": [PolyContact("A", "0.72", 1.47)]},
 ])
 def test_garbled_stick_fails(tmp_path, change):
     refused(inverter(**change), tmp_path, None)
@@ -287,3 +296,309 @@ def test_metal2_at_side_edge_fails(root, monkeypatch, tmp_path):
 def test_double_height_tracks():
     assert template.signal_tracks(2) == [0.63, 1.05, 1.47, 1.89, 2.31, 2.73, 3.99, 4.41, 4.83, 5.25,
                                          5.67, 6.09]
+
+
+# LIMITS
+
+@pytest.fixture
+def at_root(root, monkeypatch):
+    monkeypatch.chdir(root)
+
+
+def tap(**changes):
+    stick = load_sticks("cells/tap/layout.py")[0]
+    return dataclasses.replace(stick, **changes)
+
+
+def island(box):
+    return Stick(name="lift_test_island", sites=19, rows=2, wells=[Well("VDDH", box)])
+
+
+def drawn(stick, tmp_path):
+    assert build(stick, tmp_path).is_file()
+
+
+def checked(stick, match):
+    if match:
+        with pytest.raises(StickError, match=match):
+            check(stick)
+    else:
+        check(stick)
+
+
+def judged(stick, tmp_path, match):
+    """Refused with `match` in the message, or drawn when match is None."""
+    if match:
+        refused(stick, tmp_path, match)
+    else:
+        drawn(stick, tmp_path)
+
+
+@pytest.mark.usefixtures("at_root")
+@pytest.mark.parametrize("box, match", [
+    ((5.00, 2.00, 5.62, 3.00), None),
+    ((5.00, 2.00, 6.00, 2.62), None),
+    ((5.00, 2.00, 5.615, 3.00), "NW.a"),
+    ((5.00, 2.00, 6.00, 2.615), "NW.a"),
+])
+def test_well_piece_width(tmp_path, box, match):
+    stick = shifter()
+    stick = dataclasses.replace(stick, wells=stick.wells + [Well("VDDH", box)])
+    judged(stick, tmp_path, match)
+
+
+@pytest.mark.parametrize("w, l, match", [
+    (0.15, 0.13, None),
+    (0.145, 0.13, "Act.a"),
+    (0.52, 0.125, "Gat.a"),
+])
+def test_device_minimum(tmp_path, w, l, match):
+    nmos = Strip("nmos", x=0.315, y=0.58, w=w, l=l, nets=["VSS", "A", "Y"])
+    stick = inverter(strips=[nmos, inverter().strips[1]])
+    judged(stick, tmp_path, match)
+
+
+@pytest.mark.parametrize("x, y, match", [
+    (0.25, 1.47, None),
+    (1.19, 1.47, None),
+    (0.72, 0.25, None),
+    (0.72, 3.11, None),
+    (0.245, 1.47, "0.25 um"),
+    (1.195, 1.47, "0.25 um"),
+    (0.72, 0.245, "0.25 um"),
+    (0.72, 3.115, "0.25 um"),
+])
+def test_poly_contact_margin(tmp_path, x, y, match):
+    # build would also refuse the passing ones, because they lie over no gate
+    stick = inverter(poly=[PolyContact("A", x, y)])
+    if match:
+        refused(stick, tmp_path, match)
+    else:
+        check(stick)
+
+
+@pytest.mark.parametrize("box, match", [
+    ((1.87, 0.94, 7.25, 5.78), None),
+    ((1.865, 0.94, 7.25, 5.78), "1.87 um"),
+    ((1.87, 0.935, 7.25, 5.78), "0.94 um"),
+    ((1.87, 0.94, 7.255, 5.78), "1.87 um"),
+    ((1.87, 0.94, 7.25, 5.785), "0.94 um"),
+])
+def test_island_margins(tmp_path, box, match):
+    judged(island(box), tmp_path, match)
+
+
+@pytest.mark.usefixtures("at_root")
+@pytest.mark.parametrize("index, rect, match", [
+    (0, (0.39, 3.19, 1.29, 3.53), None),
+    (0, (0.395, 3.19, 1.295, 3.53), "NW.e"),
+    (1, (3.80, 5.20, 4.60, 5.54), None),
+    (1, (3.80, 5.205, 4.60, 5.545), "NW.e"),
+])
+def test_well_tie_margin(tmp_path, index, rect, match):
+    stick = shifter()
+    stick = shifter(ties=replaced(stick.ties, index, rect=rect))
+    judged(stick, tmp_path, match)
+
+
+@pytest.mark.usefixtures("at_root")
+def test_vdd_tie_in_island_fails(tmp_path):
+    stick = shifter()
+    refused(shifter(ties=replaced(stick.ties, 0, rect=(3.80, 2.00, 4.60, 2.34))), tmp_path, "NW.e")
+
+
+@pytest.mark.usefixtures("at_root")
+@pytest.mark.parametrize("rect, match", [
+    ((1.77, 2.00, 2.17, 2.32), None),  # right of the VDDL piece
+    ((1.765, 2.00, 2.165, 2.32), "NW.f"),
+    ((7.49, 2.00, 7.89, 2.32), None),  # right of the island
+    ((7.485, 2.00, 7.885, 2.32), "NW.f"),
+    ((4.00, 0.30, 4.40, 0.70), None),  # below the island
+    ((4.00, 0.305, 4.40, 0.705), "NW.f"),
+])
+def test_substrate_tie_clearance(tmp_path, rect, match):
+    stick = shifter()
+    stick = shifter(ties=stick.ties + [Tie("VSS", rect)])
+    judged(stick, tmp_path, match)
+
+
+# Only check() is run: build refuses a substrate tie this close to the edge for its pSD.
+@pytest.mark.usefixtures("at_root")
+@pytest.mark.parametrize("cell, rect, match", [
+    (tap, (0.105, 0.105, 0.505, 0.425), None),
+    (tap, (0.10, 0.105, 0.50, 0.425), "Act.b"),
+    (tap, (0.105, 0.10, 0.505, 0.42), "Act.b"),
+    (tap, (0.455, 0.105, 0.855, 0.425), None),
+    (tap, (0.46, 0.105, 0.86, 0.425), "Act.b"),
+    (shifter, (8.615, 0.185, 9.015, 0.505), None),  # 9.12 - 0.105 lies below 9.015 in floating point
+    (shifter, (8.62, 0.185, 9.02, 0.505), "Act.b"),
+    (shifter, (4.00, 6.295, 4.40, 6.615), None),
+    (shifter, (4.00, 6.30, 4.40, 6.62), "Act.b"),
+])
+def test_tie_edge_margin(cell, rect, match):
+    stick = cell()
+    stick = cell(ties=stick.ties + [Tie("VSS", rect)])
+    checked(stick, match)
+
+
+@pytest.mark.usefixtures("at_root")
+@pytest.mark.parametrize("rect, match", [
+    ((0.28, 0.185, 0.68, 0.505), None),
+    ((0.28, 0.18, 0.68, 0.50), "pSD.c1"),
+    ((0.185, 0.185, 0.585, 0.505), None),
+    ((0.18, 0.185, 0.58, 0.505), "pSD.c1"),
+    ((0.375, 0.185, 0.775, 0.505), None),
+    ((0.185, 0.185, 0.535, 0.535), None),  # pSD of exactly 0.25 um2
+    ((0.185, 0.185, 0.53, 0.53), "pSD.k"),
+])
+def test_substrate_tie_psd_room(tmp_path, rect, match):
+    stick = tap()
+    stick = tap(ties=replaced(stick.ties, 0, rect=rect))
+    judged(stick, tmp_path, match)
+
+
+@pytest.mark.usefixtures("at_root")
+@pytest.mark.parametrize("group, net, box, match", [
+    ("pins", "A", (0.09, 1.28, 0.86, 1.66), None),
+    ("pins", "A", (0.085, 1.28, 0.86, 1.66), "M1.b"),
+    ("straps", "VSS", (8.85, 5.05, 9.03, 6.60), None),
+    ("straps", "VSS", (8.85, 5.05, 9.035, 6.60), "M1.b"),
+    ("straps", "VSS", (0.31, 0.0, 0.47, 0.90), None),
+    ("straps", "VSS", (0.31, -0.005, 0.47, 0.90), "outside the cell"),
+    ("straps", "VSS", (8.85, 5.05, 9.01, 6.72), None),
+    ("straps", "VSS", (8.85, 5.05, 9.01, 6.725), "outside the cell"),
+    ("metal2", "ZB", (8.78, 0.92, 9.015, 4.60), None),
+    ("metal2", "ZB", (8.78, 0.92, 9.02, 4.60), "M2.b"),
+    ("metal2", "A", (0.105, 1.30, 0.305, 3.00), None),
+    ("metal2", "A", (0.10, 1.30, 0.305, 3.00), "M2.b"),
+])
+def test_metal_edge_margin(tmp_path, group, net, box, match):
+    stick = shifter()
+    shapes = {**getattr(stick, group), net: [box]}
+    stick = shifter(**{group: shapes})
+    judged(stick, tmp_path, match)
+
+
+@pytest.mark.usefixtures("at_root")
+@pytest.mark.parametrize("index, rect, match", [
+    (1, (0.28, 0.80, 0.68, 1.12), "NW.e"),  # VDD tie in the NMOS region
+    (1, (0.28, 1.73, 0.68, 2.05), None),
+    (1, (0.28, 1.725, 0.68, 2.045), "NW.e"),
+    (1, (0.17, 2.80, 0.57, 3.12), None),
+    (1, (0.165, 2.80, 0.565, 3.12), "NW.e"),
+    (1, (0.39, 2.80, 0.79, 3.12), None),
+    (1, (0.395, 2.80, 0.795, 3.12), "NW.e"),
+    (1, (0.28, 2.805, 0.68, 3.125), "NW.e"),
+    (0, (0.28, 1.40, 0.68, 1.72), "NW.f"),  # VSS tie across the band edge
+    (0, (0.28, 0.93, 0.68, 1.25), None),
+    (0, (0.28, 0.935, 0.68, 1.255), "NW.f"),
+])
+def test_row_cell_tie_against_band(tmp_path, index, rect, match):
+    stick = tap()
+    stick = tap(ties=replaced(stick.ties, index, rect=rect))
+    judged(stick, tmp_path, match)
+
+
+@pytest.mark.usefixtures("at_root")
+def test_vddh_tie_in_row_cell_fails(tmp_path):
+    stick = tap()
+    refused(tap(ties=replaced(stick.ties, 1, net="VDDH", rail=False)), tmp_path, "NW.e")
+
+
+@pytest.mark.usefixtures("at_root")
+@pytest.mark.parametrize("rect, match", [
+    ((8.41, 2.00, 8.81, 2.32), None),  # beside the right neighbour's band
+    ((8.415, 2.00, 8.815, 2.32), "NW.f"),
+    ((8.535, 5.47, 8.935, 5.79), None),  # above it
+    ((8.535, 5.465, 8.935, 5.785), "NW.f"),
+    ((8.535, 0.93, 8.935, 1.25), None),  # below it
+    ((8.535, 0.935, 8.935, 1.255), "NW.f"),
+])
+def test_substrate_tie_beside_neighbour_band(tmp_path, rect, match):
+    stick = shifter()
+    stick = shifter(ties=stick.ties + [Tie("VSS", rect)])
+    judged(stick, tmp_path, match)
+
+
+@pytest.mark.parametrize("rect, match", [
+    ((0.31, 2.00, 0.71, 2.32), None),
+    ((0.305, 2.00, 0.705, 2.32), "NW.f"),
+])
+def test_substrate_tie_beside_left_neighbour_band(tmp_path, rect, match):
+    stick = dataclasses.replace(island((1.87, 0.94, 7.25, 5.78)), ties=[Tie("VSS", rect)])
+    judged(stick, tmp_path, match)
+
+
+@pytest.mark.parametrize("rect, match", [
+    ((0.31, 2.60, 0.71, 2.92), None),
+    ((0.305, 2.60, 0.705, 2.92), "NW.f"),
+])
+def test_substrate_tie_beside_neighbour_band_in_a_single_row(tmp_path, rect, match):
+    # the neighbour's band reaches the top of a single row, above the 1.87 um of a double row's
+    stick = Stick(name="lift_test_single", sites=6, wells=[Well("VDD", (1.20, 1.60, 2.40, 3.36))],
+                  ties=[Tie("VSS", rect)])
+    checked(stick, match)
+
+
+@pytest.mark.usefixtures("at_root")
+@pytest.mark.parametrize("cell, index, rect, match", [
+    (tap, 0, (0.375, 0.185, 0.775, 0.505), None),  # 0.96 - 0.155 lies below 0.775 + 0.03 in floating point
+    (tap, 0, (0.38, 0.185, 0.78, 0.505), "pSD.c1"),
+    (shifter, None, (4.00, 6.215, 4.40, 6.535), None),
+    (shifter, None, (4.00, 6.22, 4.40, 6.54), "pSD.c1"),
+    (shifter, None, (8.535, 0.185, 8.935, 0.505), None),
+    (shifter, None, (8.54, 0.185, 8.94, 0.505), "pSD.c1"),
+])
+def test_substrate_tie_psd_room_right_and_top(tmp_path, cell, index, rect, match):
+    stick = cell()
+    if index is None:
+        ties = stick.ties + [Tie("VSS", rect)]
+    else:
+        ties = replaced(stick.ties, index, rect=rect)
+    stick = cell(ties=ties)
+    judged(stick, tmp_path, match)
+
+
+@pytest.mark.usefixtures("at_root")
+@pytest.mark.parametrize("rect, match", [
+    ((0.28, 0.185, 0.68, 0.485), None),
+    ((0.28, 0.185, 0.68, 0.475), "Cnt.c"),
+    ((0.28, 0.185, 0.58, 0.505), None),
+    ((0.28, 0.185, 0.57, 0.505), "Cnt.c"),
+])
+def test_tie_narrow_for_contact(tmp_path, rect, match):
+    stick = tap()
+    stick = tap(ties=replaced(stick.ties, 0, rect=rect))
+    judged(stick, tmp_path, match)
+
+
+@pytest.mark.parametrize("y, w, match", [
+    (0.265, 0.52, "Gat.b"),
+    (0.195, 0.15, None),  # a dogbone's channel lies 0.075 um inside its Activ
+    (0.19, 0.15, "Gat.b"),
+])
+def test_gate_end_cap_near_bottom_edge(tmp_path, y, w, match):
+    nmos = Strip("nmos", x=0.315, y=y, w=w, nets=["VSS", "A", "Y"])
+    stick = inverter(strips=[nmos, inverter().strips[1]])
+    judged(stick, tmp_path, match)
+
+
+@pytest.mark.parametrize("strip, match", [
+    (Strip("nmos", x=0.50, y=5.93, w=0.52, nets=["VSS", "A", "Y"]), None),
+    (Strip("nmos", x=0.50, y=5.935, w=0.52, nets=["VSS", "A", "Y"]), "Gat.b"),
+    (Strip("nmos", x=0.27, y=0.30, w=0.52, nets=["VSS", "A", "Y"], rotated=True), None),
+    (Strip("nmos", x=0.265, y=0.30, w=0.52, nets=["VSS", "A", "Y"], rotated=True), "Gat.b"),
+    (Strip("nmos", x=8.33, y=0.30, w=0.52, nets=["VSS", "A", "Y"], rotated=True), None),
+    (Strip("nmos", x=8.335, y=0.30, w=0.52, nets=["VSS", "A", "Y"], rotated=True), "Gat.b"),
+])
+def test_gate_end_cap_margin_with_well_pieces(tmp_path, strip, match):
+    stick = dataclasses.replace(island((1.87, 0.94, 7.25, 5.78)), strips=[strip])
+    judged(stick, tmp_path, match)
+
+
+@pytest.mark.usefixtures("at_root")
+def test_gate_end_cap_near_side_edge(tmp_path):
+    stick = shifter()
+    index = next(n for n, strip in enumerate(stick.strips) if strip.nets[0] == "NODE_A")
+    # MN2 sits at the limit, 0.27 um from the left edge
+    refused(shifter(strips=replaced(stick.strips, index, x=0.265)), tmp_path, "Gat.b")

@@ -1,3 +1,3 @@
 MACRO lift_shift_mirror_1
-  SIZE 8.64 BY 6.72 ;
+  SIZE 9.12 BY 6.72 ;
 END lift_shift_mirror_1

@@ -1,0 +1,275 @@
+import math
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from keenlift import rawfile, waveform
+from keenlift.celltable import number, power_scale
+from keenlift.characterise import pdk_files, read_corners, spiceinit
+from keenlift.liberty_reader import read_liberty
+from keenlift.ngspice import OPTIONS, run_deck
+
+from conftest import ROOT, batch, built_views
+
+DECK = ROOT / "benches" / "inv_compare.sp"
+CORNER = "typ_0p60V_25C"
+CELL = "lift_inv_1"
+KIT_CELL = "sg13g2_inv_1"
+SLEW = 450e-12  # 20-80% of the input ramp
+LOAD = 11e-15
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.MULTILINE)
+DELAYS = ["lift_tphl_ps", "lift_tplh_ps", "kit_tphl_ps", "kit_tplh_ps", "delay_ratio"]
+
+
+class FigureError(Exception):
+    pass
+
+
+def read_figures(output, names):
+    printed = {}
+    for name, value in FIGURE.findall(output):
+        printed.setdefault(name.lower(), []).append(value)
+    figures = {}
+    for name in names:
+        values = printed.get(name, [])
+        if len(values) != 1:
+            raise FigureError(f"the deck printed {name} {len(values)} times")
+        try:
+            figures[name] = float(values[0])
+        except ValueError:
+            raise FigureError(f"the deck printed {name} = {values[0]}") from None
+        if not math.isfinite(figures[name]):
+            raise FigureError(f"the deck printed {name} = {values[0]}")
+    return figures
+
+
+def bench_deck(cells, vdd, header=()):
+    lines = DECK.read_text().splitlines()
+    return "\n".join([lines[0], *header, f".param vdd={vdd}", cells, *lines[1:]]) + "\n"
+
+
+# REAL CELLS
+
+def kit_inverter():
+    # The kit's schematic netlist is used where signoff extracts the kit GDS, so the kit
+    # figures here differ slightly from those of `signoff sim`.
+    path = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+            / "spice" / "sg13g2_stdcell.spice")
+    if not path.is_file():
+        pytest.fail(f"the kit netlist {path} is missing")
+    found = re.search(rf"^\.subckt {KIT_CELL} .*?^\.ends\b", path.read_text(), re.S | re.M | re.I)
+    if found is None:
+        pytest.fail(f"{path} holds no {KIT_CELL}")
+    return found.group() + "\n"
+
+
+def models(folder, corner):
+    library, osdi = pdk_files()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit(osdi))
+    return [f".lib {library} mos_{corner.process}", f".temp {corner.temp:g}"]
+
+
+@pytest.fixture(scope="module")
+def corner():
+    corners = {entry.name: entry for entry in read_corners(ROOT / "signoff" / "lift.limits.toml")}
+    return corners[CORNER]
+
+
+@pytest.fixture(scope="module")
+def cells():
+    netlist, _ = built_views(ROOT, CELL)
+    return netlist.read_text() + "\n" + kit_inverter()
+
+
+@pytest.fixture(scope="module")
+def bench_output(tmp_path_factory, corner, cells):
+    folder = tmp_path_factory.mktemp("bench")
+    return batch(folder, bench_deck(cells, corner.vdd, models(folder, corner)), "bench")
+
+
+def switching_energy(folder, corner, cells):
+    """Supply energy per output transition of each cell, in fJ."""
+    vdd = corner.vdd
+    ramp = SLEW / 0.6
+    deck = "\n".join([
+        "* lift_inv_1 and the kit inverter on one input edge, second simulation",
+        *models(folder, corner),
+        f".option {OPTIONS}",
+        cells,
+        f"va in 0 pulse(0 {vdd} 1n {ramp} {ramp} {40e-9 - ramp} 80n)",
+        f"vsupply_lift supply_lift 0 {vdd}",
+        f"xlift in out_lift supply_lift 0 {CELL}",
+        f"cout_lift out_lift 0 {LOAD}",
+        f"vsupply_kit supply_kit 0 {vdd}",
+        f"xkit out_kit in supply_kit 0 {KIT_CELL}",
+        f"cout_kit out_kit 0 {LOAD}",
+        ".control",
+        "tran 2p 81n 0 2p",
+        "write switching.raw v(out_lift) v(out_kit) i(vsupply_lift) i(vsupply_kit)",
+        "quit",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    batch(folder, deck)
+    vectors = rawfile.read(folder / "switching.raw")
+    time = rawfile.vector(vectors, "time")
+
+    energy = {}
+    for cell in ("lift", "kit"):
+        output = rawfile.vector(vectors, f"v(out_{cell})")
+        low, high = [float(value) for value in np.interp([40e-9, 80e-9], time, output)]
+        assert low < 0.1 * vdd and high > 0.9 * vdd, f"{cell} output did not switch"
+        power = -vdd * rawfile.vector(vectors, f"i(vsupply_{cell})")
+        energy[cell] = waveform.integral(time, power, 0.0, 80e-9) / 2 * 1e15
+    return energy
+
+
+def static_power(folder, corner, cells):
+    """Mean VDD power of each cell over its two input states, in pW."""
+    vdd = corner.vdd
+    lines = ["* lift_inv_1 and the kit inverter held in both input states", *models(folder, corner),
+             cells, f"vhigh high 0 {vdd}"]
+    for state, level in (("low", "0"), ("high", "high")):
+        lines += [f"vsupply_lift_{state} supply_lift_{state} 0 {vdd}",
+                  f"xlift_{state} {level} out_lift_{state} supply_lift_{state} 0 {CELL}",
+                  f"vsupply_kit_{state} supply_kit_{state} 0 {vdd}",
+                  f"xkit_{state} out_kit_{state} {level} supply_kit_{state} 0 {KIT_CELL}"]
+    currents = [f"i(vsupply_{cell}_{state})" for cell in ("lift", "kit") for state in ("low", "high")]
+    lines += [".control", "op", f"write static.raw {' '.join(currents)}", "quit", ".endc", ".end"]
+    batch(folder, "\n".join(lines) + "\n")
+    vectors = rawfile.read(folder / "static.raw")
+
+    power = {}
+    for cell in ("lift", "kit"):
+        states = [float(rawfile.vector(vectors, f"i(vsupply_{cell}_{state})")[0]) for state in ("low", "high")]
+        power[cell] = -vdd * sum(states) / len(states) * 1e12
+    return power
+
+
+def liberty_leakage(path, cell):
+    """Mean of a cell's leakage_power states, in pW."""
+    library = read_liberty(path)
+    groups = library.group("cell", cell).groups("leakage_power")
+    assert sorted(group.attribute("when") for group in groups) == ["!A", "A"]
+    values = [number(group, "value") for group in groups]
+    return sum(values) / len(values) * power_scale(library)
+
+
+def test_energy_against_a_second_simulation(bench_output, corner, cells, tmp_path):
+    figures = read_figures(bench_output, ["lift_energy_fj", "kit_energy_fj", "energy_ratio"])
+    energy = switching_energy(tmp_path, corner, cells)
+    assert figures["lift_energy_fj"] == pytest.approx(energy["lift"], rel=0.02)
+    assert figures["kit_energy_fj"] == pytest.approx(energy["kit"], rel=0.02)
+    assert figures["energy_ratio"] == pytest.approx(energy["lift"] / energy["kit"], rel=0.02)
+
+
+def test_leakage_against_the_liberty(bench_output, root):
+    _, libraries = built_views(root, CELL)
+    path = libraries / f"lift_{CORNER}.lib"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing")
+
+    # The Liberty books the gate leakage of a high input to VDD as well, about 1% here.
+    figures = read_figures(bench_output, ["lift_leak_pw"])
+    assert figures["lift_leak_pw"] == pytest.approx(liberty_leakage(path, CELL), rel=0.05)
+
+
+def test_leakage_against_a_second_simulation(bench_output, corner, cells, tmp_path):
+    figures = read_figures(bench_output, ["lift_leak_pw", "kit_leak_pw", "leakage_ratio"])
+    power = static_power(tmp_path, corner, cells)
+    assert figures["lift_leak_pw"] == pytest.approx(power["lift"], rel=0.01)
+    assert figures["kit_leak_pw"] == pytest.approx(power["kit"], rel=0.01)
+    assert figures["leakage_ratio"] == pytest.approx(power["lift"] / power["kit"], rel=0.01)
+
+
+# STAND-IN CELLS
+
+def stand_in(name, ports, fall, rise, low="0", high="v(vdd)"):
+    """An inverter whose output falls `fall` ps and rises `rise` ps after A crosses VDD/2.
+
+    Two matched lines delay A. The output takes the later line on its slower edge and the
+    earlier one on its faster edge, so it is NAND of the two copies when the fall is slower
+    and NOR otherwise. The supply draws 1 nA, because a cell that draws nothing leaves the
+    energy and leakage ratios dividing by zero, which ngspice reports as an error.
+    """
+    step = "(0.5 + 0.5*tanh((v({node}) - v(vdd)/2)/0.01))"
+    fall_step, rise_step = step.format(node="a_fall"), step.format(node="a_rise")
+    if fall >= rise:
+        state = f"(1 - {fall_step}*{rise_step})"
+    else:
+        state = f"(1 - {fall_step})*(1 - {rise_step})"
+    return f""".subckt {name} {ports}
+tfall a vss a_fall vss z0=50 td={fall}p
+rfall a_fall vss 50
+trise a vss a_rise vss z0=50 td={rise}p
+rrise a_rise vss 50
+by y vss v = {low} + ({high} - {low})*{state}
+bsupply vdd vss i = 1n
+.ends
+"""
+
+
+def stand_ins(lift, kit, lift_low="0", kit_low="0"):
+    return (stand_in(CELL, "a y vdd vss", *lift, low=lift_low)
+            + stand_in(KIT_CELL, "y a vdd vss", *kit, low=kit_low))
+
+
+@pytest.mark.parametrize("lift, kit", [
+    ((300, 500), (400, 200)),
+    ((500, 300), (400, 200)),
+    ((300, 500), (200, 400)),
+    ((500, 300), (200, 400)),
+])
+def test_delay_ratio_takes_the_slower_edge_of_each_cell(tmp_path, lift, kit):
+    output = batch(tmp_path, bench_deck(stand_ins(lift, kit), 0.6), "bench")
+    figures = read_figures(output, DELAYS)
+    assert figures["lift_tphl_ps"] == pytest.approx(lift[0], rel=1e-3)
+    assert figures["lift_tplh_ps"] == pytest.approx(lift[1], rel=1e-3)
+    assert figures["kit_tphl_ps"] == pytest.approx(kit[0], rel=1e-3)
+    assert figures["kit_tplh_ps"] == pytest.approx(kit[1], rel=1e-3)
+    assert figures["delay_ratio"] == pytest.approx(1.25, rel=1e-3)
+
+
+@pytest.mark.parametrize("cells, missing, present", [
+    (stand_ins((300, 500), (400, 200), lift_low="v(vdd)"), "lift_tphl_ps", "kit_tphl_ps"),
+    (stand_ins((400, 200), (300, 500), kit_low="v(vdd)"), "kit_tplh_ps", "lift_tplh_ps"),
+    (stand_ins((300, 500), (400, 200), lift_low="0.501*v(vdd)"), "lift_tplh_ps", "kit_tplh_ps"),
+])
+def test_uncrossed_output_leaves_figures_missing(tmp_path, cells, missing, present):
+    output = run_deck(tmp_path, "bench", bench_deck(cells, 0.6))
+    read_figures(output, [present])
+    for name in (missing, "delay_ratio"):
+        with pytest.raises(FigureError, match=name):
+            read_figures(output, [name])
+
+
+def test_output_just_past_half_gives_delays(tmp_path):
+    cells = stand_ins((300, 500), (400, 200), lift_low="0.499*v(vdd)")
+    figures = read_figures(batch(tmp_path, bench_deck(cells, 0.6), "bench"), DELAYS)
+    assert figures["lift_tphl_ps"] > 300 and figures["lift_tplh_ps"] > 0
+
+
+# READER
+
+@pytest.mark.parametrize("output", [
+    "delay_ratio         =   failed\n",
+    "delay_ratio = 1.2.3\n",
+    "delay_ratio = nan\n",
+    "delay_ratio = 1.25\ndelay_ratio = 1.25\n",
+    "kit_ratio = 1.25\n",
+    "",
+])
+def test_reader_refuses_a_missing_or_garbled_figure(output):
+    with pytest.raises(FigureError, match="delay_ratio"):
+        read_figures(output, ["delay_ratio"])
+
+
+def test_reader_takes_ngspice_measure_lines():
+    output = ("lift_fall           =  3.000000e-10 targ=  1.675000e-09 trig=  1.375000e-09\n"
+              "lift_charge_fall    =   -4.00000e-17 from=  0.00000e+00 to=  4.00000e-08\n")
+    assert read_figures(output, ["lift_fall", "lift_charge_fall"]) == {
+        "lift_fall": 3e-10, "lift_charge_fall": -4e-17}
