@@ -258,6 +258,25 @@ column names a run.
      - Gate lengths of the row cells chosen by a sizing run at both corners.
      - The inverter bench beside sg13g2_inv_1 at both corners. Not run yet with new gate
        lengths: the resizing of lift_inv_1 and lift_nand2_1 will run it.
+   * - 24
+     - The engine accepted stick diagrams that break kit rules once abutted or standing
+       alone: gate poly ending 0.075 um past the cell edge (Gat.b with a neighbour), a VDD
+       tie outside a row cell's band (NW.e), a substrate tie by a neighbour's band overhang
+       (NW.f), a tie too narrow for its contact (Cnt.c), and pSD clipped on a tie's right or
+       top side. A tie exactly at its edge margin was refused by floating-point rounding.
+     - serious
+     - The engine refuses each of these, naming the rule, and compares margins on the grid.
+       The three cells draw the same GDS as before.
+     - ``tests/test_stick.py`` has a case just inside and one just outside each limit, at
+       commit a7d0b0d.
+   * - 25
+     - At slow the static bench's 20 us states end long before the shifter's standby current
+       settles, so mirror_idd_na reads 0.0423 nA on the schematic where the operating point
+       gives 0.0114 nA.
+     - minor
+     - None yet. The figure errs high, and the locked limit (5 nA) is met either way.
+     - ``tests/test_shifter_benches.py`` compares the bench with the operating point at both
+       corners. The slow case is a listed miss (xfail) at commit a7d0b0d.
 
 Open questions
 --------------

@@ -156,7 +156,7 @@ def test_lowest_vddl_against_separate_runs(root, corners, tmp_path, corner_name)
     "typ_0p60V_25C",
     pytest.param("slow_0p54V_m40C", marks=pytest.mark.xfail(
         strict=True, reason="listed miss: at slow the 20 us states of benches/static_current.sp end "
-                            "long before the inner nodes settle, and the bench reads 3.7 times the "
+                            "long before the standby current settles, and the bench reads 3.7 times the "
                             "operating point's standby current")),
 ])
 def test_standby_currents_against_the_operating_point(root, corners, tmp_path, corner_name):
