@@ -1,3 +1,4 @@
+import math
 import os
 import re
 from pathlib import Path
@@ -48,3 +49,31 @@ def built_views(root, cell):
     if not netlist.is_file() or not list(libraries.glob("*.lib")):
         pytest.fail("extracted netlist or Liberty missing; run make first")
     return netlist, libraries
+
+
+# DECK FIGURES
+# Echoed figures read "name = value"; meas pads the name and adds "at=", "from=" and the like.
+# The value is taken from its own line only, so an empty one is not filled from the next.
+FIGURE = re.compile(r"^(\w+)[ \t]*=[ \t]*(\S*)", re.MULTILINE)
+
+
+def printed_figures(output):
+    """Every value that a deck printed, as text, by lower-case name."""
+    printed = {}
+    for name, value in FIGURE.findall(output):
+        printed.setdefault(name.lower(), []).append(value)
+    return printed
+
+
+def figure(printed, name):
+    """The one finite number printed for a name; a missing, repeated or garbled one fails."""
+    values = printed.get(name, [])
+    if len(values) != 1:
+        pytest.fail(f"the deck printed {name} {len(values)} times")
+    try:
+        value = float(values[0])
+    except ValueError:
+        pytest.fail(f"the deck printed {name} = {values[0]!r}")
+    if not math.isfinite(value):
+        pytest.fail(f"the deck printed {name} = {values[0]!r}")
+    return value

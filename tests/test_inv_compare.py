@@ -1,4 +1,3 @@
-import math
 import os
 import re
 from pathlib import Path
@@ -12,7 +11,7 @@ from keenlift.characterise import pdk_files, read_corners, spiceinit
 from keenlift.liberty_reader import read_liberty
 from keenlift.ngspice import OPTIONS, run_deck
 
-from conftest import ROOT, batch, built_views
+from conftest import ROOT, batch, built_views, figure, printed_figures
 
 DECK = ROOT / "benches" / "inv_compare.sp"
 CORNER = "typ_0p60V_25C"
@@ -20,30 +19,12 @@ CELL = "lift_inv_1"
 KIT_CELL = "sg13g2_inv_1"
 SLEW = 450e-12  # 20-80% of the input ramp
 LOAD = 11e-15
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.MULTILINE)
 DELAYS = ["lift_tphl_ps", "lift_tplh_ps", "kit_tphl_ps", "kit_tplh_ps", "delay_ratio"]
 
 
-class FigureError(Exception):
-    pass
-
-
 def read_figures(output, names):
-    printed = {}
-    for name, value in FIGURE.findall(output):
-        printed.setdefault(name.lower(), []).append(value)
-    figures = {}
-    for name in names:
-        values = printed.get(name, [])
-        if len(values) != 1:
-            raise FigureError(f"the deck printed {name} {len(values)} times")
-        try:
-            figures[name] = float(values[0])
-        except ValueError:
-            raise FigureError(f"the deck printed {name} = {values[0]}") from None
-        if not math.isfinite(figures[name]):
-            raise FigureError(f"the deck printed {name} = {values[0]}")
-    return figures
+    printed = printed_figures(output)
+    return {name: figure(printed, name) for name in names}
 
 
 def bench_deck(cells, vdd, header=()):
@@ -243,7 +224,7 @@ def test_uncrossed_output_leaves_figures_missing(tmp_path, cells, missing, prese
     output = run_deck(tmp_path, "bench", bench_deck(cells, 0.6))
     read_figures(output, [present])
     for name in (missing, "delay_ratio"):
-        with pytest.raises(FigureError, match=name):
+        with pytest.raises(pytest.fail.Exception, match=name):
             read_figures(output, [name])
 
 
@@ -261,10 +242,11 @@ def test_output_just_past_half_gives_delays(tmp_path):
     "delay_ratio = nan\n",
     "delay_ratio = 1.25\ndelay_ratio = 1.25\n",
     "kit_ratio = 1.25\n",
+    "delay_ratio =\nkit_ratio = 1.25\n",
     "",
 ])
 def test_reader_refuses_a_missing_or_garbled_figure(output):
-    with pytest.raises(FigureError, match="delay_ratio"):
+    with pytest.raises(pytest.fail.Exception, match="delay_ratio"):
         read_figures(output, ["delay_ratio"])
 
 

@@ -1,5 +1,4 @@
 import math
-import re
 import subprocess
 
 import numpy as np
@@ -8,7 +7,7 @@ import pytest
 from keenlift import rawfile, waveform
 from keenlift.characterise import pdk_files, read_corners
 
-from conftest import batch
+from conftest import batch, figure, printed_figures
 
 # Second simulations of the figures that the shifter benches print and signoff does not
 # simulate again: energy per conversion, the two delays and the lowest VDDL of
@@ -19,17 +18,6 @@ from conftest import batch
 
 CELL = "lift_shift_mirror_1"
 HALF = 5e-6
-# Echoed figures read "name = value"; meas pads the name and may add "at=" or "from=".
-FIGURE = re.compile(r"^([a-z_0-9]+) *= +([-+0-9.eE]+)(?=\s|$)", re.MULTILINE)
-
-
-def read_figures(text):
-    figures = {}
-    for name, value in FIGURE.findall(text):
-        figures.setdefault(name, []).append(float(value))
-    return figures
-
-
 def bench_figures(root, folder, corner_name, bench="convert"):
     result = subprocess.run(
         ["signoff", "sim", "signoff/lift.toml", bench, "--schematic", "--corner", corner_name,
@@ -41,14 +29,7 @@ def bench_figures(root, folder, corner_name, bench="convert"):
     log = folder / "spec" / bench / corner_name / "run.log"
     if not log.is_file():
         pytest.fail(f"no bench log {log}:\n{result.stdout[-2000:]}")
-    return read_figures(log.read_text())
-
-
-def single(figures, name):
-    values = figures.get(name, [])
-    if len(values) != 1:
-        pytest.fail(f"bench printed {name} {len(values)} times")
-    return values[0]
+    return printed_figures(log.read_text())
 
 
 def simulate(root, folder, corner, vddl):
@@ -130,22 +111,22 @@ def test_energy_and_delays_against_the_raw_waveforms(root, corners, tmp_path):
     vddh = corner.supply("VDDH")
     power = -(vddh * wave["i(vh)"] + corner.vdd * wave["i(vl)"])
     energy_fj = waveform.integral(time, power, 4.9e-6, 14.9e-6) / 2 * 1e15
-    assert energy_fj == pytest.approx(single(figures, "mirror_energy_fj"), rel=0.005)
+    assert energy_fj == pytest.approx(figure(figures, "mirror_energy_fj"), rel=0.005)
 
     half_in, half_out = corner.vdd / 2, vddh / 2
     for rising, name in ((True, "mirror_rise_ns"), (False, "mirror_fall_ns")):
         start = HALF if rising else 2 * HALF
         trigger = waveform.crossing(time, wave["v(a)"], half_in, rising, after=start - 1e-9)
         target = waveform.crossing(time, wave["v(x)"], half_out, rising, after=start)
-        assert (target - trigger) * 1e9 == pytest.approx(single(figures, name), rel=0.02)
+        assert (target - trigger) * 1e9 == pytest.approx(figure(figures, name), rel=0.02)
 
 
 @pytest.mark.parametrize("corner_name", ["typ_0p60V_25C", "slow_0p54V_m40C"])
 def test_lowest_vddl_against_separate_runs(root, corners, tmp_path, corner_name):
     corner = corners[corner_name]
     figures = bench_figures(root, tmp_path / "signoff", corner_name)
-    lowest = single(figures, "mirror_vddl_min_v")
-    assert single(figures, "convert_below_v") == pytest.approx(lowest - 0.01)
+    lowest = figure(figures, "mirror_vddl_min_v")
+    assert figure(figures, "convert_below_v") == pytest.approx(lowest - 0.01)
 
     vddh = corner.supply("VDDH")
     assert converts(simulate(root, tmp_path / "at", corner, lowest), vddh)
@@ -167,12 +148,12 @@ def test_standby_currents_against_the_operating_point(root, corners, tmp_path, c
     # VDDL carries 7.5% of the low state's current at typ, so 2% catches a lost VDDL term.
     # The high state is still settling when the bench reads it, 20 us after the edge, and
     # comes out 1.9% above the operating point, so it is given 3%.
-    assert single(figures, "mirror_high_idd_na") == pytest.approx(points["high_na"], rel=0.03)
-    assert single(figures, "mirror_low_idd_na") == pytest.approx(points["low_na"], rel=0.02)
+    assert figure(figures, "mirror_high_idd_na") == pytest.approx(points["high_na"], rel=0.03)
+    assert figure(figures, "mirror_low_idd_na") == pytest.approx(points["low_na"], rel=0.02)
     worst = max(points["high_na"], points["low_na"])
-    assert single(figures, "mirror_idd_na") == pytest.approx(worst, rel=0.02)
-    assert single(figures, "mirror_off_idd_na") == pytest.approx(points["off_na"], rel=0.02)
-    assert single(figures, "mirror_off_x_v") == pytest.approx(points["off_x"], abs=0.01)
+    assert figure(figures, "mirror_idd_na") == pytest.approx(worst, rel=0.02)
+    assert figure(figures, "mirror_off_idd_na") == pytest.approx(points["off_na"], rel=0.02)
+    assert figure(figures, "mirror_off_x_v") == pytest.approx(points["off_x"], abs=0.01)
 
 
 # BENCH LOGIC ON STUB CELLS
@@ -216,18 +197,19 @@ bl vdd vss i = {drawn(vddl_na, off_na[1])}
 def run_bench(root, folder, bench, cell, vdd=0.6):
     lines = (root / bench).read_text().splitlines()
     deck = "\n".join([lines[0], f".param vdd={vdd}", ".param vddh=1.2", cell, *lines[1:]]) + "\n"
-    return read_figures(batch(folder, deck, "bench"))
+    return printed_figures(batch(folder, deck, "bench"))
 
 
 def test_figures_are_read_from_padded_meas_lines(cases):
-    figures = read_figures((cases / "bench_figures.txt").read_text())
-    assert single(figures, "mirror_off_x_v") == 1.2
-    assert single(figures, "h_high") == -3.262847e-10
-    assert single(figures, "mirror_idd_na") == 0.650522
-    assert sorted(figures) == ["h_high", "mirror_idd_na", "mirror_off_x_v", "x_high", "x_low"]
-    for name in ("mirror_low_idd_na", "mirror_high_idd_na", "x_low"):
-        with pytest.raises(pytest.fail.Exception):
-            single(figures, name)
+    figures = printed_figures((cases / "bench_figures.txt").read_text())
+    assert figure(figures, "mirror_off_x_v") == 1.2
+    assert figure(figures, "h_high") == -3.262847e-10
+    assert figure(figures, "mirror_idd_na") == 0.650522
+    for name, message in (("mirror_low_idd_na", "= ''"), ("mirror_high_idd_na", "= '0.33a'"),
+                          ("mirror_vddl_min_v", "= 'failed'"), ("mirror_energy_fj", "= 'nan'"),
+                          ("x_low", "2 times"), ("mirror_delay_ns", "0 times")):
+        with pytest.raises(pytest.fail.Exception, match=message):
+            figure(figures, name)
 
 
 # Currents in nA as (X high, X low) for VDDH and VDDL, and the totals the bench must print.
@@ -238,16 +220,16 @@ def test_figures_are_read_from_padded_meas_lines(cases):
 ])
 def test_static_figures_add_both_supplies(root, tmp_path, vddh_na, vddl_na, high, low):
     figures = run_bench(root, tmp_path, STATIC, stub(vddh_na=vddh_na, vddl_na=vddl_na))
-    assert single(figures, "mirror_high_idd_na") == pytest.approx(high, rel=1e-3)
-    assert single(figures, "mirror_low_idd_na") == pytest.approx(low, rel=1e-3)
-    assert single(figures, "mirror_idd_na") == pytest.approx(max(high, low), rel=1e-3)
+    assert figure(figures, "mirror_high_idd_na") == pytest.approx(high, rel=1e-3)
+    assert figure(figures, "mirror_low_idd_na") == pytest.approx(low, rel=1e-3)
+    assert figure(figures, "mirror_idd_na") == pytest.approx(max(high, low), rel=1e-3)
 
 
 @pytest.mark.parametrize("off_na, off_x", [((4, 0.5), 0.05), ((0.5, 4), 1.1)])
 def test_static_off_figures(root, tmp_path, off_na, off_x):
     figures = run_bench(root, tmp_path, STATIC, stub(off_na=off_na, off_x=off_x))
-    assert single(figures, "mirror_off_idd_na") == pytest.approx(4.5, rel=1e-3)
-    assert single(figures, "mirror_off_x_v") == pytest.approx(off_x, abs=1e-3)
+    assert figure(figures, "mirror_off_idd_na") == pytest.approx(4.5, rel=1e-3)
+    assert figure(figures, "mirror_off_x_v") == pytest.approx(off_x, abs=1e-3)
 
 
 @pytest.mark.parametrize("cell", [
@@ -259,21 +241,21 @@ def test_static_off_figures(root, tmp_path, off_na, off_x):
 def test_static_figure_needs_both_states_settled(root, tmp_path, cell):
     figures = run_bench(root, tmp_path, STATIC, cell)
     assert "mirror_idd_na" not in figures
-    assert single(figures, "mirror_off_idd_na") == pytest.approx(4.5, rel=1e-3)
-    assert single(figures, "mirror_off_x_v") == pytest.approx(0.05, abs=1e-3)
+    assert figure(figures, "mirror_off_idd_na") == pytest.approx(4.5, rel=1e-3)
+    assert figure(figures, "mirror_off_x_v") == pytest.approx(0.05, abs=1e-3)
 
 
 def test_static_figure_at_the_edge_of_the_rails(root, tmp_path):
     figures = run_bench(root, tmp_path, STATIC, stub(high="0.901*v(vddh)", low="0.099*v(vddh)"))
-    assert single(figures, "mirror_idd_na") == pytest.approx(2.5, rel=1e-3)
+    assert figure(figures, "mirror_idd_na") == pytest.approx(2.5, rel=1e-3)
 
 
 @pytest.mark.parametrize("rise_ns, fall_ns", [(1.5, 0.5), (0.5, 1.5)])
 def test_convert_delay_is_the_slower_edge(root, tmp_path, rise_ns, fall_ns):
     figures = run_bench(root, tmp_path, CONVERT, stub(rise_ns=rise_ns, fall_ns=fall_ns))
-    assert single(figures, "mirror_rise_ns") == pytest.approx(rise_ns, rel=0.01)
-    assert single(figures, "mirror_fall_ns") == pytest.approx(fall_ns, rel=0.01)
-    assert single(figures, "mirror_delay_ns") == pytest.approx(max(rise_ns, fall_ns), rel=0.01)
+    assert figure(figures, "mirror_rise_ns") == pytest.approx(rise_ns, rel=0.01)
+    assert figure(figures, "mirror_fall_ns") == pytest.approx(fall_ns, rel=0.01)
+    assert figure(figures, "mirror_delay_ns") == pytest.approx(max(rise_ns, fall_ns), rel=0.01)
 
 
 @pytest.mark.parametrize("threshold, corner, expected", [
@@ -286,8 +268,8 @@ def test_convert_delay_is_the_slower_edge(root, tmp_path, rise_ns, fall_ns):
 def test_convert_search_finds_the_threshold(root, tmp_path, threshold, corner, expected):
     figures = run_bench(root, tmp_path, CONVERT, stub(working=f"v(vdd) > {threshold - 1e-4}"),
                         vdd=corner)
-    assert single(figures, "mirror_vddl_min_v") == pytest.approx(expected)
-    assert single(figures, "convert_below_converts") == 0
+    assert figure(figures, "mirror_vddl_min_v") == pytest.approx(expected)
+    assert figure(figures, "convert_below_converts") == 0
 
 
 @pytest.mark.parametrize("cell, corner", [

@@ -1,12 +1,10 @@
-import re
-
 import pytest
 
 from keenlift import characterise, liberty
 from keenlift.characterise import pdk_files, read_corners
 from keenlift.liberty_reader import parse_liberty, read_table
 
-from conftest import batch
+from conftest import batch, figure, printed_figures
 
 # One delay of lift_shift_mirror_1 from the characteriser, on a two by two grid, against a
 # deck written here by hand. Both simulate the schematic netlist at typ_0p60V_25C.
@@ -44,12 +42,8 @@ meas tran fall_slew trig v(x_down) val={0.8 * vddh} fall=1 targ v(x_down) val={0
 def run_hand_deck(folder, deck):
     _, osdi = pdk_files()
     (folder / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in osdi))
-    output = batch(folder, deck, "hand")
-    figures = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", output, re.MULTILINE))
-    for name in ("rise_delay", "fall_delay", "rise_slew", "fall_slew"):
-        if name not in figures:
-            pytest.fail(f"ngspice gave no {name}:\n{output[-2000:]}")
-    return {name: float(value) * 1e9 for name, value in figures.items()}
+    printed = printed_figures(batch(folder, deck, "hand"))
+    return {name: figure(printed, name) * 1e9 for name in ("rise_delay", "fall_delay", "rise_slew", "fall_slew")}
 
 
 def test_shifter_delay_against_a_hand_deck(root, cases, tmp_path, monkeypatch):
