@@ -47,7 +47,9 @@ xkit_high y_kit_high high vdd_kit_leak 0 sg13g2_inv_1
 .meas tran lift_tplh_ps param='lift_rise*1e12'
 .meas tran kit_tphl_ps param='kit_fall*1e12'
 .meas tran kit_tplh_ps param='kit_rise*1e12'
-.meas tran delay_ratio param='max(lift_fall, lift_rise)/max(kit_fall, kit_rise)'
+* The delays are added at zero weight because ngspice's max() passes over a failed first
+* argument, and a failed delay must fail the ratio rather than drop out of it.
+.meas tran delay_ratio param='(max(lift_fall, lift_rise) + 0*(lift_fall + lift_rise))/(max(kit_fall, kit_rise) + 0*(kit_fall + kit_rise))'
 
 * ENERGY
 * Energy drawn from the cell's own VDD source per output transition, the mean of one fall and

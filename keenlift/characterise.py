@@ -698,6 +698,7 @@ def assemble(corner, corners, cells, runs, measured, leakage, lef):
                 pin_view.timing.append(timing)
             view.pins.append(pin_view)
 
+        input_views = []
         for pin in spec.inputs():
             pin_view = liberty.PinView(pin, "input", power=spec.supply_of(pin), ground=spec.ground_pin())
             if not charges[pin]["rise"] or not charges[pin]["fall"]:
@@ -708,7 +709,8 @@ def assemble(corner, corners, cells, runs, measured, leakage, lef):
             pin_view.max_transition = SLEW_INDEX_NS[-1]
             if spec.level_shifter:
                 pin_view.voltage_range = voltage_range(spec, corners, pin)
-            view.pins.insert(0, pin_view)
+            input_views.append(pin_view)
+        view.pins[:0] = input_views
         cell_views.append(view)
 
     return liberty.LibraryView(f"lift_{corner.name}", corner.name, corner.process, corner.vdd,

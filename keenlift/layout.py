@@ -9,7 +9,7 @@ import klayout.db as db
 
 from keenlift import template
 from keenlift.sources import cell_list
-from keenlift.stick import Stick, StickError, activ_box, apart, check, landing_points
+from keenlift.stick import Stick, StickError, activ_box, apart, check, column_box, landing_points
 
 KEPT_LAYERS = [template.ACTIV, template.GATPOLY, template.CONT, template.METAL1, template.PSD, template.NWELL,
                template.VIA1, template.METAL2]
@@ -105,6 +105,16 @@ def build(stick, out_dir):
         if (info.layer, info.datatype) in regions:
             regions[(info.layer, info.datatype)].insert(top.shapes(index))
         top.shapes(index).clear()
+
+    # BARE DIFFUSIONS
+    # The PCell contacts both ends of each device; a bare diffusion loses its contacts and
+    # their Metal1, so that a wire of another net may pass over it.
+    for strip in stick.strips:
+        for index in strip.bare:
+            x1, y1, x2, y2 = column_box(strip, index)
+            cut = db.Region(_um(layout, (x1 - 0.02, y1 - 0.02, x2 + 0.02, y2 + 0.02)))
+            for spec in (template.CONT, template.METAL1):
+                regions[spec] -= cut
 
     # RAIL STRAPS
     # Row cells strap their rail diffusions here; a cell with well pieces draws its own straps.

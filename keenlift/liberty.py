@@ -200,7 +200,9 @@ def leakage_lines(cell, powers):
     for condition, supply, value in entries:
         if supply is not None and supply not in powers:
             raise LibertyWriteError(f"{cell.name}: leakage of {supply}, which is not a power pin")
-        lines += ["    leakage_power () {", f"      value : {number(value)};", f'      when : "{condition}";']
+        lines += ["    leakage_power () {", f"      value : {number(value)};"]
+        if condition:  # a cell without inputs has one state and no condition
+            lines.append(f'      when : "{condition}";')
         if supply is not None:
             lines.append(f'      related_pg_pin : "{supply}";')
         lines.append("    }")

@@ -36,6 +36,9 @@ class Cell:
 
 CELLS = {
     "lift_inv_1": Cell("inv", {"A": "INPUT", "Y": "OUTPUT"}, {"Y": "!A"}),
+    "lift_nand2_1": Cell("nand2", {"A": "INPUT", "B": "INPUT", "Y": "OUTPUT"}, {"Y": "!(A & B)"}),
+    "lift_tie": Cell("tie", {"HI": "OUTPUT", "LO": "OUTPUT"}, {"HI": "1", "LO": "0"},
+                     liberty={"dont_use": "true"}),
     "lift_tap": Cell("tap", lef_class="CORE WELLTAP",
                      liberty={"dont_touch": "true", "dont_use": "true"}),
     "lift_shift_mirror_1": Cell("shift_mirror", {"A": "INPUT", "X": "OUTPUT"}, {"X": "A"},

@@ -26,6 +26,7 @@ class Strip:
     nets: list
     l: float = 0.13
     rotated: bool = False
+    bare: tuple = ()  # indices of inner diffusions drawn without contacts, such as a series node
 
     @property
     def gates(self):
@@ -233,6 +234,11 @@ def check(stick):
             raise StickError(f"{what}: w {strip.w} um is below the device minimum of Act.a (0.15 um)")
         if strip.l < 0.13:
             raise StickError(f"{what}: l {strip.l} um is below the device minimum of Gat.a (0.13 um)")
+        for index in strip.bare:
+            if isinstance(index, bool) or not isinstance(index, int) or not 0 < index < len(strip.diffusions) - 1:
+                raise StickError(f"{what}: bare diffusion {index!r} is not an inner diffusion of the strip")
+            if strip.diffusions[index] in RAIL_NETS.values():
+                raise StickError(f"{what}: bare diffusion {index} is on the rail net {strip.diffusions[index]}")
         if strip.rotated and not stick.wells:
             raise StickError(f"{what}: rotated devices are drawn in cells with well pieces only")
         box = activ_box(strip)

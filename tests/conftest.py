@@ -5,6 +5,9 @@ from pathlib import Path
 
 import pytest
 
+from keenlift.celltable import number, power_scale
+from keenlift.characterise import pdk_files, read_corners, spiceinit
+from keenlift.liberty_reader import read_liberty
 from keenlift.ngspice import SimulationError, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -77,3 +80,79 @@ def figure(printed, name):
     if not math.isfinite(value):
         pytest.fail(f"the deck printed {name} = {values[0]!r}")
     return value
+
+
+def read_figures(output, names):
+    printed = printed_figures(output)
+    return {name: figure(printed, name) for name in names}
+
+
+# KIT COMPARISON BENCHES
+
+def locked_corner(name):
+    corners = {entry.name: entry for entry in read_corners(ROOT / "signoff" / "lift.limits.toml")}
+    return corners[name]
+
+
+def models(folder, corner):
+    """Model and temperature lines for a deck run in the folder, which gets its .spiceinit."""
+    library, osdi = pdk_files()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit(osdi))
+    return [f".lib {library} mos_{corner.process}", f".temp {corner.temp:g}"]
+
+
+def bench_deck(deck, cells, vdd, header=()):
+    """A bench deck as signoff runs it, with the cells, models and vdd put after its title."""
+    lines = deck.read_text().splitlines()
+    return "\n".join([lines[0], *header, f".param vdd={vdd}", cells, *lines[1:]]) + "\n"
+
+
+def kit_cell(name):
+    # The kit's schematic netlist is used where signoff extracts the kit GDS, so the kit
+    # figures here differ slightly from those of `signoff sim`.
+    path = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+            / "spice" / "sg13g2_stdcell.spice")
+    if not path.is_file():
+        pytest.fail(f"the kit netlist {path} is missing")
+    found = re.search(rf"^\.subckt {name} .*?^\.ends\b", path.read_text(), re.S | re.M | re.I)
+    if found is None:
+        pytest.fail(f"{path} holds no {name}")
+    return found.group() + "\n"
+
+
+def liberty_leakage(path, cell, states):
+    """Mean of a cell's leakage_power values, in pW, which must be given for exactly the states."""
+    library = read_liberty(path)
+    groups = library.group("cell", cell).groups("leakage_power")
+    assert sorted(group.attribute("when") for group in groups) == sorted(states)
+    values = [number(group, "value") for group in groups]
+    return sum(values) / len(values) * power_scale(library)
+
+
+def stand_in(name, ports, delays, low="0", high="v(vdd)"):
+    """A NAND of the pins in `delays`, or an inverter for one pin. `delays` maps each pin to
+    (fall, rise) in ps, the time from the pin's VDD/2 crossing to the output's while the other
+    pins are held high.
+
+    Two matched lines delay each pin. The pin pulls down through the later line on its slower
+    edge and the earlier one on its faster edge, so it takes AND of the two copies when the fall
+    is slower and OR otherwise. The supply draws 1 nA, because a cell that draws nothing leaves
+    the energy and leakage ratios dividing by zero, which ngspice reports as an error.
+    """
+    step = "(0.5 + 0.5*tanh((v({node}) - v(vdd)/2)/0.01))"
+    lines = [f".subckt {name} {ports}"]
+    pull_downs = []
+    for pin, (fall, rise) in delays.items():
+        lines += [f"t{pin}_fall {pin} vss {pin}_fall vss z0=50 td={fall}p",
+                  f"r{pin}_fall {pin}_fall vss 50",
+                  f"t{pin}_rise {pin} vss {pin}_rise vss z0=50 td={rise}p",
+                  f"r{pin}_rise {pin}_rise vss 50"]
+        fall_step, rise_step = step.format(node=f"{pin}_fall"), step.format(node=f"{pin}_rise")
+        if fall >= rise:
+            pull_downs.append(f"{fall_step}*{rise_step}")
+        else:
+            pull_downs.append(f"(1 - (1 - {fall_step})*(1 - {rise_step}))")
+    state = f"(1 - {'*'.join(pull_downs)})"
+    lines += [f"by y vss v = {low} + ({high} - {low})*{state}", "bsupply vdd vss i = 1n", ".ends"]
+    return "\n".join(lines) + "\n"

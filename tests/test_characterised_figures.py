@@ -1,5 +1,6 @@
 import pytest
 
+from keenlift.celltable import number, power_scale
 from keenlift.characterise import pdk_files, read_corners
 from keenlift.liberty_reader import read_liberty, read_table
 
@@ -96,3 +97,35 @@ echo "CHARGE $&fall_charge $&rise_charge"
     # change sign.
     assert rise.entry(3, 3) * 1e3 == pytest.approx(rise_fj - load_fj, rel=0.05)
     assert fall.entry(3, 3) * 1e3 == pytest.approx(fall_fj, rel=0.05)
+
+
+# TIE CELL
+# signoff simulates no arc of lift_tie, so its leakage is compared here with an operating point.
+
+@pytest.mark.parametrize("corner_index", [0, 1])
+def test_tie_leakage_and_levels_against_an_operating_point(root, tmp_path, corner_index):
+    netlist, libraries = built_views(root, "lift_tie")
+    corner = read_corners(root / "signoff" / "lift.limits.toml")[corner_index]
+    liberty = read_liberty(libraries / f"lift_{corner.name}.lib")
+    [group] = liberty.group("cell", "lift_tie").groups("leakage_power")
+    assert group.attribute("when", None) is None
+    liberty_pw = number(group, "value") * power_scale(liberty)
+
+    library, _ = pdk_files()
+    deck = f"""* lift_tie operating point, second simulation
+.lib {library} mos_{corner.process}
+.temp {corner.temp}
+.include {netlist}
+x0 hi lo vdd 0 lift_tie
+vdd vdd 0 {corner.vdd}
+.control
+op
+echo "LEVELS $&v(hi) $&v(lo) $&i(vdd)"
+.endc
+.end
+"""
+    line = next(line for line in run_ngspice(tmp_path, deck).splitlines() if line.startswith("LEVELS"))
+    high, low, current = map(float, line.split()[1:])
+    assert high == pytest.approx(corner.vdd, abs=0.001 * corner.vdd)
+    assert low == pytest.approx(0.0, abs=0.001 * corner.vdd)
+    assert liberty_pw == pytest.approx(-current * corner.vdd * 1e12, rel=0.02)

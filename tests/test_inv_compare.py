@@ -1,17 +1,11 @@
-import os
-import re
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from keenlift import rawfile, waveform
-from keenlift.celltable import number, power_scale
-from keenlift.characterise import pdk_files, read_corners, spiceinit
-from keenlift.liberty_reader import read_liberty
 from keenlift.ngspice import OPTIONS, run_deck
 
-from conftest import ROOT, batch, built_views, figure, printed_figures
+from conftest import (ROOT, batch, bench_deck, built_views, kit_cell, liberty_leakage, locked_corner, models,
+                      read_figures, stand_in)
 
 DECK = ROOT / "benches" / "inv_compare.sp"
 CORNER = "typ_0p60V_25C"
@@ -22,54 +16,23 @@ LOAD = 11e-15
 DELAYS = ["lift_tphl_ps", "lift_tplh_ps", "kit_tphl_ps", "kit_tplh_ps", "delay_ratio"]
 
 
-def read_figures(output, names):
-    printed = printed_figures(output)
-    return {name: figure(printed, name) for name in names}
-
-
-def bench_deck(cells, vdd, header=()):
-    lines = DECK.read_text().splitlines()
-    return "\n".join([lines[0], *header, f".param vdd={vdd}", cells, *lines[1:]]) + "\n"
-
-
 # REAL CELLS
-
-def kit_inverter():
-    # The kit's schematic netlist is used where signoff extracts the kit GDS, so the kit
-    # figures here differ slightly from those of `signoff sim`.
-    path = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
-            / "spice" / "sg13g2_stdcell.spice")
-    if not path.is_file():
-        pytest.fail(f"the kit netlist {path} is missing")
-    found = re.search(rf"^\.subckt {KIT_CELL} .*?^\.ends\b", path.read_text(), re.S | re.M | re.I)
-    if found is None:
-        pytest.fail(f"{path} holds no {KIT_CELL}")
-    return found.group() + "\n"
-
-
-def models(folder, corner):
-    library, osdi = pdk_files()
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit(osdi))
-    return [f".lib {library} mos_{corner.process}", f".temp {corner.temp:g}"]
-
 
 @pytest.fixture(scope="module")
 def corner():
-    corners = {entry.name: entry for entry in read_corners(ROOT / "signoff" / "lift.limits.toml")}
-    return corners[CORNER]
+    return locked_corner(CORNER)
 
 
 @pytest.fixture(scope="module")
 def cells():
     netlist, _ = built_views(ROOT, CELL)
-    return netlist.read_text() + "\n" + kit_inverter()
+    return netlist.read_text() + "\n" + kit_cell(KIT_CELL)
 
 
 @pytest.fixture(scope="module")
 def bench_output(tmp_path_factory, corner, cells):
     folder = tmp_path_factory.mktemp("bench")
-    return batch(folder, bench_deck(cells, corner.vdd, models(folder, corner)), "bench")
+    return batch(folder, bench_deck(DECK, cells, corner.vdd, models(folder, corner)), "bench")
 
 
 def switching_energy(folder, corner, cells):
@@ -131,15 +94,6 @@ def static_power(folder, corner, cells):
     return power
 
 
-def liberty_leakage(path, cell):
-    """Mean of a cell's leakage_power states, in pW."""
-    library = read_liberty(path)
-    groups = library.group("cell", cell).groups("leakage_power")
-    assert sorted(group.attribute("when") for group in groups) == ["!A", "A"]
-    values = [number(group, "value") for group in groups]
-    return sum(values) / len(values) * power_scale(library)
-
-
 def test_energy_against_a_second_simulation(bench_output, corner, cells, tmp_path):
     figures = read_figures(bench_output, ["lift_energy_fj", "kit_energy_fj", "energy_ratio"])
     energy = switching_energy(tmp_path, corner, cells)
@@ -156,7 +110,7 @@ def test_leakage_against_the_liberty(bench_output, root):
 
     # The Liberty books the gate leakage of a high input to VDD as well, about 1% here.
     figures = read_figures(bench_output, ["lift_leak_pw"])
-    assert figures["lift_leak_pw"] == pytest.approx(liberty_leakage(path, CELL), rel=0.05)
+    assert figures["lift_leak_pw"] == pytest.approx(liberty_leakage(path, CELL, ["!A", "A"]), rel=0.05)
 
 
 def test_leakage_against_a_second_simulation(bench_output, corner, cells, tmp_path):
@@ -169,34 +123,9 @@ def test_leakage_against_a_second_simulation(bench_output, corner, cells, tmp_pa
 
 # STAND-IN CELLS
 
-def stand_in(name, ports, fall, rise, low="0", high="v(vdd)"):
-    """An inverter whose output falls `fall` ps and rises `rise` ps after A crosses VDD/2.
-
-    Two matched lines delay A. The output takes the later line on its slower edge and the
-    earlier one on its faster edge, so it is NAND of the two copies when the fall is slower
-    and NOR otherwise. The supply draws 1 nA, because a cell that draws nothing leaves the
-    energy and leakage ratios dividing by zero, which ngspice reports as an error.
-    """
-    step = "(0.5 + 0.5*tanh((v({node}) - v(vdd)/2)/0.01))"
-    fall_step, rise_step = step.format(node="a_fall"), step.format(node="a_rise")
-    if fall >= rise:
-        state = f"(1 - {fall_step}*{rise_step})"
-    else:
-        state = f"(1 - {fall_step})*(1 - {rise_step})"
-    return f""".subckt {name} {ports}
-tfall a vss a_fall vss z0=50 td={fall}p
-rfall a_fall vss 50
-trise a vss a_rise vss z0=50 td={rise}p
-rrise a_rise vss 50
-by y vss v = {low} + ({high} - {low})*{state}
-bsupply vdd vss i = 1n
-.ends
-"""
-
-
 def stand_ins(lift, kit, lift_low="0", kit_low="0"):
-    return (stand_in(CELL, "a y vdd vss", *lift, low=lift_low)
-            + stand_in(KIT_CELL, "y a vdd vss", *kit, low=kit_low))
+    return (stand_in(CELL, "a y vdd vss", {"a": lift}, low=lift_low)
+            + stand_in(KIT_CELL, "y a vdd vss", {"a": kit}, low=kit_low))
 
 
 @pytest.mark.parametrize("lift, kit", [
@@ -206,7 +135,7 @@ def stand_ins(lift, kit, lift_low="0", kit_low="0"):
     ((500, 300), (200, 400)),
 ])
 def test_delay_ratio_takes_the_slower_edge_of_each_cell(tmp_path, lift, kit):
-    output = batch(tmp_path, bench_deck(stand_ins(lift, kit), 0.6), "bench")
+    output = batch(tmp_path, bench_deck(DECK, stand_ins(lift, kit), 0.6), "bench")
     figures = read_figures(output, DELAYS)
     assert figures["lift_tphl_ps"] == pytest.approx(lift[0], rel=1e-3)
     assert figures["lift_tplh_ps"] == pytest.approx(lift[1], rel=1e-3)
@@ -221,7 +150,7 @@ def test_delay_ratio_takes_the_slower_edge_of_each_cell(tmp_path, lift, kit):
     (stand_ins((300, 500), (400, 200), lift_low="0.501*v(vdd)"), "lift_tplh_ps", "kit_tplh_ps"),
 ])
 def test_uncrossed_output_leaves_figures_missing(tmp_path, cells, missing, present):
-    output = run_deck(tmp_path, "bench", bench_deck(cells, 0.6))
+    output = run_deck(tmp_path, "bench", bench_deck(DECK, cells, 0.6))
     read_figures(output, [present])
     for name in (missing, "delay_ratio"):
         with pytest.raises(pytest.fail.Exception, match=name):
@@ -230,7 +159,7 @@ def test_uncrossed_output_leaves_figures_missing(tmp_path, cells, missing, prese
 
 def test_output_just_past_half_gives_delays(tmp_path):
     cells = stand_ins((300, 500), (400, 200), lift_low="0.499*v(vdd)")
-    figures = read_figures(batch(tmp_path, bench_deck(cells, 0.6), "bench"), DELAYS)
+    figures = read_figures(batch(tmp_path, bench_deck(DECK, cells, 0.6), "bench"), DELAYS)
     assert figures["lift_tphl_ps"] > 300 and figures["lift_tplh_ps"] > 0
 
 

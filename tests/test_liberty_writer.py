@@ -1,10 +1,13 @@
+import itertools
 import math
+import re
 
 import pytest
 
 from keenlift import characterise, liberty, verilog
 from keenlift.characterise import CharacteriseError, Corner, PointResult, boundary
-from keenlift.liberty_reader import parse_liberty, read_liberty, read_table
+from keenlift.library import Cell
+from keenlift.liberty_reader import NUMBER, LibertyError, parse_liberty, read_liberty, read_table
 
 SLEWS = (0.1, 1.0)
 LOADS = (0.001, 0.004)
@@ -242,3 +245,130 @@ def test_inverter_and_tap_liberty_unchanged(cases, corner_index):
     written = liberty.write(view, characterise.SLEW_INDEX_NS,
                             tuple(load * 1e-3 for load in characterise.LOAD_INDEX_FF), characterise.CONSTRAINT_INDEX_NS)
     assert written == golden.read_text()
+
+
+# CELL WITHOUT INPUTS
+
+def tie(leakage):
+    pins = [liberty.PinView("HI", "output", function="1", max_capacitance=0.032),
+            liberty.PinView("LO", "output", function="0", max_capacitance=0.032)]
+    cell = liberty.CellView("lift_tie", 6.4512, {"VDD": "primary_power", "VSS": "primary_ground"},
+                            {"dont_use": "true"}, pins=pins, leakage=leakage, cell_leakage=0.369347)
+    return liberty.LibraryView("lift_typ_0p60V_25C", "typ_0p60V_25C", "tt", 0.6, 25, [cell])
+
+
+def test_cell_without_inputs_has_leakage_without_when():
+    written = text(tie([("", 0.369347)]))
+    assert "    leakage_power () {\n      value : 0.369347;\n    }\n" in written
+    assert "when" not in written
+    cell = parse_liberty(written).group("cell", "lift_tie")
+    [group] = cell.groups("leakage_power")
+    assert float(group.attribute("value")) == pytest.approx(0.369347)
+    assert group.attribute("when", None) is None
+    assert [pin.attribute("function") for pin in cell.groups("pin")] == ["1", "0"]
+
+
+def test_cell_with_inputs_keeps_a_when_per_state():
+    cell = parse_liberty(text(inverter())).group("cell", "lift_inv_1")
+    leakage = [(group.attribute("when"), float(group.attribute("value"))) for group in cell.groups("leakage_power")]
+    assert leakage == [("!A", 6.0), ("A", 13.6)]
+
+
+# INPUT PIN ORDER
+# The inputs come out in the order the library declares them, so the Verilog ports follow
+# it too. Both orders are tried, so neither a reversed nor a sorted list passes.
+
+STAND_IN = "lift_test_nand"
+
+
+@pytest.mark.parametrize("order", [("A", "B"), ("B", "A")])
+def test_inputs_written_in_library_order(monkeypatch, tmp_path, order):
+    pins = {**{name: "INPUT" for name in order}, "Y": "OUTPUT"}
+    monkeypatch.setitem(characterise.CELLS, STAND_IN, Cell("test", pins, {"Y": "!(A & B)"}))
+    (tmp_path / f"{STAND_IN}.lef").write_text("  SIZE 1.92 BY 3.36 ;\n")
+    corner = CORNERS[0]
+    runs = characterise.plan([STAND_IN], [corner])
+    measured = uniform_tables(runs, 2e-15 * corner.vdd)
+    states = [(state, {"VDD": (index + 1) * 1e-12}) for index, state in enumerate(itertools.product((0, 1), repeat=2))]
+    view = characterise.assemble(corner, CORNERS, [STAND_IN], runs, measured, {(STAND_IN, corner.name): states},
+                                 tmp_path)
+    assert [pin.name for pin in view.cells[0].pins] == [*order, "Y"]
+
+    written = liberty.write(view, characterise.SLEW_INDEX_NS,
+                            tuple(load * 1e-3 for load in characterise.LOAD_INDEX_FF), characterise.CONSTRAINT_INDEX_NS)
+    cell = parse_liberty(written).group("cell", STAND_IN)
+    assert [pin.args[0] for pin in cell.groups("pin")] == [*order, "Y"]
+    assert f"\n  Y, {', '.join(order)});\n" in verilog.model(cell)
+
+
+# COMMITTED VIEWS OF THE NAND AND THE TIE
+
+def view_problems(library):
+    """Problems of the tie's leakage and the NAND's pin order, as text."""
+    problems = []
+    groups = library.group("cell", "lift_tie").groups("leakage_power")
+    if len(groups) != 1:
+        problems.append(f"lift_tie has {len(groups)} leakage_power groups")
+    for group in groups:
+        value = group.attribute("value")
+        if not NUMBER.fullmatch(value):
+            problems.append(f"lift_tie leakage_power has value {value!r}")
+        condition = group.attribute("when", None)
+        if condition is not None:
+            problems.append(f"lift_tie leakage_power has when {condition!r}")
+    pins = [pin.args[0] for pin in library.group("cell", "lift_nand2_1").groups("pin")]
+    if pins != ["A", "B", "Y"]:
+        problems.append(f"lift_nand2_1 pins {pins}")
+    return problems
+
+
+@pytest.mark.parametrize("corner", ["typ_0p60V_25C", "slow_0p54V_m40C"])
+def test_committed_tie_leakage_and_nand2_pin_order(root, corner):
+    assert view_problems(read_liberty(root / "views" / "lib" / f"lift_{corner}.lib")) == []
+
+
+def cell_span(written, name):
+    start = written.index(f"  cell ({name}) {{")
+    return start, written.index("\n  }\n", start)
+
+
+def changed_cell(root, name, pattern, new):
+    """The committed typical Liberty with one match of the pattern replaced inside a cell."""
+    written = (root / "views" / "lib" / "lift_typ_0p60V_25C.lib").read_text()
+    start, end = cell_span(written, name)
+    part, count = re.subn(pattern, new, written[start:end], count=1)
+    assert count == 1, pattern
+    return parse_liberty(written[:start] + part + written[end:])
+
+
+def test_tie_leakage_with_an_empty_when_shows(root):
+    library = changed_cell(root, "lift_tie", r"(      value : \S+;\n)", r'\1      when : "";\n')
+    assert view_problems(library) == ["lift_tie leakage_power has when ''"]
+
+
+def test_second_tie_leakage_group_shows(root):
+    library = changed_cell(root, "lift_tie", r"    pg_pin \(VDD\)",
+                           "    leakage_power () {\n      value : 1;\n    }\n    pg_pin (VDD)")
+    assert view_problems(library) == ["lift_tie has 2 leakage_power groups"]
+
+
+def test_tie_leakage_without_a_value_fails(root):
+    library = changed_cell(root, "lift_tie", r"      value : \S+;\n", "")
+    with pytest.raises(LibertyError, match="has no value"):
+        view_problems(library)
+
+
+def test_garbled_tie_leakage_value_shows(root):
+    library = changed_cell(root, "lift_tie", r"      value : \S+;", "      value : 0.3o9;")
+    assert view_problems(library) == ["lift_tie leakage_power has value '0.3o9'"]
+
+
+def test_nand2_inputs_in_reverse_order_show(root):
+    library = changed_cell(root, "lift_nand2_1", r"(?s)pin \(A\)(.*?)pin \(B\)", r"pin (B)\1pin (A)")
+    assert view_problems(library) == ["lift_nand2_1 pins ['B', 'A', 'Y']"]
+
+
+def test_missing_tie_fails(root):
+    library = changed_cell(root, "lift_tie", r"cell \(lift_tie\)", "cell (lift_other)")
+    with pytest.raises(LibertyError, match=r"no cell \(lift_tie\)"):
+        view_problems(library)

@@ -602,3 +602,55 @@ def test_gate_end_cap_near_side_edge(tmp_path):
     index = next(n for n, strip in enumerate(stick.strips) if strip.nets[0] == "NODE_A")
     # MN2 sits at the limit, 0.27 um from the left edge
     refused(shifter(strips=replaced(stick.strips, index, x=0.265)), tmp_path, "Gat.b")
+
+
+# BARE DIFFUSIONS
+
+def stack(bare):
+    nmos = Strip("nmos", x=0.24, y=0.40, w=0.78, nets=["VSS", "B", "mid", "A", "Y"], bare=bare)
+    pmos = Strip("pmos", x=0.24, y=1.80, w=0.50, nets=["VDD", "B", "Y", "A", "VDD"])
+    return Stick(name="lift_test_nand", sites=4, strips=[nmos, pmos],
+                 poly=[PolyContact("B", 0.51, 1.49), PolyContact("A", 1.30, 1.49)],
+                 pins={"A": [(1.17, 1.36, 1.825, 1.62)], "B": [(0.095, 1.36, 0.64, 1.62)],
+                       "Y": [(1.055, 0.92, 1.49, 1.18)]})
+
+
+def shapes_over(path, spec, box):
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.top_cell()
+    found = db.Region(cell.begin_shapes_rec(layout.layer(*spec))).merged()
+    return found & db.Region(db.DBox(*box).to_itype(layout.dbu))
+
+
+def test_bare_diffusion_has_no_contact(tmp_path):
+    path = build(stack((1,)), tmp_path)
+    middle = column_box(stack(()).strips[0], 1)
+    assert shapes_over(path, template.CONT, middle).is_empty()
+    assert shapes_over(path, template.METAL1, middle).is_empty()
+    assert shapes_over(path, template.ACTIV, middle).area() == pytest.approx(160 * 780)
+
+    # the ends keep theirs
+    for index in (0, 2):
+        assert not shapes_over(path, template.CONT, column_box(stack(()).strips[0], index)).is_empty()
+
+
+def test_contacted_diffusion_keeps_contact(tmp_path):
+    path = build(stack(()), tmp_path)
+    assert not shapes_over(path, template.CONT, column_box(stack(()).strips[0], 1)).is_empty()
+
+
+@pytest.mark.parametrize("bare, match", [
+    ((0,), "not an inner diffusion"),
+    ((2,), "not an inner diffusion"),
+    ((-1,), "not an inner diffusion"),
+    ((True,), "not an inner diffusion"),
+    (("1",), "not an inner diffusion"),
+])
+def test_bare_diffusion_at_an_end_fails(tmp_path, bare, match):
+    refused(stack(bare), tmp_path, match)
+
+
+def test_bare_rail_diffusion_fails(tmp_path):
+    nmos = Strip("nmos", x=0.24, y=0.40, w=0.78, nets=["Y", "B", "VSS", "A", "Y"], bare=(1,))
+    refused(dataclasses.replace(stack(()), strips=[nmos]), tmp_path, "rail net VSS")

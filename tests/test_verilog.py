@@ -77,7 +77,7 @@ def small_cell(timing="", extra="", unit="1ns", rows=3, columns=3, output=""):
 def test_case_models(cases, tmp_path):
     assert main(["--lib", str(cases / "power_down_typ.lib"), "--out", str(tmp_path)]) == 0
     written = sorted(path.name for path in tmp_path.iterdir())
-    assert written == ["lift_inv_1.v", "lift_shift_mirror_1.v", "lift_tap.v"]
+    assert written == ["lift_inv_1.v", "lift_nand2_1.v", "lift_shift_mirror_1.v", "lift_tap.v", "lift_tie.v"]
     assert (tmp_path / "lift_inv_1.v").read_text() == INVERTER
     assert SHIFTER_POWER in (tmp_path / "lift_shift_mirror_1.v").read_text()
     assert TAP in (tmp_path / "lift_tap.v").read_text()

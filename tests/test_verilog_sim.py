@@ -6,12 +6,15 @@ import pytest
 
 from keenlift.verilog import main
 
-CELLS = ("lift_shift_mirror_1", "lift_inv_1", "lift_tap")
+CELLS = ("lift_shift_mirror_1", "lift_inv_1", "lift_nand2_1", "lift_tie", "lift_tap")
 PORTS = {  # signal ports, supply ports
     "lift_shift_mirror_1": (["X", "A"], ["VDD", "VDDH", "VSS"]),
     "lift_inv_1": (["Y", "A"], ["VDD", "VSS"]),
+    "lift_nand2_1": (["Y", "A", "B"], ["VDD", "VSS"]),
+    "lift_tie": (["HI", "LO"], ["VDD", "VSS"]),
     "lift_tap": ([], ["VDD", "VSS"]),
 }
+INVERT = {"0": "1", "1": "0"}
 STATE = re.compile(r"^state (.*)$", re.M)
 MODULE = re.compile(r"\bmodule\s+(\w+)\s*\((.*?)\)\s*;", re.S)
 POWER = ["-DUSE_POWER_PINS"]
@@ -84,23 +87,29 @@ def test_ports_with_power_pins(models, tmp_path):
 # SIMULATION
 def test_signal_pins_only(models, cases, tmp_path):
     states = simulate(cases / "signal_pins_tb.v", models, tmp_path)
-    assert [(state["A"], state["X"], state["Y"]) for state in states] == [("0", "0", "1"), ("1", "1", "0")]
+    assert [(state["A"], state["B"]) for state in states] == [("0", "0"), ("1", "0"), ("0", "1"), ("1", "1")]
+    assert [(state["A"], state["X"], state["Y"]) for state in states] == [("0", "0", "1"), ("1", "1", "0")] * 2
+    assert [state["NAND"] for state in states] == ["1", "1", "1", "0"]
+    assert all((state["HI"], state["LO"]) == ("1", "0") for state in states)
 
 
 def test_outputs_are_x_unless_powered(models, cases, tmp_path):
     states = simulate(cases / "power_pins_tb.v", models, tmp_path, POWER)
-    seen = {tuple(state[name] for name in ("VDD", "VDDH", "VSS", "A")) for state in states}
-    assert len(states) == len(seen) == 128
+    seen = {tuple(state[name] for name in ("VDD", "VDDH", "VSS", "A", "B")) for state in states}
+    assert len(states) == len(seen) == 256
     for state in states:
         row_on = state["VDD"] == "1" and state["VSS"] == "0"
         shifter_on = row_on and state["VDDH"] == "1"
+        both_high = state["A"] == state["B"] == "1"
         assert state["X"] == (state["A"] if shifter_on else "x"), state
-        assert state["Y"] == ({"0": "1", "1": "0"}[state["A"]] if row_on else "x"), state
+        assert state["Y"] == (INVERT[state["A"]] if row_on else "x"), state
+        assert state["NAND"] == (("0" if both_high else "1") if row_on else "x"), state
+        assert (state["HI"], state["LO"]) == (("1", "0") if row_on else ("x", "x")), state
 
-    # named cases among the 128
-    def output(pin, vdd, vddh, vss, level):
-        [state] = [state for state in states if (state["VDD"], state["VDDH"], state["VSS"], state["A"])
-                   == (vdd, vddh, vss, level)]
+    # named cases among the 256
+    def output(pin, vdd, vddh, vss, level, other="0"):
+        [state] = [state for state in states if (state["VDD"], state["VDDH"], state["VSS"], state["A"], state["B"])
+                   == (vdd, vddh, vss, level, other)]
         return state[pin]
 
     assert [output("X", "1", "1", "0", level) for level in "01"] == ["0", "1"]
@@ -112,11 +121,22 @@ def test_outputs_are_x_unless_powered(models, cases, tmp_path):
     assert output("X", "1", "z", "0", "1") == "x"
     assert output("X", "1", "1", "z", "1") == output("Y", "1", "1", "z", "1") == "x"
 
+    # NAND over its four input states, then with each supply fault
+    assert [output("NAND", "1", "1", "0", a, b) for a, b in ("00", "10", "01", "11")] == ["1", "1", "1", "0"]
+    for vdd, vss in (("0", "0"), ("1", "1"), ("z", "0"), ("1", "z")):
+        assert [output("NAND", vdd, "1", vss, a, b) for a, b in ("00", "11")] == ["x", "x"], (vdd, vss)
+
+    # tie outputs
+    assert (output("HI", "1", "0", "0", "0"), output("LO", "1", "0", "0", "0")) == ("1", "0")
+    for vdd, vss in (("0", "0"), ("1", "1"), ("z", "0"), ("1", "z"), ("x", "0"), ("1", "x")):
+        assert (output("HI", vdd, "1", vss, "1"), output("LO", vdd, "1", vss, "1")) == ("x", "x"), (vdd, vss)
+
 
 # FAILURES
-def test_missing_model_fails(cases, tmp_path):
+@pytest.mark.parametrize("absent", CELLS)
+def test_missing_model_fails(cases, tmp_path, absent):
     assert main(["--lib", str(cases / "power_down_typ.lib"), "--out", str(tmp_path / "models")]) == 0
-    models = [tmp_path / "models" / f"{name}.v" for name in CELLS if name != "lift_tap"]
+    models = [tmp_path / "models" / f"{name}.v" for name in CELLS if name != absent]
     with pytest.raises(pytest.fail.Exception, match="failed"):
         simulate(cases / "power_pins_tb.v", models, tmp_path, POWER)
 

@@ -7,7 +7,7 @@ from keenlift.liberty_reader import LibertyError, parse_liberty, read_liberty
 # and a shifter's energy and leakage per power pin.
 
 CORNERS = ("typ_0p60V_25C", "slow_0p54V_m40C")
-DONT_USE = ("lift_shift_mirror_1", "lift_tap")
+DONT_USE = ("lift_shift_mirror_1", "lift_tap", "lift_tie")
 
 
 def expected_power_down(cell):

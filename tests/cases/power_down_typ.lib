@@ -97,6 +97,176 @@ library (power_down_typ) {
       related_ground_pin : VSS;
     }
   }
+  cell (lift_nand2_1) {
+    area : 6.4512;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!(A & B)";
+      power_down_function : "!VDD + VSS";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+          values ( \
+            "2.100, 2.101, 2.102, 2.103, 2.104, 2.105, 2.106", \
+            "2.110, 2.111, 2.112, 2.113, 2.114, 2.115, 2.116", \
+            "2.120, 2.121, 2.122, 2.123, 2.124, 2.125, 2.126", \
+            "2.130, 2.131, 2.132, 2.133, 2.134, 2.135, 2.136", \
+            "2.140, 2.141, 2.142, 2.143, 2.144, 2.145, 2.146", \
+            "2.150, 2.151, 2.152, 2.153, 2.154, 2.155, 2.156", \
+            "2.160, 2.161, 2.162, 2.163, 2.164, 2.165, 2.166" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+          values ( \
+            "2.300, 2.301, 2.302, 2.303, 2.304, 2.305, 2.306", \
+            "2.310, 2.311, 2.312, 2.313, 2.314, 2.315, 2.316", \
+            "2.320, 2.321, 2.322, 2.323, 2.324, 2.325, 2.326", \
+            "2.330, 2.331, 2.332, 2.333, 2.334, 2.335, 2.336", \
+            "2.340, 2.341, 2.342, 2.343, 2.344, 2.345, 2.346", \
+            "2.350, 2.351, 2.352, 2.353, 2.354, 2.355, 2.356", \
+            "2.360, 2.361, 2.362, 2.363, 2.364, 2.365, 2.366" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+          values ( \
+            "2.200, 2.201, 2.202, 2.203, 2.204, 2.205, 2.206", \
+            "2.210, 2.211, 2.212, 2.213, 2.214, 2.215, 2.216", \
+            "2.220, 2.221, 2.222, 2.223, 2.224, 2.225, 2.226", \
+            "2.230, 2.231, 2.232, 2.233, 2.234, 2.235, 2.236", \
+            "2.240, 2.241, 2.242, 2.243, 2.244, 2.245, 2.246", \
+            "2.250, 2.251, 2.252, 2.253, 2.254, 2.255, 2.256", \
+            "2.260, 2.261, 2.262, 2.263, 2.264, 2.265, 2.266" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+          values ( \
+            "2.400, 2.401, 2.402, 2.403, 2.404, 2.405, 2.406", \
+            "2.410, 2.411, 2.412, 2.413, 2.414, 2.415, 2.416", \
+            "2.420, 2.421, 2.422, 2.423, 2.424, 2.425, 2.426", \
+            "2.430, 2.431, 2.432, 2.433, 2.434, 2.435, 2.436", \
+            "2.440, 2.441, 2.442, 2.443, 2.444, 2.445, 2.446", \
+            "2.450, 2.451, 2.452, 2.453, 2.454, 2.455, 2.456", \
+            "2.460, 2.461, 2.462, 2.463, 2.464, 2.465, 2.466" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+          values ( \
+            "3.100, 3.101, 3.102, 3.103, 3.104, 3.105, 3.106", \
+            "3.110, 3.111, 3.112, 3.113, 3.114, 3.115, 3.116", \
+            "3.120, 3.121, 3.122, 3.123, 3.124, 3.125, 3.126", \
+            "3.130, 3.131, 3.132, 3.133, 3.134, 3.135, 3.136", \
+            "3.140, 3.141, 3.142, 3.143, 3.144, 3.145, 3.146", \
+            "3.150, 3.151, 3.152, 3.153, 3.154, 3.155, 3.156", \
+            "3.160, 3.161, 3.162, 3.163, 3.164, 3.165, 3.166" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+          values ( \
+            "3.300, 3.301, 3.302, 3.303, 3.304, 3.305, 3.306", \
+            "3.310, 3.311, 3.312, 3.313, 3.314, 3.315, 3.316", \
+            "3.320, 3.321, 3.322, 3.323, 3.324, 3.325, 3.326", \
+            "3.330, 3.331, 3.332, 3.333, 3.334, 3.335, 3.336", \
+            "3.340, 3.341, 3.342, 3.343, 3.344, 3.345, 3.346", \
+            "3.350, 3.351, 3.352, 3.353, 3.354, 3.355, 3.356", \
+            "3.360, 3.361, 3.362, 3.363, 3.364, 3.365, 3.366" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+          values ( \
+            "3.200, 3.201, 3.202, 3.203, 3.204, 3.205, 3.206", \
+            "3.210, 3.211, 3.212, 3.213, 3.214, 3.215, 3.216", \
+            "3.220, 3.221, 3.222, 3.223, 3.224, 3.225, 3.226", \
+            "3.230, 3.231, 3.232, 3.233, 3.234, 3.235, 3.236", \
+            "3.240, 3.241, 3.242, 3.243, 3.244, 3.245, 3.246", \
+            "3.250, 3.251, 3.252, 3.253, 3.254, 3.255, 3.256", \
+            "3.260, 3.261, 3.262, 3.263, 3.264, 3.265, 3.266" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+          values ( \
+            "3.400, 3.401, 3.402, 3.403, 3.404, 3.405, 3.406", \
+            "3.410, 3.411, 3.412, 3.413, 3.414, 3.415, 3.416", \
+            "3.420, 3.421, 3.422, 3.423, 3.424, 3.425, 3.426", \
+            "3.430, 3.431, 3.432, 3.433, 3.434, 3.435, 3.436", \
+            "3.440, 3.441, 3.442, 3.443, 3.444, 3.445, 3.446", \
+            "3.450, 3.451, 3.452, 3.453, 3.454, 3.455, 3.456", \
+            "3.460, 3.461, 3.462, 3.463, 3.464, 3.465, 3.466" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.0024;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.0022;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+  }
+  cell (lift_tie) {
+    area : 6.4512;
+    dont_use : true;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (HI) {
+      direction : output;
+      function : "1";
+      power_down_function : "!VDD + VSS";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (LO) {
+      direction : output;
+      function : "0";
+      power_down_function : "!VDD + VSS";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+  }
   cell (lift_tap) {
     area : 3.2256;
     dont_touch : true;

@@ -1,0 +1,7 @@
+* an extracted netlist that holds lift_nand2_10 but not lift_nand2_1, test case
+.subckt lift_nand2_10 A B Y VDD VSS
+X0 Y A a_stack VSS sg13_lv_nmos w=0.78u l=0.13u pre_layout=0
+X1 a_stack B VSS VSS sg13_lv_nmos w=0.78u l=0.13u pre_layout=0
+X2 Y A VDD VDD sg13_lv_pmos w=0.5u l=0.13u pre_layout=0
+X3 VDD B Y VDD sg13_lv_pmos w=0.5u l=0.13u pre_layout=0
+.ends lift_nand2_10

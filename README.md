@@ -21,12 +21,14 @@ in `views/`.
 | Cell | Function | Sites (0.48 by 3.36 um) | Area (um2) | Input capacitance (fF) | Leakage, largest input state (pW) |
 | --- | --- | --- | --- | --- | --- |
 | lift_inv_1 | Y = !A | 3 | 4.8384 | A 2.708 | 13.56 |
+| lift_nand2_1 | Y = !(A & B) | 4 | 6.4512 | A 2.381, B 2.15 | 17.34 |
+| lift_tie | HI = 1, LO = 0 | 4 | 6.4512 | none | 0.4493 |
 | lift_tap | none | 2 | 3.2256 | none | none |
 | lift_shift_mirror_1 | X = A, level shifter VDD to VDDH | 19 (2 rows) | 61.2864 | A 8.048 | 744.8, sum of VDD and VDDH |
 <!-- end of cell table -->
 
-The other cells of release 1 (the rival shifter, nand2, nor2, buf, tie, latch and fill
-cells) and the routed block are not built yet. Each is a row of `signoff/pending`.
+The other cells of release 1 (the rival shifter, nor2, buf, latch and fill cells) and the
+routed block are not built yet. Each is a row of `signoff/pending`.
 `doc/cells.rst` describes the row template, the cells and their characterisation, with a
 picture of each cell that `make pictures` renders from its GDS, and `doc/shifter.rst` the
 shifter's circuit, sizing, layout, benches and planted faults.
