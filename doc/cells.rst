@@ -200,6 +200,375 @@ have not separated that from the wiring of the two layouts. At slow our rise is 
 edge, 22% slower than the kit's rise, and there the narrower PMOS is the likely cause. The
 delay row is missed and stays on the pending list.
 
+lift_nand2_1
+------------
+
+The NAND is four sites wide (1.92 um, 6.45 um\ :sup:`2`), the kit's site count, so it meets
+its area goal (6.46 um\ :sup:`2`). The NMOS stack runs VSS, B, the series node, A and Y
+from left to right, so A switches the device next to the output as in the kit's cell. The
+PMOS pair shares one VDD diffusion at each end and Y in the middle.
+
+.. image:: pictures/lift_nand2_1.png
+   :alt: Layout of lift_nand2_1
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W
+     - L
+   * - NMOS, A (at Y) and B (at VSS), in series
+     - 0.78 um each
+     - 0.13 um
+   * - PMOS, A and B, in parallel
+     - 0.52 um each
+     - 0.13 um
+
+The series node has no contact. The engine takes ``bare`` diffusions from a strip and cuts
+the PCell's contacts and their Metal1 there, so that Y can run down from the PMOS drain
+over the series node to the NMOS drain at the right end. With a contacted series node the Y
+wire needs a horizontal leg between the two strips, and the gate contacts then no longer
+fit between the diffusions of an 8-track row. The gate contacts sit on the 1.47 um track,
+B beside its gate and A to the right of Y.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Via1 landings (column, track)
+   * - A
+     - 1.68 um, 1.47 um
+   * - B
+     - 0.24 um, 1.47 um
+   * - Y
+     - 1.20 um, 1.05 um
+
+The NMOS width is the most that the row allows for a contacted drain (0.40 to 1.18 um),
+because the series stack is the weak side of the cell. The sizing
+run ``cells/nand2/sizing.py`` holds Wn there and sweeps Wp. Each point drives A, then B, from
+a lift_inv_1 with the other input high, into four lift_nand2_1 inputs (FO4), and takes the
+worse of the four delays. The run chooses at typ_0p60V_25C and reports slow_0p54V_m40C
+beside it.
+
+.. list-table:: ``python -m cells.nand2.sizing --jobs 2`` at commit 3da9395, schematic, Wn 0.78 um, worse of four delays in ps
+   :header-rows: 1
+
+   * - Wp
+     - A fall, typ
+     - A rise, typ
+     - B fall, typ
+     - B rise, typ
+     - Worse, typ
+     - Worse, slow
+   * - 0.40 um
+     - 569.5
+     - 723.1
+     - 615.2
+     - 790.5
+     - 790.5
+     - 11972.2 (B rise)
+   * - 0.48 um
+     - 602.0
+     - 644.0
+     - 648.4
+     - 696.0
+     - 696.0
+     - not run
+   * - 0.50 um
+     - 610.0
+     - 628.8
+     - 656.7
+     - 677.9
+     - 677.9
+     - 9534.5 (B rise)
+   * - 0.51 um
+     - 614.1
+     - 621.7
+     - 660.8
+     - 669.4
+     - 669.4
+     - not run
+   * - 0.52 um (chosen)
+     - 618.1
+     - 614.9
+     - 664.9
+     - 661.4
+     - 664.9
+     - 9208.1 (B rise)
+   * - 0.53 um
+     - 622.1
+     - 608.5
+     - 669.1
+     - 653.7
+     - 669.1
+     - not run
+   * - 0.54 um
+     - 626.2
+     - 602.3
+     - 673.2
+     - 646.3
+     - 673.2
+     - not run
+   * - 0.56 um
+     - 634.2
+     - 590.8
+     - 681.5
+     - 632.6
+     - 681.5
+     - not run
+   * - 0.60 um
+     - 650.3
+     - 570.5
+     - 697.9
+     - 608.4
+     - 697.9
+     - 9633.5 (B fall)
+   * - 0.80 um
+     - 730.4
+     - 505.6
+     - 779.9
+     - 530.8
+     - 779.9
+     - 10862.2 (B fall)
+   * - 1.00 um
+     - 810.0
+     - 473.0
+     - 861.3
+     - 491.2
+     - 861.3
+     - 12081.8 (B fall)
+   * - 1.16 um
+     - 873.5
+     - 458.2
+     - 926.1
+     - 472.9
+     - 926.1
+     - 13053.7 (B fall)
+
+The run simulates 27 widths at typ (0.40 to 1.16 um in 0.10 um steps, then 10 nm steps
+around the best) and the coarse widths and the choice at slow; the table shows twelve.
+
+Before the size was fixed, five widths around the choice were drawn and extracted, and the
+same bench ran on each extracted netlist (``--netlist``). The extracted cell is somewhat
+faster than the schematic, but the best width is the same at both corners.
+
+.. list-table:: Each width drawn and extracted in a scratch clone of commit 3da9395, then ``python -m cells.nand2.sizing --netlist``, worse of four delays in ps
+   :header-rows: 1
+
+   * - Wp
+     - A fall, typ
+     - A rise, typ
+     - B fall, typ
+     - B rise, typ
+     - Worse, typ
+     - Worse, slow
+   * - 0.48 um
+     - 602.3
+     - 644.3
+     - 627.4
+     - 668.3
+     - 668.3
+     - 9871.7 (B rise)
+   * - 0.50 um
+     - 608.2
+     - 626.2
+     - 633.5
+     - 648.6
+     - 648.6
+     - 9470.6 (B rise)
+   * - 0.52 um (drawn)
+     - 614.1
+     - 609.7
+     - 639.5
+     - 630.6
+     - 639.5
+     - 9114.3 (B rise)
+   * - 0.54 um
+     - 620.1
+     - 594.6
+     - 645.6
+     - 614.2
+     - 645.6
+     - 9180.8 (B fall)
+   * - 0.56 um
+     - 626.0
+     - 580.8
+     - 651.6
+     - 599.2
+     - 651.6
+     - 9273.2 (B fall)
+
+``tests/test_nand2_sizing.py`` checks that the run takes the worse of the four delays in
+each position and the least worse delay with the table in either order, and that a
+missing, repeated or garbled result fails.
+
+Beside sg13g2_nand2_1
+~~~~~~~~~~~~~~~~~~~~~
+
+The testbench ``benches/nand2_compare.sp`` uses the inverter bench's ramp (450 ps, 20 to
+80%) and load (11 fF). Each cell is switched through A with B high and through B with A
+high, and each switching instance has a supply of its own. Energy is the mean over one rise
+and one fall of Y for both inputs. Leakage is the mean over the four input states. The
+kit's sg13g2_nand2_1 is 1.92 um by 3.78 um (7.26 um\ :sup:`2`) with Wn 0.74 um and Wp
+1.12 um.
+
+.. list-table:: ``signoff sim signoff/lift.toml nand2 --corner CORNER`` at commit 3da9395, both cells extracted
+   :header-rows: 1
+
+   * - Corner
+     - Cell
+     - A fall
+     - A rise
+     - B fall
+     - B rise
+     - Energy
+     - Leakage
+   * - typ_0p60V_25C
+     - lift_nand2_1
+     - 1019 ps
+     - 1033 ps
+     - 1073 ps
+     - 1066 ps
+     - 2.474 fJ
+     - 7.883 pW
+   * - typ_0p60V_25C
+     - sg13g2_nand2_1
+     - 1139 ps
+     - 628 ps
+     - 1194 ps
+     - 639 ps
+     - 2.655 fJ
+     - 11.60 pW
+   * - slow_0p54V_m40C
+     - lift_nand2_1
+     - 12133 ps
+     - 11814 ps
+     - 12328 ps
+     - 12114 ps
+     - 1.985 fJ
+     - 0.0312 pW
+   * - slow_0p54V_m40C
+     - sg13g2_nand2_1
+     - 14243 ps
+     - 4785 ps
+     - 14428 ps
+     - 4861 ps
+     - 2.141 fJ
+     - 0.0774 pW
+
+The kit cell is much faster to rise, with two 1.12 um PMOS, and slower to fall. Our worse
+edge, the fall from B, is 10.2% (typ) and 14.6% (slow) faster than the kit's worse edge,
+also the fall from B (delay_ratio 0.898 and 0.854). Our cell takes 6.8% and 7.3% less
+energy and 32% and 60% less leakage. The bench has no rows in ``signoff/lift.toml`` yet, so
+nothing gates on these ratios.
+
+``tests/test_nand2_compare.py`` runs the deck in CI on the extracted lift_nand2_1 and the
+kit's schematic netlist of sg13g2_nand2_1. It checks both cells' energy against the supply
+integral of a separate deck (2%), their leakage against DC operating points (1%) and
+lift_nand2_1's leakage against the mean of the Liberty's four states (5%). Stand-in cells
+with known delays place each cell's worst delay in each of the four positions, and a
+delay that is never measured must leave delay_ratio without a value. ngspice's ``max()``
+passes over a failed first argument, so the deck adds every delay at zero weight to the
+worst one. ``benches/inv_compare.sp`` now does the same.
+
+Liberty figures of lift_nand2_1, from ``views/lib`` at commit 3da9395:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Capacitance A, B
+     - cell_rise and cell_fall from A at 1 ns and 4 fF
+     - the same from B
+     - Leakage, four states
+   * - typ_0p60V_25C
+     - 2.381 fF, 2.150 fF
+     - 0.983 ns, 0.938 ns
+     - 1.018 ns, 1.022 ns
+     - 2.43 to 17.34 pW, largest with A and B high
+   * - slow_0p54V_m40C
+     - 2.286 fF, 2.025 fF
+     - 6.42 ns, 6.58 ns
+     - 6.68 ns, 6.85 ns
+     - 0.030 to 0.057 pW, largest with A and B low
+
+lift_tie
+--------
+
+The tie is one cell with both outputs, four sites wide (1.92 um, 6.45 um\ :sup:`2`), which
+meets its area goal. The kit needs sg13g2_tiehi and sg13g2_tielo for the same, 7.26 um\
+:sup:`2` each. No gate of the cell is tied to a rail. Each output is a drain, and each
+device's gate is the other device's output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Drain
+     - Gate
+     - Source
+     - W/L
+   * - mp
+     - HI
+     - LO
+     - VDD
+     - 0.50/0.13 um
+   * - mn
+     - LO
+     - HI
+     - VSS
+     - 0.78/0.13 um
+   * - md
+     - LO
+     - LO
+     - VSS
+     - 0.78/0.13 um
+
+.. image:: pictures/lift_tie.png
+   :alt: Layout of lift_tie
+
+The cross-coupled pair alone has one DC state, HI at VDD and LO at VSS, because nothing but
+mp pulls HI up and nothing but mn pulls LO down. It can still power up wrong. On a fast VDD
+ramp mp's gate capacitance couples LO upwards. With a heavy load on HI and none on LO, HI
+then rises only on mp's subthreshold current, and at the slow corner it stays low for
+microseconds while mn's leakage discharges LO. The diode md pulls LO down whenever it lies
+above the NMOS threshold, so the pair settles sooner. In the steady state md has no
+voltage across it.
+
+The bench ``benches/tie_powerup.sp`` ramps VDD from 0 in 10 ps with every node at 0, 100 fF
+on HI (about forty gate inputs) and nothing on LO. The rows tie_powerup (HI at 90% of VDD
+within 10 us) and tie_powerup_lo (LO within 10% of VSS at 20 us) of ``signoff/lift.toml``
+are binding. The fault ``tests/faults/tie_without_diode.patch`` removes md from the stick
+diagram and the schematic view, and must fail tie_powerup.
+
+.. list-table:: HI at 90% of VDD after the ramp, from ``signoff sim signoff/lift.toml tie`` at commit 3da9395, extracted
+   :header-rows: 1
+
+   * - Cell
+     - typ_0p60V_25C
+     - slow_0p54V_m40C
+   * - lift_tie
+     - 0.042 us
+     - 6.89 us
+   * - lift_tie without md (the fault)
+     - 0.073 us
+     - 20.4 us, past the bench's 20 us window, so the row has no value
+
+LO ends below 10\ :sup:`-6` of VDD in every case. The figure for the cell without md at
+slow was taken from a scratch clone of the same commit with the fault patch applied and the
+window lengthened to 100 us.
+
+The PMOS stands 0.51 um to the right of the NMOS stack, so that each gate reaches its
+contact without crossing the other. mn and md share the LO diffusion in the middle of the
+stack, and md's gate is in line with mp's gate, so one poly line serves both. HI lands at the 0.72 um column on
+the 2.31 um track and LO at the 1.20 um column on the 1.47 um track.
+
+The Liberty gives HI the function "1" and LO "0", with no arcs, one leakage_power group
+without a condition (0.449 pW at typ, 0.0337 pW at slow), and dont_use. signoff's logic
+check simulates both outputs. signoff runs no arc of the tie, so
+``tests/test_characterised_figures.py`` compares its leakage with a DC operating point of
+the extracted cell (2%) and checks both output levels at both corners.
+
 lift_tap
 --------
 
@@ -370,8 +739,8 @@ cell_leakage_power is the largest state summed over the pins.
      - true, so that synthesis never maps a buffer onto a shifter
 
 Every output of every cell carries a power_down_function over its cell's power and ground
-pins, "!VDD + VSS" on the row cells. The tap is dont_use and dont_touch. A library that
-holds a shifter adds the VDDH voltage_map to the header. ``tests/test_shifter_delay.py``
+pins, "!VDD + VSS" on the row cells. The tap is dont_use and dont_touch, and the tie is
+dont_use. A library that holds a shifter adds the VDDH voltage_map to the header. ``tests/test_shifter_delay.py``
 characterises the shifter's schematic on a two by two grid at typ_0p60V_25C and compares
 the 1 ns, 4 fF point with a deck written by hand, to 1% for the delays and 3% for the
 slews.

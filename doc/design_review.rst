@@ -278,13 +278,41 @@ column names a run.
      - ``tests/test_shifter_benches.py`` compares the bench with the operating point at both
        corners. The slow case is a listed miss (xfail) at commit a7d0b0d.
 
+   * - 26
+     - A tie cell of two cross-coupled devices (mp drives HI from LO, mn drives LO from HI)
+       powers up wrong on a fast VDD ramp with a heavy load on HI and none on LO: mp's gate
+       couples LO upwards, and at slow_0p54V_m40C HI reaches 90% of VDD only after 20.4 us
+       with 100 fF on HI.
+     - serious
+     - A diode-connected NMOS on LO pulls it down above threshold and carries no current in
+       the steady state. HI then settles in 6.89 us.
+     - The binding rows tie_powerup and tie_powerup_lo, and the fault
+       ``tests/faults/tie_without_diode.patch``, which fails tie_powerup, at commit
+       3da9395.
+   * - 27
+     - ngspice's ``max()`` passes over a failed first argument, so the inverter bench's
+       delay_ratio gave a number when lift_inv_1's or the kit's fall was never measured.
+     - minor
+     - Both kit benches add every delay at zero weight to the worse one, so a failed delay
+       fails the ratio.
+     - ``tests/test_nand2_compare.py`` fails a delay of each cell and input in turn, at
+       commit 3da9395. No stand-in of ``tests/test_inv_compare.py`` fails one edge alone.
+   * - 28
+     - The characteriser wrote input pins in reverse order (B before A), which also reversed
+       the Verilog ports, and gave a cell without inputs ``when : ""`` on its leakage.
+     - minor
+     - Inputs are written in the library's order, and a state without inputs has no
+       condition.
+     - ``tests/test_liberty_writer.py`` with the inputs declared in both orders, and on the
+       committed views, at commit 3da9395.
+
 Open questions
 --------------
 
 These were outside the review and are taken up with the parts that raise them:
 
 - power-up and power-down of the shifters, with VDDL at 0 V and VDDH up
-- the latch, tie and fill cells, and their use of the six signal tracks
+- the latch and fill cells, and their use of the six signal tracks
 - whether pdngen places a via from a stripe onto a cell's Metal2 VDDH pin
 - the tap distance where a column of shifters cuts the VDDL band of its rows
 - NW.a where a narrow fill cell stands between two shifter ends
