@@ -4,8 +4,9 @@ import pytest
 from keenlift import rawfile, waveform
 from keenlift.ngspice import OPTIONS, run_deck
 
-from conftest import (ROOT, batch, bench_deck, built_views, kit_cell, liberty_leakage, locked_corner, models,
-                      read_figures, stand_in)
+from conftest import ROOT, batch, bench_deck, models, read_figures, stand_in
+from kit_compare import (bench_output, cells, corner, test_energy_against_a_second_simulation,  # noqa: F401
+                          test_leakage_against_a_second_simulation, test_leakage_against_the_liberty)
 
 DECK = ROOT / "benches" / "inv_compare.sp"
 CORNER = "typ_0p60V_25C"
@@ -13,27 +14,11 @@ CELL = "lift_inv_1"
 KIT_CELL = "sg13g2_inv_1"
 SLEW = 450e-12  # 20-80% of the input ramp
 LOAD = 11e-15
+LIBERTY_STATES = ["!A", "A"]
 DELAYS = ["lift_tphl_ps", "lift_tplh_ps", "kit_tphl_ps", "kit_tplh_ps", "delay_ratio"]
 
 
 # REAL CELLS
-
-@pytest.fixture(scope="module")
-def corner():
-    return locked_corner(CORNER)
-
-
-@pytest.fixture(scope="module")
-def cells():
-    netlist, _ = built_views(ROOT, CELL)
-    return netlist.read_text() + "\n" + kit_cell(KIT_CELL)
-
-
-@pytest.fixture(scope="module")
-def bench_output(tmp_path_factory, corner, cells):
-    folder = tmp_path_factory.mktemp("bench")
-    return batch(folder, bench_deck(DECK, cells, corner.vdd, models(folder, corner)), "bench")
-
 
 def switching_energy(folder, corner, cells):
     """Supply energy per output transition of each cell, in fJ."""
@@ -92,33 +77,6 @@ def static_power(folder, corner, cells):
         states = [float(rawfile.vector(vectors, f"i(vsupply_{cell}_{state})")[0]) for state in ("low", "high")]
         power[cell] = -vdd * sum(states) / len(states) * 1e12
     return power
-
-
-def test_energy_against_a_second_simulation(bench_output, corner, cells, tmp_path):
-    figures = read_figures(bench_output, ["lift_energy_fj", "kit_energy_fj", "energy_ratio"])
-    energy = switching_energy(tmp_path, corner, cells)
-    assert figures["lift_energy_fj"] == pytest.approx(energy["lift"], rel=0.02)
-    assert figures["kit_energy_fj"] == pytest.approx(energy["kit"], rel=0.02)
-    assert figures["energy_ratio"] == pytest.approx(energy["lift"] / energy["kit"], rel=0.02)
-
-
-def test_leakage_against_the_liberty(bench_output, root):
-    _, libraries = built_views(root, CELL)
-    path = libraries / f"lift_{CORNER}.lib"
-    if not path.is_file():
-        pytest.fail(f"{path} is missing")
-
-    # The Liberty books the gate leakage of a high input to VDD as well, about 1% here.
-    figures = read_figures(bench_output, ["lift_leak_pw"])
-    assert figures["lift_leak_pw"] == pytest.approx(liberty_leakage(path, CELL, ["!A", "A"]), rel=0.05)
-
-
-def test_leakage_against_a_second_simulation(bench_output, corner, cells, tmp_path):
-    figures = read_figures(bench_output, ["lift_leak_pw", "kit_leak_pw", "leakage_ratio"])
-    power = static_power(tmp_path, corner, cells)
-    assert figures["lift_leak_pw"] == pytest.approx(power["lift"], rel=0.01)
-    assert figures["kit_leak_pw"] == pytest.approx(power["kit"], rel=0.01)
-    assert figures["leakage_ratio"] == pytest.approx(power["lift"] / power["kit"], rel=0.01)
 
 
 # STAND-IN CELLS

@@ -4,8 +4,9 @@ import pytest
 from keenlift import rawfile, waveform
 from keenlift.ngspice import OPTIONS
 
-from conftest import (ROOT, batch, bench_deck, built_views, kit_cell, liberty_leakage, locked_corner, models,
-                      read_figures, stand_in)
+from conftest import ROOT, batch, bench_deck, models, read_figures, stand_in
+from kit_compare import (bench_output, cells, corner, test_energy_against_a_second_simulation,  # noqa: F401
+                          test_leakage_against_a_second_simulation, test_leakage_against_the_liberty)
 
 DECK = ROOT / "benches" / "nand2_compare.sp"
 CORNER = "typ_0p60V_25C"
@@ -30,23 +31,6 @@ def nand(cell, pins, output, supply):
 
 
 # REAL CELLS
-
-@pytest.fixture(scope="module")
-def corner():
-    return locked_corner(CORNER)
-
-
-@pytest.fixture(scope="module")
-def cells():
-    netlist, _ = built_views(ROOT, CELL)
-    return netlist.read_text() + "\n" + kit_cell(KIT_CELL)
-
-
-@pytest.fixture(scope="module")
-def bench_output(tmp_path_factory, corner, cells):
-    folder = tmp_path_factory.mktemp("bench")
-    return batch(folder, bench_deck(DECK, cells, corner.vdd, models(folder, corner)), "bench")
-
 
 def switching_energy(folder, corner, cells):
     """Supply energy per output transition of each cell, in fJ, over both switching inputs."""
@@ -110,33 +94,6 @@ def test_delay_ratio_of_the_real_cells(bench_output):
     worst = {cell: max(figures[name] for name in delay_names(cell)) for cell in ("lift", "kit")}
     assert min(figures.values()) > 0
     assert figures["delay_ratio"] == pytest.approx(worst["lift"] / worst["kit"], rel=1e-4)
-
-
-def test_energy_against_a_second_simulation(bench_output, corner, cells, tmp_path):
-    figures = read_figures(bench_output, ["lift_energy_fj", "kit_energy_fj", "energy_ratio"])
-    energy = switching_energy(tmp_path, corner, cells)
-    assert figures["lift_energy_fj"] == pytest.approx(energy["lift"], rel=0.02)
-    assert figures["kit_energy_fj"] == pytest.approx(energy["kit"], rel=0.02)
-    assert figures["energy_ratio"] == pytest.approx(energy["lift"] / energy["kit"], rel=0.02)
-
-
-def test_leakage_against_the_liberty(bench_output, root):
-    _, libraries = built_views(root, CELL)
-    path = libraries / f"lift_{CORNER}.lib"
-    if not path.is_file():
-        pytest.fail(f"{path} is missing")
-
-    # The Liberty books the gate leakage of high inputs to VDD as well, about 2% here.
-    figures = read_figures(bench_output, ["lift_leak_pw"])
-    assert figures["lift_leak_pw"] == pytest.approx(liberty_leakage(path, CELL, LIBERTY_STATES), rel=0.05)
-
-
-def test_leakage_against_a_second_simulation(bench_output, corner, cells, tmp_path):
-    figures = read_figures(bench_output, ["lift_leak_pw", "kit_leak_pw", "leakage_ratio"])
-    power = static_power(tmp_path, corner, cells)
-    assert figures["lift_leak_pw"] == pytest.approx(power["lift"], rel=0.01)
-    assert figures["kit_leak_pw"] == pytest.approx(power["kit"], rel=0.01)
-    assert figures["leakage_ratio"] == pytest.approx(power["lift"] / power["kit"], rel=0.01)
 
 
 # STAND-IN CELLS
