@@ -200,6 +200,8 @@ def leakage_lines(cell, powers):
     for condition, supply, value in entries:
         if supply is not None and supply not in powers:
             raise LibertyWriteError(f"{cell.name}: leakage of {supply}, which is not a power pin")
+        if not condition and any(pin.direction == "input" for pin in cell.pins):
+            raise LibertyWriteError(f"{cell.name}: leakage without a condition on a cell with inputs")
         lines += ["    leakage_power () {", f"      value : {number(value)};"]
         if condition:  # a cell without inputs has one state and no condition
             lines.append(f'      when : "{condition}";')

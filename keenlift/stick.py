@@ -234,6 +234,8 @@ def check(stick):
             raise StickError(f"{what}: w {strip.w} um is below the device minimum of Act.a (0.15 um)")
         if strip.l < 0.13:
             raise StickError(f"{what}: l {strip.l} um is below the device minimum of Gat.a (0.13 um)")
+        if not isinstance(strip.bare, (tuple, list)):
+            raise StickError(f"{what}: bare must list diffusion indices, got {strip.bare!r}")
         for index in strip.bare:
             if isinstance(index, bool) or not isinstance(index, int) or not 0 < index < len(strip.diffusions) - 1:
                 raise StickError(f"{what}: bare diffusion {index!r} is not an inner diffusion of the strip")

@@ -274,6 +274,13 @@ def test_cell_with_inputs_keeps_a_when_per_state():
     assert leakage == [("!A", 6.0), ("A", 13.6)]
 
 
+def test_cell_with_inputs_and_an_empty_condition_fails():
+    library = inverter()
+    library.cells[0].leakage = [("", 6.0), ("A", 13.6)]
+    with pytest.raises(liberty.LibertyWriteError, match="leakage without a condition"):
+        text(library)
+
+
 # INPUT PIN ORDER
 # The inputs come out in the order the library declares them, so the Verilog ports follow
 # it too. Both orders are tried, so neither a reversed nor a sorted list passes.

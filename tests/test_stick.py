@@ -651,6 +651,11 @@ def test_bare_diffusion_at_an_end_fails(tmp_path, bare, match):
     refused(stack(bare), tmp_path, match)
 
 
+@pytest.mark.parametrize("bare", [1, "1", None])
+def test_garbled_bare_list_fails(tmp_path, bare):
+    refused(stack(bare), tmp_path, "bare must list")
+
+
 def test_bare_rail_diffusion_fails(tmp_path):
     nmos = Strip("nmos", x=0.24, y=0.40, w=0.78, nets=["Y", "B", "VSS", "A", "Y"], bare=(1,))
     refused(dataclasses.replace(stack(()), strips=[nmos]), tmp_path, "rail net VSS")
