@@ -129,8 +129,9 @@ def choose_pair(choices):
 
 # PARSING
 
-def parse_results(text, expected_wps_nm):
-    points = {}
+def result_matches(text, pattern=None):
+    """Each RESULT line with its match; a failure word or a garbled RESULT line fails."""
+    pattern = pattern or RESULT_LINE
     for line in text.splitlines():
         line = line.strip()
         if FAILURE_LINE.search(line):
@@ -138,9 +139,15 @@ def parse_results(text, expected_wps_nm):
         if not line.startswith("RESULT"):
             continue
 
-        match = RESULT_LINE.match(line)
+        match = pattern.match(line)
         if not match:
             raise SizingError(f"unparsed result line: {line!r}")
+        yield line, match
+
+
+def parse_results(text, expected_wps_nm):
+    points = {}
+    for line, match in result_matches(text):
         wp_nm = parse_width(match.group(1))
         try:
             tphl, tplh = float(match.group(2)), float(match.group(3))

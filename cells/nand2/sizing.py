@@ -8,8 +8,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from cells.inv.sizing import (FAILURE_LINE, LENGTH_NM, SizingError, check_width, coarse_grid,
-                              fine_grid, microns)
+from cells.inv.sizing import (LENGTH_NM, SizingError, check_width, coarse_grid, fine_grid, microns,
+                              result_matches)
 from keenlift.ngspice import (OPTIONS, SimulationError, kit_models, run_deck, run_folder,
                               sizing_arguments)
 
@@ -93,16 +93,7 @@ def refine_grid(best_nm, coarse_nm):
 def parse_results(text, expected_labels):
     """The four delays of every RESULT line, by its wp label."""
     found = {}
-    for raw in text.splitlines():
-        line = raw.strip()
-        if FAILURE_LINE.search(line):
-            raise SizingError(f"ngspice reported: {line}")
-        if not line.startswith("RESULT"):
-            continue
-
-        match = RESULT_LINE.match(line)
-        if not match:
-            raise SizingError(f"unparsed result line: {line!r}")
+    for line, match in result_matches(text, RESULT_LINE):
         label = match.group(1)
         delays = []
         for text_value in match.groups()[1:]:
