@@ -69,6 +69,67 @@ def _centre(box):
     return round((x1 + x2) / 2, 3), round((y1 + y2) / 2, 3)
 
 
+def bands(stick):
+    """(bottom, top) of the pSD that each row's band may run to a side edge, in nm."""
+    height = round(template.ROW_HEIGHT / template.DBU)
+    depth = round((template.ROW_HEIGHT - template.NWELL_BOTTOM) / template.DBU)
+    margin = round(template.PSD_MARGIN / template.DBU)
+    rows = []
+    for row in range(stick.rows):
+        # rows alternate, so an odd row has its VDD line at the bottom
+        if row % 2 == 0:
+            line = (row + 1) * height
+            rows.append((line - depth, line - margin))
+        else:
+            line = row * height
+            rows.append((line + margin, line + depth))
+    return rows
+
+
+def check_side_implants(stick, psd):
+    """Refuse pSD that a legal neighbour's pSD could meet closer than pSD.b (0.31 um).
+
+    Every cell keeps its pSD 0.155 um from its top and bottom edges, so rows stacked at any
+    offset keep a full space. At a side edge a neighbour holds either band pSD running to the
+    edge, or the pSD of a substrate tie kept 0.155 um inside it and 0.31 um below its band.
+    A cell diagonally across a row line holds the same, so a corner where three cells meet
+    stays legal without a pSD shape joining the other two.
+    """
+    space = 310
+    margin = round(template.PSD_MARGIN / template.DBU)
+    width = round(stick.width / template.DBU)
+    height = round(stick.height / template.DBU)
+    psd = psd.merged()
+
+    def um(value):
+        return round(value * template.DBU, 3)
+
+    outside = psd - db.Region(db.Box(0, margin, width, height - margin))
+    if not outside.is_empty():
+        box = outside.bbox()
+        raise StickError(f"{stick.name}: pSD at x {um(box.left)} to {um(box.right)}, y {um(box.bottom)} to "
+                         f"{um(box.top)} lies past a side edge or within 0.155 um of the top or bottom edge")
+    rows = bands(stick)
+    for side, strip in (("left", db.Box(0, 0, space, height)), ("right", db.Box(width - space, 0, width, height))):
+        for polygon in (psd & db.Region(strip)).each():
+            box = polygon.bbox()
+            span = f"y {um(box.bottom)} to {um(box.top)}"
+            gap = box.left if side == "left" else width - box.right
+            if gap == 0:
+                if not any(low <= box.bottom and box.top <= high for low, high in rows):
+                    raise StickError(f"{stick.name}: pSD at the {side} edge, {span}, leaves the band of its row "
+                                     f"({', '.join(f'{um(low)} to {um(high)}' for low, high in rows)})")
+                continue
+            if gap < margin:
+                raise StickError(f"{stick.name}: pSD at {span} stops {um(gap)} um inside the {side} edge; it "
+                                 f"must run to the edge or keep 0.155 um from it (pSD.b)")
+            for low, high in rows:
+                if box.top > low - space and box.bottom < high + space:
+                    raise StickError(f"{stick.name}: pSD at {span} near the {side} edge lies within 0.31 um of the "
+                                     f"band from y {um(low)} to {um(high)}, where a neighbour's pSD runs to the "
+                                     f"edge (pSD.b)")
+
+
 def build(stick, out_dir):
     """Check the stick diagram, draw it and write OUT_DIR/NAME.gds. Nothing is written on an error."""
     check(stick)
@@ -89,10 +150,10 @@ def build(stick, out_dir):
     for strip in stick.strips:
         for index, gate in enumerate(strip.gates):
             device = layout.create_cell(strip.kind, "SG13_dev", {
-                "w": f"{strip.w:.3f}u", "l": f"{strip.l:.3f}u", "ng": "1"})
+                "w": f"{strip.w:.3f}u", "l": f"{strip.lengths[index]:.3f}u", "ng": "1"})
             if device is None:
                 raise StickError(f"{stick.name}: the kit's {strip.kind} PCell could not be placed")
-            offset = index * strip.step
+            offset = strip.offset(index)
             if strip.rotated:
                 origin = db.Trans(db.Trans.R90, round((strip.x + strip.span) / template.DBU),
                                   round((strip.y + offset) / template.DBU))
@@ -119,10 +180,9 @@ def build(stick, out_dir):
     # RAIL STRAPS
     # Row cells strap their rail diffusions here; a cell with well pieces draws its own straps.
     for strip in stick.strips if not stick.wells else []:
-        step = strip.step
         x1, y1, x2, y2 = activ_box(strip)
         for index, net in enumerate(strip.diffusions):
-            left = strip.x + 0.07 + index * step
+            left = strip.x + 0.07 + strip.offset(index)
             if net == "VSS":
                 add(template.METAL1, (left, 0, left + 0.16, y1 + 0.1))
             elif net == "VDD":
@@ -197,7 +257,7 @@ def build(stick, out_dir):
     else:
         add(template.NWELL, stick.band)
         if any(strip.kind == "pmos" for strip in stick.strips):
-            add(template.PSD, (0, template.NWELL_BOTTOM, width, height))
+            add(template.PSD, (0, template.NWELL_BOTTOM, width, round(height - template.PSD_MARGIN, 3)))
 
     # RAILS
     half = template.RAIL_WIDTH / 2
@@ -237,6 +297,8 @@ def build(stick, out_dir):
             if polygon.inside(anchor):
                 marks[template.METAL2_PIN].append(polygon)
         marks[template.METAL2_TEXT].append(db.Text(net, db.Trans(anchor.x, anchor.y)))
+
+    check_side_implants(stick, regions[template.PSD])
 
     # WRITE
     output = db.Layout()

@@ -24,7 +24,7 @@ class Strip:
     y: float  # bottom edge of Activ
     w: float
     nets: list
-    l: float = 0.13
+    l: float = 0.13  # or one length per gate
     rotated: bool = False
     bare: tuple = ()  # indices of inner diffusions drawn without contacts, such as a series node
 
@@ -47,12 +47,29 @@ class Strip:
         return 0.37 if self.w < DOGBONE_WIDTH else 0.34
 
     @property
+    def lengths(self):
+        if isinstance(self.l, (tuple, list)):
+            return tuple(self.l)
+        return (self.l,) * len(self.gates)
+
+    @property
+    def shared(self):
+        """Diffusion between two gates."""
+        return round(2 * self.end - DOGBONE_WIDTH, 3)
+
+    @property
     def step(self):
-        return round(2 * self.end - DOGBONE_WIDTH + self.l, 3)
+        if len(set(self.lengths)) != 1:
+            raise StickError("a strip with gates of several lengths has no single step")
+        return round(self.shared + self.lengths[0], 3)
+
+    def offset(self, index):
+        """Start of device INDEX along the strip; INDEX equal to the gate count gives the last diffusion."""
+        return round(sum(length + self.shared for length in self.lengths[:index]), 3)
 
     @property
     def length(self):
-        return round(2 * self.end + self.l + (len(self.gates) - 1) * self.step, 3)
+        return round(self.offset(len(self.gates)) - self.shared + 2 * self.end, 3)
 
     def box(self, along, across):
         """A box given in the strip's own frame, in cell coordinates."""
@@ -62,8 +79,8 @@ class Strip:
         return (round(self.x + a1, 3), round(self.y + c1, 3), round(self.x + a2, 3), round(self.y + c2, 3))
 
     def gate_box(self, index):
-        start = self.end + index * self.step
-        return self.box((start, start + self.l), (0.0, self.span))
+        start = self.end + self.offset(index)
+        return self.box((start, start + self.lengths[index]), (0.0, self.span))
 
 
 @dataclass
@@ -224,15 +241,19 @@ def check(stick):
             raise StickError(f"{what}: not a Strip: {strip!r}")
         if strip.kind not in KINDS:
             raise StickError(f"{what}: kind {strip.kind!r} is not one of {KINDS}")
-        for name in ("x", "y", "w", "l"):
+        for name in ("x", "y", "w"):
             _number(getattr(strip, name), f"{what}.{name}")
         if not isinstance(strip.nets, (list, tuple)) or len(strip.nets) < 3 or len(strip.nets) % 2 == 0:
             raise StickError(f"{what}: nets must alternate diffusion and gate, starting and ending on diffusion")
         for net in strip.nets:
             _net(net, what)
+        if isinstance(strip.l, (tuple, list)) and len(strip.l) != len(strip.gates):
+            raise StickError(f"{what}: {len(strip.l)} gate lengths for {len(strip.gates)} gates")
+        for length in strip.lengths:
+            _number(length, f"{what}.l")
         if strip.w < 0.15:
             raise StickError(f"{what}: w {strip.w} um is below the device minimum of Act.a (0.15 um)")
-        if strip.l < 0.13:
+        if min(strip.lengths) < 0.13:
             raise StickError(f"{what}: l {strip.l} um is below the device minimum of Gat.a (0.13 um)")
         if not isinstance(strip.bare, (tuple, list)):
             raise StickError(f"{what}: bare must list diffusion indices, got {strip.bare!r}")
@@ -368,6 +389,6 @@ def gate_poly_box(strip):
 
 def column_box(strip, index):
     """Metal1 of the contacted diffusion INDEX of a strip, as the kit's PCell draws it."""
-    start = 0.07 + index * strip.step
+    start = 0.07 + strip.offset(index)
     across = (0.02, 0.28) if strip.w < DOGBONE_WIDTH else (0.0, strip.w)
     return strip.box((start, start + 0.16), across)

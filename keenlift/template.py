@@ -28,6 +28,7 @@ COLUMN_PITCH = 0.48
 COLUMN_OFFSET = 0.24
 NWELL_BOTTOM = 1.49
 NWELL_SIDE_OVERHANG = 0.07
+PSD_MARGIN = 0.155  # half of pSD.b, kept from the top and bottom edges
 DBU = 0.001
 
 

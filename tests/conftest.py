@@ -110,7 +110,8 @@ def bench_deck(deck, cells, vdd, header=()):
 
 def kit_cell(name):
     # The kit's schematic netlist is used where signoff extracts the kit GDS, so the kit
-    # figures here differ slightly from those of `signoff sim`.
+    # figures here are not those of `signoff sim`. Leakage differs most. At the slow corner
+    # the nand2's leakage ratio is 0.307 against the schematic and 0.403 extracted.
     path = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
             / "spice" / "sg13g2_stdcell.spice")
     if not path.is_file():

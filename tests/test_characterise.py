@@ -366,6 +366,20 @@ def test_probe_window_doubles_until_the_energy_settles(monkeypatch, tmp_path, ro
         characterise.probe(shifter_run(), netlist, "models.lib", tmp_path, [], 0.0)
 
 
+@pytest.mark.parametrize("cell", ["lift_inv_1", "lift_shift_mirror_1"])
+def test_probes_take_the_ends_of_the_slew_index_at_the_largest_load(tmp_path, root, cell):
+    arc = probe_run().arc if cell == "lift_inv_1" else shifter_run().arc
+    run = characterise.ArcRun(cell, arc, True, (), TYP)
+    job = characterise.probe_job(run, root / "views" / "spice" / f"{cell}.spice", "models.lib", tmp_path, 1e-6)
+    slews = characterise.SLEW_INDEX_NS
+    loads = characterise.load_index(characterise.CELLS[cell])
+    parameters = {name: values for name, _, values, _ in job.runs}
+    assert list(parameters) == ["probe_fast", "probe_slow"]
+    assert parameters["probe_fast"]["ramp"] == pytest.approx(characterise.full_ramp(min(slews) * 1e-9))
+    assert parameters["probe_slow"]["ramp"] == pytest.approx(characterise.full_ramp(max(slews) * 1e-9))
+    assert parameters["probe_fast"]["load"] == parameters["probe_slow"]["load"] == pytest.approx(max(loads) * 1e-15)
+
+
 # PIN CAPACITANCE OVER SIDE STATES
 # X = A&B | A&C has three side states for A. The slowest state sets the tables, and the
 # pin capacitance is the largest charge over all three, whichever state draws it.

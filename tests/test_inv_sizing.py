@@ -95,6 +95,41 @@ def test_sweep_grids_stay_inside_limit():
     assert sizing.fine_grid(1050, 1120) == [1060, 1070, 1080, 1090, 1100, 1110]
 
 
+def test_sweep_grids_pass_their_checks():
+    assert sizing.check_grid(sizing.WN_POINTS_NM, sizing.WN_LIMITS_NM, "Wn") == sizing.WN_POINTS_NM
+    sizing.check_grid(sizing.coarse_grid(), sizing.WP_LIMITS_NM, "Wp")
+    sizing.check_grid((150, 700), sizing.WN_LIMITS_NM, "Wn")
+
+
+@pytest.mark.parametrize("widths, message", [
+    ((400, 500, 600, 710), "outside"),
+    ((140, 500, 600, 700), "outside"),
+    ((400, 500, 600, 705), "off the 10 nm grid"),
+    ((400, 500, 500, 700), "repeated Wn"),
+    ((), "no Wn"),
+    ((400, "500", 600), "not a whole number"),
+    ((400, 500.0, 600), "not a whole number"),
+    ((400, None, 600), "not a whole number"),
+])
+def test_wn_grid_outside_the_limits_or_garbled_is_refused(widths, message):
+    with pytest.raises(SizingError, match=message):
+        sizing.check_grid(widths, sizing.WN_LIMITS_NM, "Wn")
+
+
+@pytest.mark.parametrize("limits", [(140, 1120), (150, 1130)])
+def test_wp_grid_past_a_limit_is_refused(limits):
+    with pytest.raises(SizingError, match="outside"):
+        sizing.check_grid(sizing.coarse_grid(limits), sizing.WP_LIMITS_NM, "Wp")
+
+
+def test_run_with_a_wn_past_the_limit_fails_before_any_simulation(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(sizing, "WN_POINTS_NM", (400, 500, 600, 710))
+    out = tmp_path / "sizing"
+    assert sizing.main(["--out", str(out)]) == 1
+    assert "Wn 0.710u is outside 0.15u to 0.70u" in capsys.readouterr().err
+    assert not out.exists()
+
+
 # PARSING
 def test_results_parse():
     text = result_text([("0.90u", "4.3E-10", "4.2E-10"), ("0.85u", "4.2E-10", "4.4E-10")])

@@ -186,3 +186,25 @@ def test_one_point_at_typ(tmp_path):
     point, = sizing.simulate(folder, library, TYP, [600], "test")
     for delay in point.delays:
         assert 0.3e-9 < delay < 1.5e-9
+
+
+# SWEEP AGAINST THE LIMITS
+
+def test_sweep_lies_inside_the_pmos_limits():
+    grid = sizing.coarse_grid(sizing.SWEEP_NM, sizing.COARSE_STEP_NM)
+    assert sizing.check_grid(grid, sizing.WP_LIMITS_NM, "Wp") == grid
+    assert (grid[0], grid[-1]) == sizing.SWEEP_NM
+
+
+@pytest.mark.parametrize("sweep", [(140, 1160), (400, 1170)])
+def test_sweep_just_past_a_limit_is_refused(sweep):
+    with pytest.raises(sizing.SizingError, match="outside"):
+        sizing.check_grid(sizing.coarse_grid(sweep, sizing.COARSE_STEP_NM), sizing.WP_LIMITS_NM, "Wp")
+
+
+def test_run_with_a_sweep_past_the_limit_fails_before_any_simulation(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(sizing, "SWEEP_NM", (400, 1170))
+    out = tmp_path / "sizing"
+    assert sizing.main(["--out", str(out)]) == 1
+    assert "outside" in capsys.readouterr().err
+    assert not out.exists()

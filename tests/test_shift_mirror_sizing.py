@@ -1,3 +1,5 @@
+import math
+import re
 from pathlib import Path
 
 import pytest
@@ -107,6 +109,26 @@ def test_search_finds_the_threshold_and_runs_just_below(monkeypatch, threshold_m
     below = threshold_mv - sizing.RESOLUTION_MV
     if below >= sizing.FLOOR_MV:
         assert not result.runs[below].converts(VDDH[SLOW])
+
+
+@pytest.mark.parametrize("corner", [TYP, SLOW])
+def test_search_halves_the_bracket(monkeypatch, corner):
+    # The corner's VDDL, then one run per halving of the floor-to-corner span down to the
+    # resolution. The run just below the result is one of those halvings.
+    top = round(sizing.CORNERS[corner][2] * 1000)
+    allowed = 1 + math.ceil(math.log2((top - sizing.FLOOR_MV) / sizing.RESOLUTION_MV))
+    for threshold_mv in range(sizing.FLOOR_MV, top + 1, sizing.RESOLUTION_MV):
+        calls = []
+
+        def fake(folder, library, sizes, corner, vddh, levels_mv, name):
+            calls.append(levels_mv)
+            return {vddl: make_run(vddl, x=GOOD_X if vddl >= threshold_mv else (LOW,) * 4)
+                    for vddl in levels_mv}
+
+        monkeypatch.setattr(sizing, "simulate", fake)
+        result = sizing.sweep(None, None, circuit.SIZES, corner, VDDH[corner], "fake")
+        assert result.lowest() == threshold_mv
+        assert len(calls) <= allowed, f"{len(calls)} runs for a threshold at {threshold_mv} mV"
 
 
 def test_search_stops_when_the_corner_level_fails(monkeypatch):
@@ -228,6 +250,16 @@ def test_gate_area_past_the_limit_is_a_problem():
     assert any("gate area" in found for found in candidate("c", sizes=sizes).problems())
 
 
+@pytest.mark.parametrize("mp7_width, area", [(1000, 12.0), (1001, 12.001)])
+def test_gate_area_at_the_limit_passes_and_just_past_it_fails(mp7_width, area):
+    # eleven devices of 1 um2 and two of 0.5 um2 make exactly the limit
+    sizes = {name: (1000, 1000) for name in circuit.SIZES}
+    sizes.update(mn5=(500, 1000), mp6=(500, 1000), mp7=(mp7_width, 1000))
+    assert sizing.gate_area(sizes) == area
+    problems = candidate("c", sizes=sizes).problems()
+    assert problems == ([] if area == sizing.GATE_AREA_LIMIT else ["gate area 12.0 um2"])
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_best_prefers_the_stretch_vddl_then_the_faster(order):
     low = candidate("low", slow_mv=260, delay=9e-9)
@@ -257,6 +289,77 @@ def test_apply_keeps_the_unchanged_dimension():
     assert circuit.SIZES["mp2"] != sizes["mp2"]
 
 
+# VARIANTS
+def test_every_variant_passes_its_checks():
+    sizing.check_variants(sizing.VARIANTS)
+
+
+def test_committed_sizes_are_matched_in_pairs():
+    for first, second, dimensions in sizing.MATCHED_PAIRS:
+        for dimension in dimensions:
+            index = "WL".index(dimension)
+            assert circuit.SIZES[first][index] == circuit.SIZES[second][index]
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"mn3": (2000, None), "mn4": (0, None)}, "mn4 W 0 nm is not above zero"),
+    ({"mn3": (0, None), "mn4": (0, None)}, "mn3 W 0 nm is not above zero"),
+    ({"mp6": (-1000, None)}, "mp6 W -1000 nm is not above zero"),
+    ({"mn5": (None, 0)}, "mn5 L 0 nm is not above zero"),
+    ({"mp6": (1000.0, None)}, "is not a whole number of nm"),
+    ({"mp6": ("1u", None)}, "is not a whole number of nm"),
+    ({"mp6": (1000,)}, "is not \\(W, L\\)"),
+    ({"mp6": None}, "is not \\(W, L\\)"),
+    ({"mn7": (1000, None)}, "no device mn7"),
+    ({}, "changes no device"),
+])
+def test_variant_with_a_bad_size_is_refused(changes, message):
+    with pytest.raises(SizingError, match=message):
+        sizing.check_variant("second stage W 2u", changes)
+
+
+def test_smallest_size_is_accepted():
+    sizing.check_variant("small", {"mp6": (1, 1)})
+
+
+PAIRED = [(first, second, dimension) for first, second, dimensions in sizing.MATCHED_PAIRS
+          for dimension in dimensions]
+
+
+def size_change(dimension, value):
+    return (value, None) if dimension == "W" else (None, value)
+
+
+@pytest.mark.parametrize("first, second, dimension", PAIRED)
+def test_variant_that_changes_one_side_of_a_pair_is_refused(first, second, dimension):
+    wide, narrow = size_change(dimension, 2000), size_change(dimension, 1000)
+    for changes in ({first: wide}, {second: wide}, {first: wide, second: narrow},
+                    {first: narrow, second: wide}):
+        with pytest.raises(SizingError, match=f"changes {dimension} of {first} and {second} unalike"):
+            sizing.check_variant("unpaired", changes)
+    sizing.check_variant("paired", {first: wide, second: wide})
+
+
+def test_mirror_ratio_changes_one_width():
+    sizing.check_variant("mirror 1:3", {"mp2": (3000, None)})
+
+
+def test_apply_takes_no_size_as_keep():
+    sizes = sizing.apply(circuit.SIZES, {"mn3": (2000, None), "mn4": (2000, None)})
+    assert sizes["mn3"] == sizes["mn4"] == (2000, circuit.SIZES["mn3"][1])
+
+
+def test_run_with_a_bad_variant_fails_before_any_simulation(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(sizing, "VARIANTS", (("second stage W 2u", {"mn3": (2000, None), "mn4": (0, None)}),))
+    out = tmp_path / "sizing"
+    assert sizing.main(["--out", str(out)]) == 1
+    assert "mn4 W 0 nm is not above zero" in capsys.readouterr().err
+    assert not out.exists()
+    monkeypatch.setattr(sizing, "VARIANTS", ())
+    assert sizing.main(["--out", str(out)]) == 1
+    assert "no variants" in capsys.readouterr().err
+
+
 # SUPPLIES
 def test_locked_corners_give_their_own_vddh():
     assert sizing.supplies(sizing.LIMITS) == VDDH
@@ -267,6 +370,37 @@ def test_deck_runs_at_the_given_vddh():
     assert ".param vddl=0.6 vddh=1.08\n" in deck
     assert "targ v(x) val=0.54 rise=1" in deck
     assert "targ v(x) val=0.54 fall=1" in deck
+
+
+def test_levels_are_read_just_before_each_edge_of_a():
+    # A toggles at 5, 10 and 15 us; X is read 10 ns before each edge and before the stop.
+    assert sizing.read_points() == pytest.approx([4.99, 9.99, 14.99, 19.99])
+    for index, point in enumerate(sizing.read_points()):
+        edge = (index + 1) * sizing.HALF_PERIOD_US
+        assert edge - point == pytest.approx(sizing.SETTLE_US)
+        assert point - sizing.STANDBY_WINDOW_US > index * sizing.HALF_PERIOD_US
+
+
+def test_deck_reads_at_the_read_points():
+    deck = sizing.write_deck("models.lib", "mos_tt", 25, 1.2, circuit.SIZES, [600], "title")
+    reads = {name: float(at) for name, at in re.findall(r"meas tran (\w+) find \S+ at=(\S+)u", deck)}
+    windows = {name: (float(start), float(end))
+               for name, start, end in re.findall(r"meas tran (\w+) avg \S+ from=(\S+)u to=(\S+)u", deck)}
+    stop = float(re.search(r"^  tran 1n (\S+)u$", deck, re.MULTILINE).group(1))
+    assert len(reads) == 3 * sizing.HALF_PERIODS
+    assert len(windows) == 2 * sizing.HALF_PERIODS
+    for index, point in enumerate(sizing.read_points()):
+        for key in "abx":
+            assert reads[f"{key}{index}"] == pytest.approx(point)
+        for key in "hl":
+            assert windows[f"{key}{index}"] == pytest.approx((point - sizing.STANDBY_WINDOW_US, point))
+        assert point < stop
+    assert stop == pytest.approx(sizing.HALF_PERIODS * sizing.HALF_PERIOD_US)
+
+    # A's first edge and its period, which the read points assume
+    delay, width, period = re.search(r"pulse\(0 \{vddl\} (\S+)u \S+ \S+ (\S+)u (\S+)u\)", deck).groups()
+    assert (float(delay), float(width), float(period)) == pytest.approx(
+        (sizing.HALF_PERIOD_US, sizing.HALF_PERIOD_US, 2 * sizing.HALF_PERIOD_US))
 
 
 @pytest.mark.parametrize("case, message", [

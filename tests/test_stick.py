@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from keenlift import template
-from keenlift.layout import build, load_sticks
+from keenlift.layout import build, check_side_implants, load_sticks
 from keenlift.stick import (PolyContact, Stick, StickError, Strip, Tie, Well, activ_box, check, column_box,
                             landing_points)
 
@@ -489,14 +489,34 @@ def test_metal_edge_margin(tmp_path, group, net, box, match):
     (1, (0.39, 2.80, 0.79, 3.12), None),
     (1, (0.395, 2.80, 0.795, 3.12), "NW.e"),
     (1, (0.28, 2.805, 0.68, 3.125), "NW.e"),
-    (0, (0.28, 1.40, 0.68, 1.72), "NW.f"),  # VSS tie across the band edge
-    (0, (0.28, 0.93, 0.68, 1.25), None),
-    (0, (0.28, 0.935, 0.68, 1.255), "NW.f"),
 ])
 def test_row_cell_tie_against_band(tmp_path, index, rect, match):
     stick = tap()
     stick = tap(ties=replaced(stick.ties, index, rect=rect))
     judged(stick, tmp_path, match)
+
+
+# Only check() is run: a substrate tie this high is legal against the cell's own band, but
+# build refuses its pSD against a neighbour's band (test_substrate_tie_psd_below_the_band).
+@pytest.mark.usefixtures("at_root")
+@pytest.mark.parametrize("rect, match", [
+    ((0.28, 1.40, 0.68, 1.72), "NW.f"),  # across the band edge
+    ((0.28, 0.93, 0.68, 1.25), None),
+    ((0.28, 0.935, 0.68, 1.255), "NW.f"),
+])
+def test_row_cell_substrate_tie_against_band(rect, match):
+    stick = tap()
+    checked(tap(ties=replaced(stick.ties, 0, rect=rect)), match)
+
+
+@pytest.mark.usefixtures("at_root")
+@pytest.mark.parametrize("rect, match", [
+    ((0.28, 0.74, 0.68, 1.06), None),  # pSD up to 1.18, a full pSD.b below the band
+    ((0.28, 0.75, 0.68, 1.07), "within 0.31 um of the band"),
+])
+def test_substrate_tie_psd_below_the_band(tmp_path, rect, match):
+    stick = tap()
+    judged(tap(ties=replaced(stick.ties, 0, rect=rect)), tmp_path, match)
 
 
 @pytest.mark.usefixtures("at_root")
@@ -505,6 +525,8 @@ def test_vddh_tie_in_row_cell_fails(tmp_path):
     refused(tap(ties=replaced(stick.ties, 1, net="VDDH", rail=False)), tmp_path, "NW.e")
 
 
+# Only check() is run in the next two: build also refuses these ties, because their pSD lies
+# within pSD.b of a neighbour's band pSD (test_side_implants_of_a_double_row_cell).
 @pytest.mark.usefixtures("at_root")
 @pytest.mark.parametrize("rect, match", [
     ((8.41, 2.00, 8.81, 2.32), None),  # beside the right neighbour's band
@@ -514,19 +536,17 @@ def test_vddh_tie_in_row_cell_fails(tmp_path):
     ((8.535, 0.93, 8.935, 1.25), None),  # below it
     ((8.535, 0.935, 8.935, 1.255), "NW.f"),
 ])
-def test_substrate_tie_beside_neighbour_band(tmp_path, rect, match):
+def test_substrate_tie_beside_neighbour_band(rect, match):
     stick = shifter()
-    stick = shifter(ties=stick.ties + [Tie("VSS", rect)])
-    judged(stick, tmp_path, match)
+    checked(shifter(ties=stick.ties + [Tie("VSS", rect)]), match)
 
 
 @pytest.mark.parametrize("rect, match", [
     ((0.31, 2.00, 0.71, 2.32), None),
     ((0.305, 2.00, 0.705, 2.32), "NW.f"),
 ])
-def test_substrate_tie_beside_left_neighbour_band(tmp_path, rect, match):
-    stick = dataclasses.replace(island((1.87, 0.94, 7.25, 5.78)), ties=[Tie("VSS", rect)])
-    judged(stick, tmp_path, match)
+def test_substrate_tie_beside_left_neighbour_band(rect, match):
+    checked(dataclasses.replace(island((1.87, 0.94, 7.25, 5.78)), ties=[Tie("VSS", rect)]), match)
 
 
 @pytest.mark.parametrize("rect, match", [
@@ -659,3 +679,160 @@ def test_garbled_bare_list_fails(tmp_path, bare):
 def test_bare_rail_diffusion_fails(tmp_path):
     nmos = Strip("nmos", x=0.24, y=0.40, w=0.78, nets=["Y", "B", "VSS", "A", "Y"], bare=(1,))
     refused(dataclasses.replace(stack(()), strips=[nmos]), tmp_path, "rail net VSS")
+
+
+# GATE LENGTHS
+
+def test_strip_with_two_gate_lengths():
+    strip = Strip("nmos", x=0.0, y=0.0, w=0.78, nets=["VSS", "LO", "LO", "HI", "VSS"], l=(0.52, 0.13))
+    assert strip.lengths == (0.52, 0.13)
+    assert activ_box(strip) == (0.0, 0.0, 1.71, 0.78)
+    assert strip.gate_box(0) == (0.34, 0.0, 0.86, 0.78)
+    assert strip.gate_box(1) == (1.24, 0.0, 1.37, 0.78)
+    assert column_box(strip, 1) == (0.97, 0.0, 1.13, 0.78)
+    assert column_box(strip, 2) == (1.48, 0.0, 1.64, 0.78)
+    with pytest.raises(StickError, match="no single step"):
+        strip.step
+
+
+def test_one_length_for_every_gate_equals_a_list():
+    single = Strip("nmos", x=0.0, y=0.0, w=0.78, nets=["VSS", "A", "X", "B", "Y"], l=0.3)
+    listed = dataclasses.replace(single, l=(0.3, 0.3))
+    assert single.step == listed.step == 0.68
+    assert [single.gate_box(n) for n in (0, 1)] == [listed.gate_box(n) for n in (0, 1)]
+    assert activ_box(single) == activ_box(listed)
+
+
+@pytest.mark.parametrize("lengths, match", [
+    ((0.13,), "1 gate lengths for 2 gates"),
+    ((0.13, 0.13, 0.13), "3 gate lengths for 2 gates"),
+    ((0.13, "0.5"), "expected a number"),
+    ((0.13, None), "expected a number"),
+    ((0.13, 0.129), "Gat.a"),
+    ((0.129, 0.13), "Gat.a"),
+])
+def test_garbled_gate_lengths_fail(tmp_path, lengths, match):
+    nmos = Strip("nmos", x=0.105, y=0.40, w=0.78, nets=["VSS", "LO", "LO", "HI", "VSS"], l=lengths)
+    refused(dataclasses.replace(stack(()), strips=[nmos], poly=[]), tmp_path, match)
+
+
+@pytest.mark.usefixtures("at_root")
+def test_tie_channels_have_their_own_lengths(tmp_path):
+    stick = load_sticks("cells/tie/layout.py")[0]
+    layout = db.Layout()
+    layout.read(str(build(stick, tmp_path)))
+    cell = layout.top_cell()
+    channels = region(layout, cell, template.GATPOLY) & region(layout, cell, template.ACTIV)
+    found = sorted((round(box.width() * template.DBU, 3), round(box.height() * template.DBU, 3))
+                   for box in (polygon.bbox() for polygon in channels.each()))
+    # (length, width) of mn and md, then mp
+    assert found == [(0.13, 0.78), (0.3, 0.5), (0.52, 0.78)]
+
+
+# SIDE IMPLANTS
+
+def psd(*boxes):
+    return db.Region([db.DBox(*box).to_itype(template.DBU) for box in boxes])
+
+
+@pytest.mark.parametrize("boxes, match", [
+    ([(0.0, 1.49, 1.44, 3.205)], None),  # the band's pSD
+    ([(0.0, 1.49, 1.44, 3.21)], "within 0.155 um of the top or bottom edge"),
+    ([(0.0, 1.49, 1.44, 3.36)], "within 0.155 um of the top or bottom edge"),
+    ([(0.0, 1.48, 1.44, 3.205)], "leaves the band of its row"),
+    ([(0.50, 1.49, 1.44, 3.14)], None),
+    ([(0.50, 1.485, 1.44, 3.14)], "right edge, y 1.485 to 3.14, leaves the band"),
+    ([(-0.01, 1.49, 1.44, 3.205)], "past a side edge"),
+    ([(0.0, 1.49, 1.45, 3.205)], "past a side edge"),
+    ([(0.155, 0.155, 0.80, 1.18)], None),  # a substrate tie's pSD
+    ([(0.155, 0.155, 0.80, 1.19)], "within 0.31 um of the band"),
+    ([(0.155, 0.15, 0.80, 0.60)], "within 0.155 um of the top or bottom edge"),
+    ([(0.15, 0.155, 0.80, 0.60)], "0.15 um inside the left edge"),
+    ([(0.64, 0.155, 1.285, 0.60)], None),
+    ([(0.64, 0.155, 1.29, 0.60)], "inside the right edge"),
+    ([(0.31, 1.49, 1.13, 3.14)], None),  # a full space from both edges
+    ([(0.30, 1.49, 1.13, 3.14)], "within 0.31 um of the band"),
+])
+def test_side_implants_of_a_row_cell(boxes, match):
+    stick = inverter()
+    if match:
+        with pytest.raises(StickError, match=match):
+            check_side_implants(stick, psd(*boxes))
+    else:
+        check_side_implants(stick, psd(*boxes))
+
+
+@pytest.mark.parametrize("boxes, match", [
+    ([(0.0, 1.49, 1.40, 3.14)], None),  # the shifter's VDDL end
+    ([(0.0, 1.49, 1.40, 3.205)], None),
+    ([(0.0, 1.49, 1.40, 3.21)], "leaves the band of its row"),
+    ([(0.0, 3.515, 1.0, 5.23)], None),  # the upper row's band, below its VDD line
+    ([(0.0, 3.51, 1.0, 5.23)], "leaves the band of its row"),
+    ([(0.0, 1.49, 1.0, 5.23)], "leaves the band of its row"),
+    ([(8.12, 1.49, 9.12, 3.205)], None),
+    ([(8.12, 1.49, 9.12, 3.21)], "right edge, y 1.49 to 3.21, leaves the band"),
+    ([(4.0, 6.40, 4.5, 6.565)], None),
+    ([(4.0, 6.40, 4.5, 6.57)], "within 0.155 um of the top or bottom edge"),
+    ([(3.33, 0.94, 7.25, 4.38)], None),  # the island's pSD crosses the middle row line
+])
+def test_side_implants_of_a_double_row_cell(root, monkeypatch, boxes, match):
+    monkeypatch.chdir(root)
+    stick = shifter()
+    if match:
+        with pytest.raises(StickError, match=match):
+            check_side_implants(stick, psd(*boxes))
+    else:
+        check_side_implants(stick, psd(*boxes))
+
+
+@pytest.mark.usefixtures("at_root")
+@pytest.mark.parametrize("top, match", [
+    (3.14, None),  # as drawn: the input inverter's own pSD ends here too
+    (3.205, None),
+    (3.21, "leaves the band of its row"),
+])
+def test_shifter_vddl_implant_below_the_row_line(tmp_path, top, match):
+    stick = shifter()
+    implants = [(0.0, 1.49, 1.40, top)] + list(stick.implants[1:])
+    judged(shifter(implants=implants), tmp_path, match)
+
+
+@pytest.mark.usefixtures("at_root")
+@pytest.mark.parametrize("path", ["cells/inv/layout.py", "cells/nand2/layout.py", "cells/tie/layout.py"])
+def test_band_psd_stops_below_the_vdd_edge(tmp_path, path):
+    stick = load_sticks(path)[0]
+    layout = db.Layout()
+    layout.read(str(build(stick, tmp_path)))
+    found = region(layout, layout.top_cell(), template.PSD)
+    assert found.bbox() == db.DBox(0, 1.49, stick.width, 3.205).to_itype(template.DBU)
+
+
+# TIE METAL
+
+def tie_metal(path, stick, tie):
+    """Metal1 over a tie's Activ, and what its contacts need: 0.05 um all round, and the strap to its rail."""
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.top_cell()
+    window = db.Region(db.DBox(*tie.rect).to_itype(template.DBU))
+    contacts = region(layout, cell, template.CONT) & window
+    assert not contacts.is_empty()
+    cover = contacts.bbox().enlarged(50, 50)
+    expected = db.Region(cover)
+    if tie.rail:
+        x1, y1, x2, y2 = tie.rect
+        rail = round(min(stick.rails(tie.net), key=lambda level: abs(level - (y1 + y2) / 2)) / template.DBU)
+        expected.insert(db.Box(cover.left, min(rail, cover.bottom), cover.right, max(rail, cover.top)))
+        half = round(template.RAIL_WIDTH / 2 / template.DBU)
+        expected.insert(db.Box(0, rail - half, round(stick.width / template.DBU), rail + half))
+    metal = region(layout, cell, template.METAL1)
+    return metal & window, expected.merged() & window, contacts
+
+
+@pytest.mark.usefixtures("at_root")
+@pytest.mark.parametrize("cell, index", [(tap, 0), (tap, 1), (shifter, 1)])
+def test_tie_metal_covers_its_contacts(tmp_path, cell, index):
+    stick = cell()
+    drawn_metal, expected, contacts = tie_metal(build(stick, tmp_path), stick, stick.ties[index])
+    assert (contacts.sized(50) - drawn_metal).is_empty()
+    assert (drawn_metal ^ expected).is_empty()

@@ -81,6 +81,19 @@ def check_width(width_nm, limits, name):
     return width_nm
 
 
+def check_grid(widths_nm, limits, name):
+    """Refuse an empty or repeated sweep, and any width off the grid or outside the limits."""
+    if not widths_nm:
+        raise SizingError(f"no {name} to sweep")
+    for width_nm in widths_nm:
+        if isinstance(width_nm, bool) or not isinstance(width_nm, int):
+            raise SizingError(f"{name} {width_nm!r} is not a whole number of nm")
+        check_width(width_nm, limits, name)
+    if len(set(widths_nm)) != len(widths_nm):
+        raise SizingError(f"repeated {name} in the sweep")
+    return widths_nm
+
+
 def coarse_grid(limits=WP_LIMITS_NM, step=COARSE_STEP_NM):
     low, high = limits
     grid = list(range(low, high, step))
@@ -260,6 +273,8 @@ def main(argv=None):
     arguments = sizing_arguments(f"Size lift_inv_1 at {CORNER}.", "build/sizing/inv", argv)
     start = time.monotonic()
     try:
+        check_grid(WN_POINTS_NM, WN_LIMITS_NM, "Wn")
+        check_grid(coarse_grid(), WP_LIMITS_NM, "Wp")
         library, spiceinit = pdk_paths()
         folder = run_folder(arguments.out, spiceinit)
 

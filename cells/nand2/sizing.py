@@ -8,8 +8,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from cells.inv.sizing import (LENGTH_NM, SizingError, check_width, coarse_grid, fine_grid, microns,
-                              result_matches)
+from cells.inv.sizing import (LENGTH_NM, SizingError, check_grid, check_width, coarse_grid, fine_grid,
+                              microns, result_matches)
 from keenlift.ngspice import (OPTIONS, SimulationError, kit_models, run_deck, run_folder,
                               sizing_arguments)
 
@@ -320,6 +320,7 @@ def main(argv=None):
     arguments = parse_arguments(argv)
     start = time.monotonic()
     try:
+        check_grid(coarse_grid(SWEEP_NM, COARSE_STEP_NM), WP_LIMITS_NM, "Wp")
         library, spiceinit = kit_models([section for section, *_ in CORNERS.values()])
         folder = run_folder(arguments.out, spiceinit)
         if arguments.netlist:

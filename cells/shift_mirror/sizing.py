@@ -402,17 +402,63 @@ VARIANTS = (
 ROUNDS = 4
 GATE_AREA_LIMIT = 12.0  # um2, about what the side strips and the island hold
 
+# MATCHED PAIRS
+# A variant must change both devices of a pair alike. The layout draws MN3 with MN4 and MP4
+# with MP5 as one strip each, from the first device's size. The mirror's widths set its
+# ratio, so only its lengths are paired.
+MATCHED_PAIRS = (
+    ("mn1", "mn2", "WL"),
+    ("mn3", "mn4", "WL"),
+    ("mp4", "mp5", "WL"),
+    ("mp1", "mp2", "L"),
+)
+
 # LOCKED LIMITS
 STANDBY_LIMIT = 5e-9  # A
 LOWEST_LIMIT_MV = {"typ_0p60V_25C": 250, "slow_0p54V_m40C": 400}
 STRETCH_MV = {"typ_0p60V_25C": 150, "slow_0p54V_m40C": 300}  # stretch rows, not gating
 
 
+def check_variant(label, changes):
+    """Refuse an unknown device, a size that is not a whole number of nm above zero, and a
+    change to one device of a matched pair that the other does not share."""
+    if not changes:
+        raise SizingError(f"variant {label!r} changes no device")
+    for name, size in changes.items():
+        if name not in circuit.SIZES:
+            raise SizingError(f"variant {label!r}: no device {name}")
+        if not isinstance(size, tuple) or len(size) != 2:
+            raise SizingError(f"variant {label!r}: {name} {size!r} is not (W, L)")
+        for dimension, value in zip("WL", size):
+            if value is None:
+                continue
+            if isinstance(value, bool) or not isinstance(value, int):
+                raise SizingError(f"variant {label!r}: {name} {dimension} {value!r} is not a whole number of nm")
+            if value <= 0:
+                raise SizingError(f"variant {label!r}: {name} {dimension} {value} nm is not above zero")
+
+    for first, second, dimensions in MATCHED_PAIRS:
+        for dimension in dimensions:
+            index = "WL".index(dimension)
+            values = [changes.get(name, (None, None))[index] for name in (first, second)]
+            if values[0] != values[1]:
+                raise SizingError(f"variant {label!r} changes {dimension} of {first} and {second} "
+                                  f"unalike ({values[0]} and {values[1]})")
+
+
+def check_variants(variants):
+    if not variants:
+        raise SizingError("no variants to try")
+    for label, changes in variants:
+        check_variant(label, changes)
+
+
 def apply(sizes, changes):
     result = dict(sizes)
     for name, (width, length) in changes.items():
         old_width, old_length = result[name]
-        result[name] = (width or old_width, length or old_length)
+        result[name] = (old_width if width is None else width,
+                        old_length if length is None else length)
     return result
 
 
@@ -532,6 +578,7 @@ def main(argv=None):
                                  "build/sizing/shift_mirror", argv)
     start = time.monotonic()
     try:
+        check_variants(VARIANTS)
         vddh = supplies(LIMITS)
         library, spiceinit = pdk_paths()
         folder = run_folder(arguments.out, spiceinit, fresh=True)
