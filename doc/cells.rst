@@ -27,7 +27,7 @@ the kit cell takes 11% less area.
    * - NWell
      - one band from 1.49 um to the top edge, 0.07 um past each side edge
    * - pSD
-     - over the PMOS half, from 1.49 um to the top edge, edge to edge
+     - over the PMOS half, from 1.49 um to 0.155 um below the top edge, edge to edge
    * - NMOS Activ
      - 0.105 um to 1.18 um, and 0.40 um to 1.10 um where a drain is contacted, because the
        PCell's Metal1 covers the whole diffusion and must keep 0.18 um from the VSS rail
@@ -49,6 +49,19 @@ has no VDDL band, without breaking the kit's NWell rules. A one-site cell alone 
 0.24 um from the side edges. A shifter must keep its VDDH island 1.87 um, and its NMOS
 Activ 0.38 um, from a side edge that has no band.
 
+The band's pSD runs to both side edges, so that neighbours in a row share it, and stops
+0.155 um, half of pSD.b, below the VDD edge, as the kit's cells stop theirs. Any two cells
+then keep a full pSD.b across a row line, however they are offset, and so do two cells that
+meet only at a corner. That corner occurs where a tap or a fill cell, which has no band pSD,
+stands beside a row cell and below or above another. A shifter's VDDL end meets it too: the
+pSD over MP6 ends 0.22 um below the middle rail's line, and with the band pSD of the row above
+ending 0.155 um beyond that line the two keep 0.375 um. The engine checks the drawn pSD of
+every cell against any legal neighbour. pSD that reaches a side edge must lie within the band
+(1.49 um to 0.155 um below the VDD edge), any other pSD within 0.31 um of a side edge must
+keep 0.155 um from it and 0.31 um from the band, and nothing comes within 0.155 um of the top
+or bottom edge. signoff's abutment check takes cells in pairs, so none of its arrays holds the
+three-cell corner. It is the block's routed DRC that covers it.
+
 Ties follow the same wells. A VDD or VDDH tie lies 0.24 um inside an NWell of its net
 (NW.e), and a substrate tie keeps 0.24 um from every NWell, the neighbours' overhangs
 included (NW.f). A tie's Activ is at least 0.30 um each way, so that its contact keeps
@@ -61,8 +74,9 @@ lift_shift_mirror_1 is shown below, and ``doc/shifter.rst`` describes its layout
 .. image:: pictures/lift_shift_mirror_1.png
    :alt: Layout of lift_shift_mirror_1
 
-Devices come from the kit's SG13_dev nmos and pmos PCells, one finger each, placed 0.51 um
-apart where two gates share a diffusion, so that their contact columns coincide. The
+Devices come from the kit's SG13_dev nmos and pmos PCells, one finger each. Where two gates
+share a diffusion it is 0.38 um wide, so that their contact columns coincide (0.51 um gate
+pitch at L = 0.13 um). Each gate of a strip may have a length of its own. The
 engine flattens them and keeps Activ, GatPoly, Cont, Metal1, pSD and NWell. The PCells'
 pin, text, HeatTrans and Substrate shapes are dropped, as the kit's own standard cells have
 none of them.
@@ -456,11 +470,36 @@ kit's sg13g2_nand2_1 is 1.92 um by 3.78 um (7.26 um\ :sup:`2`) with Wn 0.74 um a
      - 2.141 fJ
      - 0.0774 pW
 
-The kit cell is much faster to rise, with two 1.12 um PMOS, and slower to fall. Our worse
-edge, the fall from B, is 10.2% (typ) and 14.6% (slow) faster than the kit's worse edge,
-also the fall from B (delay_ratio 0.898 and 0.854). Our cell takes 6.8% and 7.3% less
-energy and 32% and 60% less leakage. The bench has no rows in ``signoff/lift.toml`` yet, so
-nothing gates on these ratios.
+The kit cell is much faster to rise, with two 1.12 um PMOS, and slower to fall. On this
+bench our worse edge, the fall from B, is 10.2% (typ) and 14.6% (slow) faster than the
+kit's worse edge, also the fall from B (delay_ratio 0.898 and 0.854). Our cell takes 6.8%
+and 7.3% less energy and 32% and 60% less leakage. The bench has no rows in
+``signoff/lift.toml`` yet, so nothing gates on these ratios.
+
+Which edge is worse depends on the load and the input edge. With a sg13g2_inv_1 driving the
+switched input and four sg13g2_inv_1 inputs on Y, the rise from B is the worse edge at both
+corners. The driver's own input has the bench's 450 ps ramp, and it gives the NAND a 120 to
+130 ps edge at typ and 1.4 to 1.7 ns at slow (20 to 80%). The deck and its config were
+written for this run only and are not committed.
+
+.. list-table:: ``signoff sim`` with a scratch deck at commit f94bfdd (not committed), both cells extracted, sg13g2_inv_1 driver, four sg13g2_inv_1 loads, delay in ps
+   :header-rows: 1
+
+   * - Corner
+     - A fall
+     - A rise
+     - B fall
+     - B rise
+   * - typ_0p60V_25C
+     - 675.5
+     - 710.8
+     - 709.3
+     - 734.0
+   * - slow_0p54V_m40C
+     - 9791
+     - 10360
+     - 9991
+     - 10422
 
 ``tests/test_nand2_compare.py`` runs the deck in CI on the extracted lift_nand2_1 and the
 kit's schematic netlist of sg13g2_nand2_1. It checks both cells' energy against the supply
@@ -512,7 +551,7 @@ device's gate is the other device's output.
      - HI
      - LO
      - VDD
-     - 0.50/0.13 um
+     - 0.50/0.30 um
    * - mn
      - LO
      - HI
@@ -522,52 +561,71 @@ device's gate is the other device's output.
      - LO
      - LO
      - VSS
-     - 0.78/0.13 um
+     - 0.78/0.52 um
 
 .. image:: pictures/lift_tie.png
    :alt: Layout of lift_tie
 
 The cross-coupled pair alone has one DC state, HI at VDD and LO at VSS, because nothing but
 mp pulls HI up and nothing but mn pulls LO down. It can still power up wrong. On a fast VDD
-ramp mp's gate capacitance couples LO upwards. With a heavy load on HI and none on LO, HI
-then rises only on mp's subthreshold current, and at the slow corner it stays low for
-microseconds while mn's leakage discharges LO. The diode md pulls LO down whenever it lies
-above the NMOS threshold, so the pair settles sooner. In the steady state md has no
-voltage across it.
+ramp mp's gate capacitance couples LO upwards, and an inverter input on LO couples it higher
+still through that inverter's PMOS, on a slow ramp as well as a fast one. HI then rises only
+on mp's subthreshold current, and at the slow corner it can stay low for tens of
+microseconds. The diode md pulls LO down whenever it lies above the NMOS threshold, so the
+pair settles sooner. In the steady state md has no voltage across it.
 
-The bench ``benches/tie_powerup.sp`` ramps VDD from 0 in 10 ps with every node at 0, 100 fF
-on HI (about forty gate inputs) and nothing on LO. The rows tie_powerup (HI at 90% of VDD
-within 10 us) and tie_powerup_lo (LO within 10% of VSS at 20 us) of ``signoff/lift.toml``
-are binding. The fault ``tests/faults/tie_without_diode.patch`` removes md from the stick
-diagram and the schematic view, and must fail tie_powerup.
+md and mp are long because near threshold the longer devices of this kit carry more current
+at the same gate voltage. With 100 fF on HI and one sg13g2_inv_1 input on LO, HI reached 90%
+of VDD 74.5 us after a 10 ps ramp at the slow corner with both at L = 0.13 um, 12.9 us with
+md at 0.50 um, and 6.1 us with md at 0.52 um and mp at 0.30 um. Those were schematic runs of
+a scratch sweep (not committed), and the extracted figures are below. md and mn share one
+strip, and 0.52 um is the longest md beside a minimum mn within four sites. Four inverter
+inputs on LO gave 9.0 us in the same sweep.
 
-.. list-table:: HI at 90% of VDD after the ramp, from ``signoff sim signoff/lift.toml tie`` at commit 3da9395, extracted
+The bench ``benches/tie_powerup.sp`` ramps VDD from 0 with every node at 0. Sixteen ties
+share the ramp, one for each pairing of loads on HI and LO: nothing, 10 fF, 100 fF or one
+sg13g2_inv_1 input, whose own VDD is the ramp. The rows tie_powerup (HI at 90% of VDD within
+10 us of the end of the ramp) and tie_powerup_lo (LO within 10% of VSS 20 us after it) of
+``signoff/lift.toml`` take the latest HI and the highest LO of the sixteen, at ramps of 10 ps,
+1 us and 100 us and at both corners. A pairing that never settles leaves the figure without a
+value, so the row fails. The fault ``tests/faults/tie_without_diode.patch`` removes md from
+the stick diagram and the schematic view, and must fail tie_powerup.
+
+.. list-table:: HI at 90% of VDD after the end of the ramp, latest of the sixteen pairings, from ``signoff sim signoff/lift.toml tie --at ramp=10p,1u,100u`` at commit dd1fe5f, extracted
    :header-rows: 1
 
-   * - Cell
+   * - VDD ramp
      - typ_0p60V_25C
      - slow_0p54V_m40C
-   * - lift_tie
-     - 0.042 us
-     - 6.89 us
-   * - lift_tie without md (the fault)
-     - 0.073 us
-     - 20.4 us, past the bench's 20 us window, so the row has no value
+   * - 10 ps
+     - 0.067 us
+     - 5.99 us
+   * - 1 us
+     - 0 (before the ramp ends)
+     - 5.90 us
+   * - 100 us
+     - 0 (before the ramp ends)
+     - 0 (before the ramp ends)
 
-LO ends below 10\ :sup:`-6` of VDD in every case. The figure for the cell without md at
-slow was taken from a scratch clone of the same commit with the fault patch applied and the
-window lengthened to 100 us.
+At the slow corner the latest pairing is 100 fF on HI with an inverter input on LO. LO ends
+below 10\ :sup:`-6` of VDD in every case. The faults check of ``signoff run`` at the same
+commit fails tie_powerup with md removed. In a scratch copy with that patch, the pairings
+with 10 fF or 100 fF on HI and an inverter input on LO never brought HI to 90% within the
+30 us window at slow, 10 ps, so the row has no value. The tie as drawn before md and mp were
+lengthened (commit f94bfdd) also leaves the row without a value on this bench, because HI of
+the 100 fF pairing with an inverter input on LO is still low at the end of the window.
 
-The PMOS stands 0.51 um to the right of the NMOS stack, so that each gate reaches its
-contact without crossing the other. mn and md share the LO diffusion in the middle of the
-stack, and md's gate is in line with mp's gate, so one poly line serves both. HI lands at the 0.72 um column on
-the 2.31 um track and LO at the 1.20 um column on the 1.47 um track.
+The PMOS stands over md at the left of the cell, with VDD at its left end and HI at its right.
+md's VSS diffusion is at the left edge, mn's at the right, and the two share LO in the middle.
+One poly line joins md's and mp's gates at the LO contact on the 0.72 um column, and mn's gate
+has its own contact at 1.41 um. HI lands at the 1.20 um column on the 2.31 um track and LO at
+the 0.72 um column on the 1.05 and 1.47 um tracks.
 
 The Liberty gives HI the function "1" and LO "0", with no arcs, one leakage_power group
-without a condition (0.449 pW at typ, 0.0337 pW at slow), and dont_use. signoff's logic
-check simulates both outputs. signoff runs no arc of the tie, so
-``tests/test_characterised_figures.py`` compares its leakage with a DC operating point of
-the extracted cell (2%) and checks both output levels at both corners.
+without a condition (0.628 pW at typ, 0.0564 pW at slow), and dont_use. signoff's logic check simulates both
+outputs. signoff runs no arc of the tie, so ``tests/test_characterised_figures.py`` compares
+its leakage with a DC operating point of the extracted cell (2%) and checks both output
+levels at both corners.
 
 lift_tap
 --------

@@ -305,6 +305,39 @@ column names a run.
        condition.
      - ``tests/test_liberty_writer.py`` with the inputs declared in both orders, and on the
        committed views, at commit 3da9395.
+   * - 30
+     - Random four-row blocks of our cells, run through the kit's DRC, failed pSD.b (0.22 um
+       against 0.31 um) where lift_tap stands in the lower row against a shifter's VDDL end
+       (the left end in R0, the right end in MY) and a row cell sits above the tap. The pSD
+       over MP6 stops 0.22 um below the middle rail's line, the tap has none there, and the
+       band pSD of the cell above started on that line. Two row cells that meet only at a
+       corner, with taps beside them, touched at one point (pSD.a and pSD.b at zero).
+     - serious
+     - The band pSD of every row cell stops 0.155 um below the VDD edge, as the kit's cells
+       do, so cells across a row line keep 0.31 um at any offset and the shifter's VDDL end
+       keeps 0.375 um. lift_inv_1, lift_nand2_1 and lift_tie are redrawn, and the shifter is
+       unchanged. The engine checks every cell's pSD near its side edges against any legal
+       neighbour.
+     - ``tests/test_stick.py`` has cases just inside and just outside each side-edge limit,
+       and the three failing blocks, the mirrored case and the corner-only cases were drawn
+       once from the GDS of commit dd1fe5f and run through the kit's DRC decks with
+       signoff's options, with no pSD finding (a scratch probe, not committed). The routed
+       block must place a tap against a shifter's VDDL end with a cell above it, so that
+       signoff's routed DRC covers this corner.
+   * - 31
+     - With one sg13g2_inv_1 input on LO, lift_tie at slow_0p54V_m40C brought HI to 90% of
+       VDD 75.1 us after a 10 ps VDD ramp with 100 fF on HI (19.2 us with 10 fF), against the
+       10 us row, while LO sat near 0.22 V. The inverter's PMOS couples LO towards VDD while
+       VDD rises, and md at L = 0.13 um sinks that charge slowly near 0.2 V. The bench took LO
+       open as the worst case.
+     - serious
+     - md is 0.52 um long and mp 0.30 um, because near threshold the longer devices carry
+       more current. The cell stays four sites. The bench covers sixteen pairings of loads on
+       HI and LO (nothing, 10 fF, 100 fF, one sg13g2_inv_1 input) at VDD ramps of 10 ps,
+       1 us and 100 us, and the rows take the worst of them.
+     - The rows tie_powerup and tie_powerup_lo at both corners and three ramps, at commit
+       dd1fe5f, and the fault ``tests/faults/tie_without_diode.patch``, which still fails
+       tie_powerup.
 
 Open questions
 --------------

@@ -731,8 +731,14 @@ def test_tie_channels_have_their_own_lengths(tmp_path):
 
 # SIDE IMPLANTS
 
-def psd(*boxes):
-    return db.Region([db.DBox(*box).to_itype(template.DBU) for box in boxes])
+def side_judged(stick, boxes, match):
+    """pSD boxes refused with `match` in the message, or accepted when match is None."""
+    region = db.Region([db.DBox(*box).to_itype(template.DBU) for box in boxes])
+    if match:
+        with pytest.raises(StickError, match=match):
+            check_side_implants(stick, region)
+    else:
+        check_side_implants(stick, region)
 
 
 @pytest.mark.parametrize("boxes, match", [
@@ -754,12 +760,7 @@ def psd(*boxes):
     ([(0.30, 1.49, 1.13, 3.14)], "within 0.31 um of the band"),
 ])
 def test_side_implants_of_a_row_cell(boxes, match):
-    stick = inverter()
-    if match:
-        with pytest.raises(StickError, match=match):
-            check_side_implants(stick, psd(*boxes))
-    else:
-        check_side_implants(stick, psd(*boxes))
+    side_judged(inverter(), boxes, match)
 
 
 @pytest.mark.parametrize("boxes, match", [
@@ -777,12 +778,7 @@ def test_side_implants_of_a_row_cell(boxes, match):
 ])
 def test_side_implants_of_a_double_row_cell(root, monkeypatch, boxes, match):
     monkeypatch.chdir(root)
-    stick = shifter()
-    if match:
-        with pytest.raises(StickError, match=match):
-            check_side_implants(stick, psd(*boxes))
-    else:
-        check_side_implants(stick, psd(*boxes))
+    side_judged(shifter(), boxes, match)
 
 
 @pytest.mark.usefixtures("at_root")
