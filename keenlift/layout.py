@@ -235,8 +235,9 @@ def build(stick, out_dir):
             rail = min(stick.rails(tie.net), key=lambda level: abs(level - (y1 + y2) / 2))
             add(template.METAL1, (cover[0], min(rail, cover[1]), cover[2], max(rail, cover[3])))
         if tie.net == "VSS":
-            implant = (max(x1 - 0.12, 0.155), max(y1 - 0.12, 0.155),
-                       min(x2 + 0.12, width - 0.155), min(y2 + 0.12, height - 0.155))
+            margin = template.PSD_MARGIN
+            implant = (max(x1 - 0.12, margin), max(y1 - 0.12, margin),
+                       min(x2 + 0.12, width - margin), min(y2 + 0.12, height - margin))
 
             # compared in nm, because the sums above land off the grid in floating point
             left, bottom, right, top = (round(value / template.DBU) for value in implant)

@@ -57,12 +57,6 @@ class Strip:
         """Diffusion between two gates."""
         return round(2 * self.end - DOGBONE_WIDTH, 3)
 
-    @property
-    def step(self):
-        if len(set(self.lengths)) != 1:
-            raise StickError("a strip with gates of several lengths has no single step")
-        return round(self.shared + self.lengths[0], 3)
-
     def offset(self, index):
         """Start of device INDEX along the strip; INDEX equal to the gate count gives the last diffusion."""
         return round(sum(length + self.shared for length in self.lengths[:index]), 3)

@@ -209,7 +209,7 @@ def test_rotated_strip_geometry():
 
 def test_dogbone_strip_geometry():
     strip = Strip("pmos", x=0.0, y=0.0, w=0.15, nets=["A", "G", "B", "H", "C"], l=0.5)
-    assert strip.step == 0.94
+    assert strip.offset(1) == 0.94
     assert activ_box(strip) == (0.0, 0.0, 2.18, 0.3)
     assert column_box(strip, 2) == (1.95, 0.02, 2.11, 0.28)
 
@@ -691,14 +691,12 @@ def test_strip_with_two_gate_lengths():
     assert strip.gate_box(1) == (1.24, 0.0, 1.37, 0.78)
     assert column_box(strip, 1) == (0.97, 0.0, 1.13, 0.78)
     assert column_box(strip, 2) == (1.48, 0.0, 1.64, 0.78)
-    with pytest.raises(StickError, match="no single step"):
-        strip.step
 
 
 def test_one_length_for_every_gate_equals_a_list():
     single = Strip("nmos", x=0.0, y=0.0, w=0.78, nets=["VSS", "A", "X", "B", "Y"], l=0.3)
     listed = dataclasses.replace(single, l=(0.3, 0.3))
-    assert single.step == listed.step == 0.68
+    assert single.offset(1) == listed.offset(1) == 0.68
     assert [single.gate_box(n) for n in (0, 1)] == [listed.gate_box(n) for n in (0, 1)]
     assert activ_box(single) == activ_box(listed)
 
