@@ -47,4 +47,7 @@ CELLS = {
                                           "VSS": "primary_ground"},
                                 pin_supplies={"A": "VDD", "X": "VDDH"}, level_shifter="LH",
                                 liberty={"dont_use": "true"}),
+    "lift_fill_1": Cell("fill", lef_class="CORE SPACER", liberty={"dont_touch": "true", "dont_use": "true"}),
+    "lift_fill_2": Cell("fill", lef_class="CORE SPACER", liberty={"dont_touch": "true", "dont_use": "true"}),
+    "lift_fill_4": Cell("fill", lef_class="CORE SPACER", liberty={"dont_touch": "true", "dont_use": "true"}),
 }

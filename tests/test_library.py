@@ -25,3 +25,11 @@ def test_row_cells_keep_vdd():
         cell = CELLS[name]
         assert cell.pin_supplies == {} and cell.level_shifter == ""
         assert all(cell.supply_of(pin) == "VDD" for pin in cell.pins)
+
+
+def test_fill_entries():
+    for name in ("lift_fill_1", "lift_fill_2", "lift_fill_4"):
+        cell = CELLS[name]
+        assert (cell.family, cell.pins, cell.lef_class) == ("fill", {}, "CORE SPACER")
+        assert cell.liberty == {"dont_touch": "true", "dont_use": "true"}
+        assert cell.directions() == {"VDD": "INOUT", "VSS": "INOUT"}

@@ -830,3 +830,35 @@ def test_tie_metal_covers_its_contacts(tmp_path, cell, index):
     drawn_metal, expected, contacts = tie_metal(build(stick, tmp_path), stick, stick.ties[index])
     assert (contacts.sized(50) - drawn_metal).is_empty()
     assert (drawn_metal ^ expected).is_empty()
+
+
+# FILL
+
+@pytest.mark.usefixtures("at_root")
+@pytest.mark.parametrize("index", [0, 1, 2])
+def test_fill_holds_rails_and_band_only(tmp_path, index):
+    stick = load_sticks("cells/fill/layout.py")[index]
+    assert (stick.strips, stick.ties, stick.poly, stick.pins) == ([], [], [], {})
+    layout = db.Layout()
+    layout.read(str(build(stick, tmp_path)))
+    cell = layout.top_cell()
+    width = round(stick.width / template.DBU)
+    overhang = round(template.NWELL_SIDE_OVERHANG / template.DBU)
+    rails = db.Region([db.Box(0, -220, width, 220), db.Box(0, 3140, width, 3580)])
+    expected = {
+        template.METAL1: rails,
+        template.METAL1_PIN: rails,
+        template.NWELL: db.Region(db.Box(-overhang, round(template.NWELL_BOTTOM / template.DBU), width + overhang,
+                                         3360)),
+        template.PR_BOUNDARY: db.Region(db.Box(0, 0, width, 3360)),
+    }
+    found = {}
+    for layer in layout.layer_indexes():
+        info = layout.get_info(layer)
+        if not cell.shapes(layer).is_empty() and (info.layer, info.datatype) != template.METAL1_TEXT:
+            found[(info.layer, info.datatype)] = region(layout, cell, (info.layer, info.datatype))
+    assert sorted(found) == sorted(expected)
+    for spec, shapes in expected.items():
+        assert (found[spec] ^ shapes).is_empty(), spec
+    labels = {(s.text_string, s.text.x, s.text.y) for s in cell.shapes(layout.layer(*template.METAL1_TEXT)).each()}
+    assert labels == {("VSS", width // 2, 0), ("VDD", width // 2, 3360)}
