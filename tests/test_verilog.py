@@ -77,10 +77,13 @@ def small_cell(timing="", extra="", unit="1ns", rows=3, columns=3, output=""):
 def test_case_models(cases, tmp_path):
     assert main(["--lib", str(cases / "power_down_typ.lib"), "--out", str(tmp_path)]) == 0
     written = sorted(path.name for path in tmp_path.iterdir())
-    assert written == ["lift_inv_1.v", "lift_nand2_1.v", "lift_shift_mirror_1.v", "lift_tap.v", "lift_tie.v"]
+    assert written == ["lift_fill_1.v", "lift_fill_2.v", "lift_fill_4.v", "lift_inv_1.v", "lift_nand2_1.v",
+                       "lift_shift_mirror_1.v", "lift_tap.v", "lift_tie.v"]
     assert (tmp_path / "lift_inv_1.v").read_text() == INVERTER
     assert SHIFTER_POWER in (tmp_path / "lift_shift_mirror_1.v").read_text()
     assert TAP in (tmp_path / "lift_tap.v").read_text()
+    for name in ("lift_fill_1", "lift_fill_2", "lift_fill_4"):
+        assert TAP.replace("lift_tap", name) in (tmp_path / f"{name}.v").read_text()
 
 
 def test_delay_is_the_middle_entry(cases):

@@ -6,13 +6,17 @@ import pytest
 
 from keenlift.verilog import main
 
-CELLS = ("lift_shift_mirror_1", "lift_inv_1", "lift_nand2_1", "lift_tie", "lift_tap")
+CELLS = ("lift_shift_mirror_1", "lift_inv_1", "lift_nand2_1", "lift_tie", "lift_tap", "lift_fill_1", "lift_fill_2",
+         "lift_fill_4")
 PORTS = {  # signal ports, supply ports
     "lift_shift_mirror_1": (["X", "A"], ["VDD", "VDDH", "VSS"]),
     "lift_inv_1": (["Y", "A"], ["VDD", "VSS"]),
     "lift_nand2_1": (["Y", "A", "B"], ["VDD", "VSS"]),
     "lift_tie": (["HI", "LO"], ["VDD", "VSS"]),
     "lift_tap": ([], ["VDD", "VSS"]),
+    "lift_fill_1": ([], ["VDD", "VSS"]),
+    "lift_fill_2": ([], ["VDD", "VSS"]),
+    "lift_fill_4": ([], ["VDD", "VSS"]),
 }
 INVERT = {"0": "1", "1": "0"}
 STATE = re.compile(r"^state (.*)$", re.M)
@@ -144,9 +148,10 @@ def test_missing_model_fails(cases, tmp_path, absent):
 def test_garbled_model_fails(cases, tmp_path):
     assert main(["--lib", str(cases / "power_down_typ.lib"), "--out", str(tmp_path / "models")]) == 0
     models = [tmp_path / "models" / f"{name}.v" for name in CELLS]
-    models[-1].write_text("module lift_tap (\nendmodule\n")
+    tap = models[CELLS.index("lift_tap")]
+    tap.write_text("module lift_tap (\nendmodule\n")
     with pytest.raises(pytest.fail.Exception, match="holds 0 modules"):
-        ports(models[-1], [], tmp_path)
+        ports(tap, [], tmp_path)
     with pytest.raises(pytest.fail.Exception, match="lift_tap.v:2: syntax error"):
         simulate(cases / "signal_pins_tb.v", models, tmp_path)
 

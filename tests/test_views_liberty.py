@@ -7,7 +7,8 @@ from keenlift.liberty_reader import LibertyError, parse_liberty, read_liberty
 # and a shifter's energy and leakage per power pin.
 
 CORNERS = ("typ_0p60V_25C", "slow_0p54V_m40C")
-DONT_USE = ("lift_shift_mirror_1", "lift_tap", "lift_tie")
+DONT_USE = ("lift_shift_mirror_1", "lift_tap", "lift_tie", "lift_fill_1", "lift_fill_2", "lift_fill_4")
+DONT_TOUCH = ("lift_tap", "lift_fill_1", "lift_fill_2", "lift_fill_4")
 
 
 def expected_power_down(cell):
@@ -26,6 +27,8 @@ def check_library(library):
         spec = CELLS[name]
         if name in DONT_USE and cell.attribute("dont_use", None) != "true":
             problems.append(f"{name} is not dont_use")
+        if name in DONT_TOUCH and cell.attribute("dont_touch", None) != "true":
+            problems.append(f"{name} is not dont_touch")
         for output in spec.outputs():
             function = cell.group("pin", output).attribute("power_down_function", None)
             if function != expected_power_down(name):
@@ -72,6 +75,14 @@ def test_power_down_function_without_vddh_shows(root):
 def test_missing_dont_use_shows(root):
     library = shifter_text(root, "    dont_use : true;\n    is_level_shifter", "    is_level_shifter")
     assert check_library(library) == ["lift_shift_mirror_1 is not dont_use"]
+
+
+def test_fill_without_dont_touch_shows(root):
+    text = (root / "views" / "lib" / "lift_typ_0p60V_25C.lib").read_text()
+    old = "  cell (lift_fill_2) {\n    area : 3.2256;\n    dont_touch : true;\n"
+    assert old in text
+    library = parse_liberty(text.replace(old, "  cell (lift_fill_2) {\n    area : 3.2256;\n", 1))
+    assert check_library(library) == ["lift_fill_2 is not dont_touch"]
 
 
 def test_energy_of_one_power_pin_only_shows(root):

@@ -280,6 +280,45 @@ library (power_down_typ) {
       pg_type : primary_ground;
     }
   }
+  cell (lift_fill_1) {
+    area : 1.6128;
+    dont_touch : true;
+    dont_use : true;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+  }
+  cell (lift_fill_2) {
+    area : 3.2256;
+    dont_touch : true;
+    dont_use : true;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+  }
+  cell (lift_fill_4) {
+    area : 6.4512;
+    dont_touch : true;
+    dont_use : true;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+  }
   cell (lift_shift_mirror_1) {
     area : 61.2864;
     dont_use : true;

@@ -1,4 +1,4 @@
-// Testbench of the shifter, inverter, NAND, tie and tap models with supply ports.
+// Testbench of the shifter, inverter, NAND, tie, tap and fill models with supply ports.
 `timescale 1ns/1ps
 module power_pins_tb;
   reg a, b, vdd, vddh, vss;
@@ -13,6 +13,9 @@ module power_pins_tb;
   lift_nand2_1 nand2 (.VDD(vdd_net), .VSS(vss_net), .A(a), .B(b), .Y(nand_y));
   lift_tie tie (.VDD(vdd_net), .VSS(vss_net), .HI(hi), .LO(lo));
   lift_tap tap (.VDD(vdd_net), .VSS(vss_net));
+  lift_fill_1 fill_1 (.VDD(vdd_net), .VSS(vss_net));
+  lift_fill_2 fill_2 (.VDD(vdd_net), .VSS(vss_net));
+  lift_fill_4 fill_4 (.VDD(vdd_net), .VSS(vss_net));
 
   function level(input [1:0] code);
     case (code)

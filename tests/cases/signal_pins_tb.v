@@ -1,4 +1,4 @@
-// Testbench of the shifter, inverter, NAND, tie and tap models without supply ports.
+// Testbench of the shifter, inverter, NAND, tie, tap and fill models without supply ports.
 `timescale 1ns/1ps
 module signal_pins_tb;
   reg a, b;
@@ -10,6 +10,9 @@ module signal_pins_tb;
   lift_nand2_1 nand2 (.A(a), .B(b), .Y(nand_y));
   lift_tie tie (.HI(hi), .LO(lo));
   lift_tap tap ();
+  lift_fill_1 fill_1 ();
+  lift_fill_2 fill_2 ();
+  lift_fill_4 fill_4 ();
 
   // EVERY INPUT STATE
   initial begin

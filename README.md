@@ -25,9 +25,12 @@ in `views/`.
 | lift_tie | HI = 1, LO = 0 | 4 | 6.4512 | none | 0.6282 |
 | lift_tap | none | 2 | 3.2256 | none | none |
 | lift_shift_mirror_1 | X = A, level shifter VDD to VDDH | 19 (2 rows) | 61.2864 | A 8.048 | 744.8, sum of VDD and VDDH |
+| lift_fill_1 | none | 1 | 1.6128 | none | none |
+| lift_fill_2 | none | 2 | 3.2256 | none | none |
+| lift_fill_4 | none | 4 | 6.4512 | none | none |
 <!-- end of cell table -->
 
-The other cells of release 1 (the rival shifter, nor2, buf, latch and fill cells) and the
+The other cells of release 1 (the rival shifter, nor2, buf and latch) and the
 routed block are not built yet. Each is a row of `signoff/pending`.
 `doc/cells.rst` describes the row template, the cells and their characterisation, with a
 picture of each cell that `make pictures` renders from its GDS, and `doc/shifter.rst` the
