@@ -641,6 +641,117 @@ have less than NW.e's 0.24 um of NWell around it. LEF gives the tap CLASS CORE W
 .. image:: pictures/lift_tap.png
    :alt: Layout of lift_tap
 
+Fill cells
+----------
+
+lift_fill_1, lift_fill_2 and lift_fill_4 close the gaps that placement leaves in a row, so
+that the rails and the NWell band run on where no other cell stands. Each holds the two
+rails and the band (1.49 um to the top edge, 0.07 um past each side edge) and nothing else.
+There is no pSD, no tie and no device, so a fill never stands in for a tap. The LEF gives
+the fills CLASS CORE SPACER, and the Liberty gives them dont_use and dont_touch, as it does
+the tap. ``tests/test_stick.py`` checks that each drawn fill holds these shapes and no others.
+
+.. image:: pictures/lift_fill_2.png
+   :alt: Layout of lift_fill_2
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area
+     - Kit cell
+     - Area of the kit cell
+   * - lift_fill_1
+     - 0.48 by 3.36 um
+     - 1.6128 um\ :sup:`2`
+     - sg13g2_fill_1
+     - 1.8144 um\ :sup:`2`
+   * - lift_fill_2
+     - 0.96 by 3.36 um
+     - 3.2256 um\ :sup:`2`
+     - sg13g2_fill_2
+     - 3.6288 um\ :sup:`2`
+   * - lift_fill_4
+     - 1.92 by 3.36 um
+     - 6.4512 um\ :sup:`2`
+     - sg13g2_fill_4
+     - 7.2576 um\ :sup:`2`
+
+Without a fill, a one-site gap leaves 0.34 um between the bands on either side, under NW.b
+(0.62 um). It also cuts the band, and LU.a of the kit's maximal deck measures its 20 um from
+a tie inside one NWell piece, so PMOS beyond the gap lose the tap on the other side.
+
+signoff's abutment check sets each fill beside every cell in pairs. The places below need
+more than a pair, so ``tests/test_fill_places.py`` lays them out from ``build/gds`` with
+``keenlift/arrange.py``, all in one GDS and 20 um apart, and runs the kit's main deck and its
+maximal deck on it once, in flat mode on one thread with signoff's other options. Odd rows
+are flipped, and each row has a tap, so that the latch-up rules see ties. The shifter's VDDL
+end is its left end in R0 and its right end in MY. The last place is planted and must fail.
+
+.. list-table:: ``python -m pytest -q tests/test_fill_places.py`` at commit 14c7af5, 22 passed in 24.4 s
+   :header-rows: 1
+
+   * - Place
+     - Lower row, left to right
+     - Rows above
+     - Violations
+   * - between two ends without a band
+     - tap, shifter, lift_fill_1, shifter in MY, tap
+     - tap, lift_fill_1, tap
+     - none
+   * - between two VDDL ends
+     - tap, shifter in MY, lift_fill_1, shifter, tap
+     - tap, lift_fill_1, tap
+     - none
+   * - between a VDDL end and an end without a band
+     - tap, shifter, lift_fill_1, shifter, tap
+     - tap, lift_fill_1, tap
+     - none
+   * - at row ends (three rows)
+     - lift_fill_1, tap, lift_inv_1, lift_fill_1
+     - lift_fill_2, tap, lift_nand2_1, lift_fill_2 in the second row, and lift_fill_4, tap,
+       lift_inv_1, lift_fill_4 in the third
+     - none
+   * - beside an end without a band
+     - tap, shifter, lift_fill_1, lift_inv_1, tap
+     - tap, lift_fill_1, lift_nand2_1, tap
+     - none
+   * - at a row end beside an end without a band
+     - tap, shifter, lift_fill_1
+     - tap, lift_fill_1
+     - none
+   * - one-site gap between inverters, planted
+     - tap, lift_inv_1, empty site, lift_inv_1, tap
+     - tap, lift_inv_1, lift_nand2_1, tap
+     - NW.b
+
+No place is a listed miss. Between two ends without a band, and at a row end beside one,
+the two fills form a band piece of their own, 0.62 um wide (NW.a) and 1.80 um from the VDDH
+islands (NW.b1), both exactly at the limit. That piece is tied to nothing, which neither deck
+flags, and it holds no PMOS for LU.a to judge. With the overhang taken off lift_fill_1 in a
+scratch copy of ``build/gds`` at the same commit, those two places failed NW.a and the others
+were unchanged. That copy and its run are not committed.
+
+.. list-table:: ``signoff run signoff/lift.toml --only drc,abutment,lvs,pex,lef,original,logic,liberty,rebuilt -j 3`` at commit 14c7af5
+   :header-rows: 1
+
+   * - Check
+     - Result for the fill cells
+   * - drc, lef, liberty, rebuilt
+     - pass
+   * - lvs
+     - pass, 0 devices and 2 ports
+   * - pex
+     - 0.154, 0.239 and 0.408 fF of wiring
+   * - abutment
+     - pass, with 105 junctions in 14 rows of 3.36 um and 31 in 10 rows of 6.72 um over all
+       cells
+   * - original
+     - not compared, no device
+   * - logic
+     - not simulated, no output
+
 Liberty
 -------
 
@@ -797,8 +908,8 @@ cell_leakage_power is the largest state summed over the pins.
      - true, so that synthesis never maps a buffer onto a shifter
 
 Every output of every cell carries a power_down_function over its cell's power and ground
-pins, "!VDD + VSS" on the row cells. The tap is dont_use and dont_touch, and the tie is
-dont_use. A library that holds a shifter adds the VDDH voltage_map to the header. ``tests/test_shifter_delay.py``
+pins, "!VDD + VSS" on the row cells. The tap and the fill cells are dont_use and dont_touch,
+and the tie is dont_use. A library that holds a shifter adds the VDDH voltage_map to the header. ``tests/test_shifter_delay.py``
 characterises the shifter's schematic on a two by two grid at typ_0p60V_25C and compares
 the 1 ns, 4 fF point with a deck written by hand, to 1% for the delays and 3% for the
 slews.
