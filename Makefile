@@ -21,9 +21,9 @@ CHARACTERISER = keenlift/characterise.py keenlift/liberty.py keenlift/logic.py \
 BUILT = build/views
 TYPICAL = lift_typ_0p60V_25C
 
-.PHONY: all venvs gds extract views spice lef lib verilog update-views sizing test clean
+.PHONY: all venvs gds extract views spice lef lib verilog update-views sizing platform block test clean
 
-all: venvs gds extract views
+all: venvs gds extract views block
 
 # VENVS
 # Each venv records its interpreter in .python. The stamp is rewritten only when the choice
@@ -107,6 +107,43 @@ update-views: views
 	for kind in spice lef lib verilog; do \
 	  mkdir -p views/$$kind && cp $(BUILT)/$$kind/*.* views/$$kind/; \
 	done
+
+# PLATFORM AND BLOCK
+# ORFS runs the block on a platform assembled here from the kit's technology LEF, the ORFS
+# IHP platform's RC and KLayout files, and the library's built views. Nothing of it is
+# committed.
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
+KIT_LEF = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+IHP_PLATFORM = $(FLOW_HOME)/platforms/ihp-sg13g2
+PLATFORM_DIR = build/platform
+BLOCK_DIR = build/block
+BLOCK_RESULTS = $(BLOCK_DIR)/results/lift/lift_block/base
+BLOCK_SOURCES = $(wildcard block/*.v block/*.tcl block/*.sdc block/*.mk)
+
+platform: $(PLATFORM_DIR)/.written
+
+$(PLATFORM_DIR)/.written: $(wildcard block/platform/*) $(BUILT)/lef/.written $(BUILT)/lib/.written build/gds/.drawn
+	rm -rf $(PLATFORM_DIR)
+	mkdir -p $(PLATFORM_DIR)/lef $(PLATFORM_DIR)/lib $(PLATFORM_DIR)/gds
+	cp block/platform/* $(PLATFORM_DIR)/
+	cp $(KIT_LEF) $(BUILT)/lef/*.lef $(PLATFORM_DIR)/lef/
+	cp $(BUILT)/lib/$(TYPICAL).lib $(PLATFORM_DIR)/lib/
+	cp build/gds/*.gds $(PLATFORM_DIR)/gds/
+	cp $(IHP_PLATFORM)/setRC.tcl $(IHP_PLATFORM)/rcx_patterns.rules $(IHP_PLATFORM)/sg13g2.lyp $(IHP_PLATFORM)/sg13g2.map $(PLATFORM_DIR)/
+	sed 's|<map-file>sg13g2.map</map-file>|<map-file>$(CURDIR)/$(PLATFORM_DIR)/sg13g2.map</map-file>|' \
+	  $(IHP_PLATFORM)/sg13g2.lyt > $(PLATFORM_DIR)/sg13g2.lyt
+	touch $@
+
+block: $(BLOCK_DIR)/.routed
+
+$(BLOCK_DIR)/.routed: $(PLATFORM_DIR)/.written $(BLOCK_SOURCES)
+	rm -rf $(BLOCK_DIR)
+	mkdir -p $(BLOCK_DIR)
+	cd $(BLOCK_DIR) && env -u PYTHONPATH $(MAKE) -f $(FLOW_HOME)/Makefile \
+	  DESIGN_CONFIG=$(CURDIR)/block/config.mk LIFT_ROOT=$(CURDIR) NUM_CORES=$(JOBS) \
+	  > flow.log 2>&1 || { tail -n 40 flow.log; exit 1; }
+	touch $@
 
 # SIZING
 # Not part of the build; the committed shifter sizes are its result (doc/shifter.rst).

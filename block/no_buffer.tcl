@@ -1,0 +1,21 @@
+# REPAIR
+# The resizer stops with RSZ-0022 when the library has no buffer, and lift_buf_2 is not drawn
+# yet, so its repair steps are left out.
+proc repair_design_helper {} {
+  puts "repair_design left out: the library has no buffer"
+}
+proc repair_timing_helper {args} {
+  puts "repair_timing left out: the library has no buffer"
+}
+proc clock_tree_synthesis {args} {
+  puts "clock_tree_synthesis left out: the block has no clock, and the library no buffer"
+}
+
+# SHIFTER OUTPUTS
+# A shifter is X = A to the resizer, so its output net is kept from buffer removal and from
+# port buffering.
+set shifters [get_cells -filter "ref_name == lift_shift_mirror_1"]
+if {[llength $shifters] == 0} {
+  error "the block has no lift_shift_mirror_1"
+}
+set_dont_touch [get_nets -of_objects [get_pins -of_objects $shifters -filter "direction == output"]]

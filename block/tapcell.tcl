@@ -1,0 +1,1 @@
+tapcell -distance 10 -tapcell_master lift_tap

@@ -30,8 +30,8 @@ in `views/`.
 | lift_fill_4 | none | 4 | 6.4512 | none | none |
 <!-- end of cell table -->
 
-The other cells of release 1 (the rival shifter, nor2, buf and latch) and the
-routed block are not built yet. Each is a row of `signoff/pending`.
+The other cells of release 1 (the rival shifter, nor2, buf and latch) are not built yet.
+Each is a row of `signoff/pending`. `doc/block.rst` describes the routed block.
 `doc/cells.rst` describes the row template, the cells and their characterisation, with a
 picture of each cell that `make pictures` renders from its GDS, and `doc/shifter.rst` the
 shifter's circuit, sizing, layout, benches and planted faults.
@@ -77,8 +77,8 @@ The shifters need more care than the row cells:
   LEF allows SYMMETRY Y only, and it must be placed by script on an even row (VSS at its
   bottom edge), in R0 or MY, and fixed.
 - VDDH is a Metal2 bar over the cell. pdngen does not connect a grid to a standard cell's
-  pin, so the shifters go in one column with their bars aligned, and a Metal2 strap or a
-  via stack written by the block's script brings VDDH to them.
+  pin, so the shifters go in one column with their bars aligned, a VDDH stripe on Metal3
+  crosses each bar, and the block's own script adds the Via2 cuts between them.
 - X must drive its VDDH output directly. Port buffering must be off and the X nets
   dont_touch, because every other cell runs from VDDL.
 - Shifters, taps, ties and fill are dont_use, so synthesis never maps logic onto them.
@@ -87,8 +87,8 @@ The shifters need more care than the row cells:
   marks X with power_down_function "!VDD + !VDDH + VSS", and X needs an isolation cell on
   the VDDH side while VDDL is off.
 
-These placement rules come from the plan and from single probes. No routed block has
-used them yet.
+The routed block `lift_block` (`doc/block.rst`) follows these rules. Its ORFS
+configuration, floorplan, grid and VDDH scripts under `block/` serve as an example.
 
 ## Tools
 
@@ -97,6 +97,7 @@ used them yet.
 | `signoff` | the project's sign-off, configured in `signoff/lift.toml`. Only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list |
 | IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | PCells, device models, DRC and LVS decks |
 | KLayout, Magic, Netgen, ngspice 45 | called by `signoff` |
+| OpenROAD with ORFS (`$FLOW_HOME`, default `/opt/orfs/flow`) | the routed block |
 | Python 3.11 to 3.13 with venv | `.venv` (klayout, numpy, pytest), because the build uses tomllib and 3.13 is the newest it has run on |
 | Python 3.11 or 3.12 with venv | `.venv-hdl`, because hdl21 7.0.0 needs a Python below 3.13 and numpy 2.4.6 and pandas 3.1.2 need 3.11 or newer |
 | GNU make | the build |
@@ -110,7 +111,7 @@ substituted.
 
 On a fresh machine two commands do all set-up:
 
-    make          # venvs, GDS, extraction, and the SPICE, LEF, Liberty and Verilog views under build/
+    make          # venvs, GDS, extraction, the SPICE, LEF, Liberty and Verilog views under build/, and the routed block
     make test     # pytest, then signoff run signoff/lift.toml, whole
 
 `make` characterises the netlists that `signoff extract` writes with
@@ -148,4 +149,5 @@ venv. That file is rewritten only when the choice changes, and a change rebuilds
 | `benches/` | ngspice testbenches that signoff runs, and hand-written check decks |
 | `signoff/` | `lift.toml`, the locked `lift.limits.toml`, and `pending` |
 | `tests/` | pytest; `tests/cases/` holds inputs we wrote, `tests/fixtures/` files from elsewhere, `tests/faults/` the patches that signoff's faults check plants (each is redrawn with `make gds-FAMILY`) |
-| `doc/` | engineering notes: cells, the shifter, design review |
+| `block/` | the routed block: netlist, ORFS configuration, SDC, floorplan, grid and VDDH scripts, and `block/platform/` for the platform that the Makefile assembles under `build/platform` |
+| `doc/` | engineering notes: cells, the shifter, the block, design review |
