@@ -61,7 +61,10 @@ Plan review
      - serious
      - DONT_BUFFER_PORTS = 1, X nets dont_touch, and our own test that each VDDH output port
        is driven by a shifter's X.
-     - own test on the routed netlist. Not written yet, the block is not built.
+     - ``tests/test_block.py`` reads the routed netlist of ``lift_block`` and finds each of
+       its four outputs driven by one shifter's X, at commit 77326e6. A netlist with two
+       lift_inv_1 between a shifter and its port fails, as do a port with two drivers and a
+       cell that the library does not hold.
    * - 6
      - The paper's inner node A shares the name of input pin A. Merged, MP3 never turns off
        and the mirror draws current in standby.
@@ -76,7 +79,8 @@ Plan review
      - serious
      - Metal1 tracks at 0.21 um offset, six of eight clear of the rails.
      - ``keenlift/template.py`` and the engine's pin check (``tests/test_stick.py``); signoff
-       drc of lift_inv_1. Block routing not run yet.
+       drc of lift_inv_1. The routed block uses Metal1 tracks at 0.21 um offset and routes
+       with no violation, and signoff routed passes at commit 77326e6.
    * - 8
      - The kit's ntap1 PCell draws nBuLay, whose NBL rules no row cell can meet.
      - serious
@@ -133,8 +137,10 @@ Plan review
      - serious
      - SYMMETRY Y only, shifters placed by script on even rows and fixed, and a test of the
        routed DEF.
-     - LEF of lift_shift_mirror_1 with SYMMETRY Y (signoff lef passes). The own test on the
-       routed DEF and signoff routed are not run yet.
+     - LEF of lift_shift_mirror_1 with SYMMETRY Y (signoff lef passes). ``tests/test_block.py``
+       finds every shifter of the routed DEF on an even row in N or FN, and fails on cases
+       with a shifter on an odd row, flipped to FS or off any row. signoff routed (DRC and
+       LVS) passes at commit 77326e6.
 
 Second review
 -------------
@@ -192,7 +198,9 @@ column names a run.
      - Shifters in a fixed column with their bars aligned. VDDH joins them by the smallest
        drawn means, a Metal2 strap along the column or a via stack written by the block's
        script, and the block's notes say which.
-     - signoff routed (DRC and LVS of the block). Not run yet: the routed block will run it.
+     - signoff routed (DRC and LVS of the block) passes at commit 77326e6. A Metal3 VDDH
+       stripe crosses each bar, and the block's script adds two Via2 cuts per bar after
+       pdngen (``doc/block.rst``).
    * - 17
      - With VDDL off and VDDH up, X sits at VDDH and the cell draws microamps, while the
        Liberty said X = A and at most 745 pW. A power-aware tool saw no corruption.
@@ -211,8 +219,8 @@ column names a run.
      - serious
      - Shifters, taps, ties and fill are dont_use.
      - ``tests/test_synth_dont_use.py`` maps a design that needs a buffer with Yosys and ABC
-       and finds no shifter, and finds one with dont_use taken off. The tie and fill cells
-       are not drawn yet, and get dont_use with their cells.
+       and finds no shifter, and finds one with dont_use taken off. lift_tie and the fill
+       cells are dont_use in both Liberty files (``tests/test_views_liberty.py``).
    * - 19
      - VDDH was 1.2 V at both corners, so the Liberty's output range had zero width and the
        slow tables did not bound a VDDH domain timed at the kit's slow supply (1.08 V).
@@ -231,8 +239,9 @@ column names a run.
        ANTENNADIFFAREA on outputs, measured from the layout.
      - ``tests/test_lef.py`` compares lift_inv_1's A (0.2119 um2) and Y (0.5542 um2) and the
        shifter's A (0.75 um2) and X (0.442 um2) with W x L and the contacted diffusion from
-       the device sizes, and fails on a missing layer. check_antennas in a routed block is
-       not run yet: the routed block will run it.
+       the device sizes, and fails on a missing layer. In the routed block the flow's
+       check_antennas finds 0 net and 0 pin violations at commit 77326e6 (the flow's
+       report, not a signoff check).
    * - 21
      - The Verilog models had no supply ports, so a power-aware testbench could not connect
        VDDH, and a model read as an ordinary module let Yosys flatten the shifter into a
@@ -322,8 +331,8 @@ column names a run.
        and the three failing blocks, the mirrored case and the corner-only cases were drawn
        once from the GDS of commit dd1fe5f and run through the kit's DRC decks with
        signoff's options, with no pSD finding (a scratch probe, not committed). The routed
-       block must place a tap against a shifter's VDDL end with a cell above it, so that
-       signoff's routed DRC covers this corner.
+       block places a tap against the VDDL end of an R0 shifter and of an MY shifter, each
+       with a row cell above it, and signoff routed DRC passes at commit 77326e6.
    * - 31
      - With one sg13g2_inv_1 input on LO, lift_tie at slow_0p54V_m40C brought HI to 90% of
        VDD 75.1 us after a 10 ps VDD ramp with 100 fF on HI (19.2 us with 10 fF), against the
@@ -345,7 +354,10 @@ Open questions
 These were outside the review and are taken up with the parts that raise them:
 
 - power-up and power-down of the shifters, with VDDL at 0 V and VDDH up
-- the latch and fill cells, and their use of the six signal tracks
-- whether pdngen places a via from a stripe onto a cell's Metal2 VDDH pin
-- the tap distance where a column of shifters cuts the VDDL band of its rows
-- NW.a where a narrow fill cell stands between two shifter ends
+- the latch cell, and its use of the six signal tracks
+
+Three more were answered by the parts that raised them. pdngen places no via from a stripe
+onto a cell's Metal2 VDDH pin, so the block's own script adds them, and the taps beside a
+column of shifters keep every PMOS within 10 um of a tap of its own band piece
+(``doc/block.rst``). A one-site fill between two shifter ends is clean in the kit's decks,
+at exactly the NW.a width (``doc/cells.rst``, Fill cells).
