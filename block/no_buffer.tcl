@@ -10,12 +10,3 @@ proc repair_timing_helper {args} {
 proc clock_tree_synthesis {args} {
   puts "clock_tree_synthesis left out: the block has no clock, and the library no buffer"
 }
-
-# SHIFTER OUTPUTS
-# A shifter is X = A to the resizer, so its output net is kept from buffer removal and from
-# port buffering.
-set shifters [get_cells -filter "ref_name == lift_shift_mirror_1"]
-if {[llength $shifters] == 0} {
-  error "the block has no lift_shift_mirror_1"
-}
-set_dont_touch [get_nets -of_objects [get_pins -of_objects $shifters -filter "direction == output"]]

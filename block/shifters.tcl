@@ -39,3 +39,12 @@ fix corner_tap_r0 [expr {$column - 2 * $site}] 0 R0
 fix tie [expr {$column - 4 * $site}] 1 MX
 fix corner_tap_my [expr {$column + 17 * $site}] 6 R0
 fix c_out [expr {$column + 17 * $site}] 7 MX
+
+# SHIFTER OUTPUTS
+# A shifter is X = A to the resizer, so its output net is kept from buffer removal and from
+# port buffering.
+set shifters [get_cells -filter "ref_name == lift_shift_mirror_1"]
+if {[llength $shifters] == 0} {
+  error "the block has no lift_shift_mirror_1"
+}
+set_dont_touch [get_nets -of_objects [get_pins -of_objects $shifters -filter "direction == output"]]
