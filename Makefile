@@ -146,8 +146,9 @@ $(BLOCK_DIR)/.routed: $(PLATFORM_DIR)/.written $(BLOCK_SOURCES)
 	touch $@
 
 # SIZING
-# Not part of the build; the committed shifter sizes are its result (doc/shifter.rst).
-sizing: $(VENV)/.installed
+# Not part of the build; the committed shifter sizes are its result (doc/shifter.rst). It
+# simulates the shifter benches on the extracted netlists.
+sizing: $(VENV)/.installed build/extracted/.written
 	$(PY) -m cells.shift_mirror.sizing --jobs $(JOBS)
 
 # DOCUMENTS

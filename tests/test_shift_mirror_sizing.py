@@ -1,406 +1,281 @@
 import math
-import re
 from pathlib import Path
 
 import pytest
 
 from cells.shift_mirror import circuit, sizing
 
-Run = sizing.Run
 SizingError = sizing.SizingError
 
 CASES = Path(__file__).parent / "cases"
 TYP, SLOW = "typ_0p60V_25C", "slow_0p54V_m40C"
 VDDH = {TYP: 1.2, SLOW: 1.08}
-LOW, HIGH = 0.0, 1.2
-GOOD_X = (LOW, HIGH, LOW, HIGH)
 
 
-def make_run(vddl_mv, x=GOOD_X, idd=(1e-10, 2e-10, 1e-10, 2e-10), rise=2e-9, fall=3e-9):
-    zeros = (0.0,) * sizing.HALF_PERIODS
-    return Run(vddl_mv, zeros, zeros, tuple(x), tuple(idd), rise, fall)
+# EXTRACTED NETLIST
+# Written here in the extractor's form: inner nets in lower case, devices in another order,
+# channel ends swapped on some, and wiring capacitors between them.
+
+def extracted_line(index, device, width=None, swap=False):
+    width_nm, length_nm = circuit.SIZES[device.name]
+    nets = [device.drain, device.gate, device.source, device.body]
+    nets = [net if net in circuit.PORTS else net.lower() for net in nets]
+    if swap:
+        nets[0], nets[2] = nets[2], nets[0]
+    model = "sg13_lv_nmos" if device.kind == "n" else "sg13_lv_pmos"
+    return (f"X{index} {' '.join(nets)} {model} ad=0.1p pd=1u as=0.1p ps=1u "
+            f"w={(width or width_nm) / 1000:g}u l={length_nm / 1000:g}u pre_layout=0")
 
 
-def result_line(vddl, rise="2e-09", fall="3e-09", skip=None, extra=""):
-    fields = [f"vddl={vddl}", f"rise={rise}", f"fall={fall}"]
-    for index, level in enumerate(GOOD_X):
-        for key, value in (("a", 0.1), ("b", 0.9), ("x", level), ("h", -1e-10), ("l", -1e-12)):
-            if f"{key}{index}" != skip:
-                fields.append(f"{key}{index}={value}")
-    return "RESULT " + " ".join(fields) + extra
+def extracted(lines=None):
+    if lines is None:
+        lines = [extracted_line(index, device, swap=index % 2 == 1)
+                 for index, device in enumerate(reversed(circuit.DEVICES))]
+    return "\n".join([f"* {circuit.NAME}, extracted", f".subckt {circuit.NAME} {' '.join(circuit.PORTS)}",
+                      *lines, "Cw0 A VDD 2.1e-16", "Cw1 node_a p 3e-17", ".ends"]) + "\n"
 
 
-# LEVELS
-@pytest.mark.parametrize("x, converts", [
-    (GOOD_X, True),
-    ((0.119, 1.081, 0.119, 1.081), True),
-    ((0.121, HIGH, LOW, HIGH), False),
-    ((LOW, HIGH, LOW, 1.079), False),
-    ((LOW, LOW, LOW, LOW), False),
-    ((HIGH, LOW, HIGH, LOW), False),
+def lengths(netlist):
+    found = {}
+    for line in netlist.splitlines():
+        match = sizing.DEVICE_LINE.match(line)
+        if match:
+            _, drain, gate, source, _, model, parameters = match.groups()
+            name = sizing.schematic_device(model[-4], drain, gate, source)
+            found.setdefault(name, []).append(dict(sizing.SIZE_FIELD.findall(parameters))["l"])
+    return found
+
+
+def test_resize_sets_every_length_and_keeps_the_wiring():
+    sizes = sizing.candidate_sizes(2000, 1000)
+    netlist = sizing.resize(extracted(), sizes)
+    found = lengths(netlist)
+    assert set(found) == set(circuit.SIZES)
+    for name, values in found.items():
+        assert values == [f"{sizes[name][1] / 1000:g}u"]
+    assert "Cw0 A VDD 2.1e-16" in netlist and "Cw1 node_a p 3e-17" in netlist
+    assert netlist.count("w=") == len(circuit.DEVICES)
+
+
+def test_resize_takes_a_device_drawn_in_fingers():
+    lines = []
+    for index, device in enumerate(circuit.DEVICES):
+        if device.name == "mp2":
+            half = circuit.SIZES["mp2"][0] // 2
+            lines += [extracted_line(90, device, width=half), extracted_line(91, device, width=half)]
+        else:
+            lines.append(extracted_line(index, device))
+    found = lengths(sizing.resize(extracted(lines), sizing.candidate_sizes(3000, 750)))
+    assert found["mp2"] == ["3u", "3u"]
+    assert found["mp4"] == ["0.75u"]
+
+
+def drop(name):
+    return [extracted_line(index, device) for index, device in enumerate(circuit.DEVICES) if device.name != name]
+
+
+@pytest.mark.parametrize("lines, message", [
+    (drop("mn5"), "no lift_shift_mirror_1 device drawn for mn5"),
+    (drop("mp7") + ["X99 X zb VDDH VDDH sg13_lv_pmos w=0.4u l=0.13u"], "mp7 is drawn 400 nm wide, the candidate has 800 nm"),
+    (drop("mp7") + [extracted_line(99, circuit.DEVICES[-1], width=1600)], "mp7 is drawn 1600 nm wide"),
+    (drop("mp7") + ["X99 X node_a VDDH VDDH sg13_lv_pmos w=0.8u l=0.13u"], "no schematic device"),
+    (drop("mp7") + ["X99 X zb VDDH VDDH sg13_lv_pmos w=0.8x l=0.13u"], "unparsed size '0.8x'"),
+    (drop("mp7") + ["X99 X zb VDDH VDDH sg13_lv_pmos l=0.13u"], "no w and l"),
+    (drop("mp7") + ["X99 X zb VDDH sg13_lv_pmos w=0.8u l=0.13u"], "unparsed device line"),
 ])
-def test_conversion_needs_every_half_period_near_its_rail(x, converts):
-    assert make_run(300, x=x).converts(1.2) is converts
+def test_resize_refuses_a_missing_unknown_or_garbled_device(lines, message):
+    with pytest.raises(SizingError, match=message):
+        sizing.resize(extracted(lines), circuit.SIZES)
 
 
-@pytest.mark.parametrize("x, converts", [
-    ((0.107, 0.973, 0.107, 0.973), True),
-    ((0.109, 1.08, LOW, 1.08), False),
-    ((LOW, 1.08, LOW, 0.971), False),
+def test_candidates_change_only_paired_lengths():
+    sizes = sizing.candidate_sizes(1500, 750)
+    for name, (width, length) in sizes.items():
+        assert width == circuit.SIZES[name][0]
+        if name not in ("mp1", "mp2", "mp4", "mp5"):
+            assert length == circuit.SIZES[name][1]
+    assert sizes["mp1"][1] == sizes["mp2"][1] == 1500
+    assert sizes["mp4"][1] == sizes["mp5"][1] == 750
+    assert sizes["mp2"][0] == 2 * sizes["mp1"][0]
+
+
+# BENCH DECKS
+
+def test_bench_deck_puts_the_corner_after_the_title(tmp_path):
+    bench = tmp_path / "bench.sp"
+    bench.write_text("* title line\nxdut a x vddl vddh 0 cell\n.end\n")
+    deck = sizing.bench_deck(bench, "models.lib", "mos_ss", -40, 0.54, 1.08, ".subckt cell\n.ends\n")
+    lines = deck.splitlines()
+    assert lines[:7] == ["* title line", ".lib models.lib mos_ss", ".temp -40", ".param vdd=0.54",
+                         ".param vddh=1.08", ".subckt cell", ".ends"]
+    assert lines[7] == "xdut a x vddl vddh 0 cell"
+
+
+def test_benches_print_every_figure_read():
+    for bench, names in [*sizing.FIGURES.items(), ("convert", sizing.SWEEP_FIGURES)]:
+        text = sizing.BENCHES[bench].read_text()
+        for name in names:
+            assert name in text, f"{sizing.BENCHES[bench]} prints no {name}"
+
+
+# FIGURES
+
+def test_figures_are_read_and_a_missing_one_is_none():
+    text = "mirror_rate_mhz = 10\nx_read              =  1.08e+00 at=  4.9e-07\nx_read = 1e-3\n"
+    assert sizing.parse_figures(text, ["mirror_rate_mhz", "mirror_idd_na"]) == {
+        "mirror_rate_mhz": 10.0, "mirror_idd_na": None}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("mirror_idd_na = 0.5\nmirror_idd_na = 0.6\n", "printed 2 times"),
+    ("mirror_idd_na = 0.5.1\n", "unparsed value"),
+    ("mirror_idd_na =\n", "unparsed value"),
+    ("mirror_idd_na = nan\n", "non-finite"),
+    ("mirror_idd_na = 0.5\nError: no such vector x_after\n", "ngspice reported: Error: no such vector"),
+    ("doAnalyses: TRAN:  Timestep too small\nmirror_idd_na = 0.5\n", "ngspice reported"),
 ])
-def test_conversion_rails_follow_the_given_vddh(x, converts):
-    assert make_run(300, x=x).converts(1.08) is converts
+def test_garbled_or_failed_output_fails(text, message):
+    with pytest.raises(SizingError, match=message):
+        sizing.parse_figures(text, ["mirror_idd_na"])
 
 
-@pytest.mark.parametrize("corner, converts", [(TYP, False), (SLOW, True)])
-def test_sweep_judges_levels_against_its_corner_vddh(corner, converts):
-    result = sizing.Sweep(corner, VDDH[corner])
-    result.runs[300] = make_run(300, x=(LOW, 1.0, LOW, 1.0))
-    assert (result.lowest() == 300) is converts
-    assert (" 0.30  yes " in sizing.format_sweep(result)) is converts
+# CANDIDATES
+
+GOOD = {
+    "mirror_vddl_min_v": 0.2, "mirror_steady_rise_ns": 5.0, "mirror_steady_fall_ns": 6.0,
+    "mirror_steady_energy_fj": 40.0, "mirror_rest_rise_ns": 20.0, "mirror_rest_fall_ns": 25.0,
+    "mirror_recent_rise_ns": 24.0, "mirror_recent_fall_ns": 25.0, "mirror_rate_mhz": 10.0,
+    "mirror_idd_na": 0.5,
+}
 
 
-@pytest.mark.parametrize("idd", [(0, 0, 3e-9, 1e-9), (0, 0, 1e-9, 3e-9)])
-def test_standby_is_the_worse_state(idd):
-    assert make_run(300, idd=idd).standby == 3e-9
-
-
-def test_delay_is_the_slower_edge_in_both_orders():
-    assert make_run(300, rise=2e-9, fall=5e-9).delay == 5e-9
-    assert make_run(300, rise=5e-9, fall=2e-9).delay == 5e-9
-    assert make_run(300, rise=None, fall=2e-9).delay is None
-
-
-# SWEEP
-def sweep_of(levels_mv, failing=()):
-    result = sizing.Sweep(SLOW, VDDH[SLOW])
-    for vddl in levels_mv:
-        x = (LOW, LOW, LOW, LOW) if vddl in failing else GOOD_X
-        result.runs[vddl] = make_run(vddl, x=x)
+def candidate(label="c", typ=None, slow=None, sizes=None):
+    result = sizing.Candidate(label, dict(sizes or circuit.SIZES))
+    result.figures = {TYP: dict(GOOD, **(typ or {})), SLOW: dict(GOOD, **(slow or {}))}
     return result
 
 
-def test_lowest_needs_every_level_above_to_convert():
-    result = sweep_of([200, 250, 300, 350, 400], failing=[200, 300])
-    assert result.lowest() == 350
-    assert result.bracket() == (300, 350)
-
-
-def test_bracket_starts_at_the_floor_when_nothing_below_failed():
-    assert sweep_of([300, 540]).bracket() == (sizing.FLOOR_MV, 300)
-
-
-def test_no_lowest_when_the_corner_level_fails():
-    result = sweep_of([300, 540], failing=[540])
-    assert result.lowest() is None
-    assert result.bracket() is None
-
-
-@pytest.mark.parametrize("threshold_mv", [50, 60, 280, 530, 540])
-def test_search_finds_the_threshold_and_runs_just_below(monkeypatch, threshold_mv):
-    def fake(folder, library, sizes, corner, vddh, levels_mv, name):
-        assert vddh == VDDH[SLOW]
-        return {vddl: make_run(vddl, x=GOOD_X if vddl >= threshold_mv else (LOW,) * 4)
-                for vddl in levels_mv}
-
-    monkeypatch.setattr(sizing, "simulate", fake)
-    result = sizing.sweep(None, None, circuit.SIZES, SLOW, VDDH[SLOW], "fake")
-    assert result.lowest() == threshold_mv
-    below = threshold_mv - sizing.RESOLUTION_MV
-    if below >= sizing.FLOOR_MV:
-        assert not result.runs[below].converts(VDDH[SLOW])
+def test_good_figures_have_no_problem():
+    assert candidate().problems() == []
 
 
 @pytest.mark.parametrize("corner", [TYP, SLOW])
-def test_search_halves_the_bracket(monkeypatch, corner):
-    # The corner's VDDL, then one run per halving of the floor-to-corner span down to the
-    # resolution. The run just below the result is one of those halvings.
-    top = round(sizing.CORNERS[corner][2] * 1000)
-    allowed = 1 + math.ceil(math.log2((top - sizing.FLOOR_MV) / sizing.RESOLUTION_MV))
-    for threshold_mv in range(sizing.FLOOR_MV, top + 1, sizing.RESOLUTION_MV):
-        calls = []
-
-        def fake(folder, library, sizes, corner, vddh, levels_mv, name):
-            calls.append(levels_mv)
-            return {vddl: make_run(vddl, x=GOOD_X if vddl >= threshold_mv else (LOW,) * 4)
-                    for vddl in levels_mv}
-
-        monkeypatch.setattr(sizing, "simulate", fake)
-        result = sizing.sweep(None, None, circuit.SIZES, corner, VDDH[corner], "fake")
-        assert result.lowest() == threshold_mv
-        assert len(calls) <= allowed, f"{len(calls)} runs for a threshold at {threshold_mv} mV"
-
-
-def test_search_stops_when_the_corner_level_fails(monkeypatch):
-    def fake(folder, library, sizes, corner, vddh, levels_mv, name):
-        return {vddl: make_run(vddl, x=(LOW,) * 4) for vddl in levels_mv}
-
-    monkeypatch.setattr(sizing, "simulate", fake)
-    result = sizing.sweep(None, None, circuit.SIZES, SLOW, VDDH[SLOW], "fake")
-    assert result.lowest() is None
-    assert list(result.runs) == [540]
-
-
-# PARSING
-def test_parses_a_result_line():
-    runs = sizing.parse_runs(result_line(0.3), [300])
-    run = runs[300]
-    assert run.converts(1.2)
-    assert run.rise_delay == 2e-9 and run.fall_delay == 3e-9
-    assert run.idd[0] == pytest.approx(1.01e-10)
-
-
-def test_missed_delay_measure_is_no_delay():
-    text = "\n".join([
-        "Error: measure  rise  trig(TARG) : out of interval",
-        result_line(0.3, rise=sizing.UNMEASURED, fall="6e-06"),
-    ])
-    run = sizing.parse_runs(text, [300])[300]
-    assert run.rise_delay is None
-    assert run.fall_delay is None  # past the half period, so another edge's crossing
-
-
-@pytest.mark.parametrize("text, expected, message", [
-    (result_line(0.3) + "\nError: no such vector x9", [300], "ngspice reported"),
-    ("Error: measure  a0  find : out of interval\n" + result_line(0.3), [300], "ngspice reported"),
-    (result_line(0.3, skip="x2"), [300], "missing x2"),
-    (result_line(0.3, extra=" x5"), [300], "unparsed field"),
-    (result_line(0.3).replace("x1=1.2", "x1=1.2.3"), [300], "unparsed number"),
-    (result_line(0.3).replace("x1=1.2", "x1=nan"), [300], "non-finite"),
-    (result_line(0.3, rise="-1e-9"), [300], "not positive"),
-    (result_line(0.3) + "\n" + result_line(0.3), [300], "reported twice"),
-    ("", [300], "no result"),
-    (result_line(0.35), [300, 350], "no result for VDDL 300"),
-])
-def test_garbled_or_missing_output_fails(text, expected, message):
-    with pytest.raises(SizingError, match=message):
-        sizing.parse_runs(text, expected)
-
-
-def test_unexpected_level_fails():
-    with pytest.raises(SizingError, match="unexpected result"):
-        sizing.parse_runs(result_line(0.3) + "\n" + result_line(0.35), [300])
-
-
-# CHOICE
-def per_corner(value):
-    return value if isinstance(value, dict) else {TYP: value, SLOW: value}
-
-
-def candidate(label, slow_mv=300, typ_mv=140, standby=1e-9, delay=5e-9, sizes=None):
-    """standby and delay are one value for both corners or a dict by corner."""
-    chosen = sizing.Candidate(label, sizes or dict(circuit.SIZES))
-    standby, delay = per_corner(standby), per_corner(delay)
-    for corner, lowest in ((TYP, typ_mv), (SLOW, slow_mv)):
-        top = round(sizing.CORNERS[corner][2] * 1000)
-        result = sizing.Sweep(corner, VDDH[corner])
-        result.runs[top] = make_run(top, idd=(0, 0, standby[corner], standby[corner]),
-                                    rise=delay[corner], fall=delay[corner])
-        if lowest is not None and lowest != top:
-            result.runs[lowest] = make_run(lowest)
-        chosen.sweeps[corner] = result
-    return chosen
-
-
 @pytest.mark.parametrize("changes, problem", [
-    ({"slow_mv": 410}, "slow_0p54V_m40C lowest VDDL 410"),
-    ({"typ_mv": 260}, "typ_0p60V_25C lowest VDDL 260"),
-    ({"standby": 5.01e-9}, "standby 5.01 nA"),
-    ({"delay": None}, "no delay"),
+    ({"mirror_idd_na": 5.01}, "standby 5.01 nA"),
+    ({"mirror_steady_energy_fj": 50.1}, "steady energy 50.1 fJ"),
+    ({"mirror_recent_rise_ns": 30.2}, "recent rise ratio 1.51"),
+    ({"mirror_rate_mhz": 3.0}, "rate 3 MHz"),
+    ({"mirror_idd_na": None}, "no standby"),
+    ({"mirror_steady_fall_ns": None}, "no steady delay"),
+    ({"mirror_recent_fall_ns": None}, "no recent fall ratio"),
+    ({"mirror_rest_rise_ns": None}, "no recent rise ratio"),
+    ({"mirror_vddl_min_v": None}, "no lowest VDDL"),
 ])
-def test_a_value_just_past_a_limit_is_a_problem(changes, problem):
-    assert any(problem in found for found in candidate("c", **changes).problems())
+def test_a_value_just_past_a_limit_is_a_problem(corner, changes, problem):
+    found = candidate(**{("typ" if corner == TYP else "slow"): changes}).problems()
+    assert found == [f"{corner.split('_')[0]} {problem}"]
+
+
+@pytest.mark.parametrize("corner, limit", [(TYP, 0.25), (SLOW, 0.40)])
+def test_lowest_vddl_at_its_corner_limit_passes_and_just_past_fails(corner, limit):
+    key = "typ" if corner == TYP else "slow"
+    assert candidate(**{key: {"mirror_vddl_min_v": limit}}).problems() == []
+    assert candidate(**{key: {"mirror_vddl_min_v": limit + 0.01}}).problems() != []
 
 
 def test_values_at_the_limits_pass():
-    assert candidate("c", slow_mv=400, typ_mv=250, standby=5e-9).problems() == []
+    at_limits = {"mirror_idd_na": 5.0, "mirror_steady_energy_fj": 50.0, "mirror_recent_rise_ns": 30.0,
+                 "mirror_rate_mhz": 10.0}
+    assert candidate(typ=at_limits, slow=at_limits).problems() == []
 
 
-@pytest.mark.parametrize("worse", [TYP, SLOW])
-def test_standby_and_delay_are_the_worse_corner(worse):
-    better = SLOW if worse == TYP else TYP
-    chosen = candidate("c", standby={worse: 3e-9, better: 1e-9}, delay={worse: 7e-9, better: 2e-9})
-    assert chosen.standby() == 3e-9
-    assert chosen.delay() == 7e-9
+def test_a_slow_recent_fall_is_ranked_but_not_a_missed_row():
+    assert candidate(slow={"mirror_recent_fall_ns": 80.0}).problems() == []
 
 
-@pytest.mark.parametrize("missing", [TYP, SLOW])
-def test_no_delay_at_either_corner_is_no_delay(missing):
-    other = SLOW if missing == TYP else TYP
-    chosen = candidate("c", delay={missing: None, other: 2e-9})
-    assert chosen.delay() is None
-    assert "no delay at a corner VDDL" in chosen.problems()
-
-
-@pytest.mark.parametrize("worse", [TYP, SLOW])
-def test_standby_past_the_limit_at_one_corner_is_a_problem(worse):
-    better = SLOW if worse == TYP else TYP
-    chosen = candidate("c", standby={worse: 5.01e-9, better: 1e-9})
-    assert "standby 5.01 nA" in chosen.problems()
-
-
-@pytest.mark.parametrize("slow_mv, typ_mv", [(310, 140), (300, 160)])
-def test_stretch_needs_both_corners(slow_mv, typ_mv):
-    assert not candidate("c", slow_mv=slow_mv, typ_mv=typ_mv).stretch_met()
-    assert candidate("c", slow_mv=300, typ_mv=150).stretch_met()
-
-
-def test_gate_area_past_the_limit_is_a_problem():
-    sizes = dict(circuit.SIZES, mn3=(10000, 1000), mn4=(10000, 1000))
-    assert any("gate area" in found for found in candidate("c", sizes=sizes).problems())
-
-
-@pytest.mark.parametrize("mp7_width, area", [(1000, 12.0), (1001, 12.001)])
-def test_gate_area_at_the_limit_passes_and_just_past_it_fails(mp7_width, area):
-    # eleven devices of 1 um2 and two of 0.5 um2 make exactly the limit
-    sizes = {name: (1000, 1000) for name in circuit.SIZES}
-    sizes.update(mn5=(500, 1000), mp6=(500, 1000), mp7=(mp7_width, 1000))
-    assert sizing.gate_area(sizes) == area
-    problems = candidate("c", sizes=sizes).problems()
-    assert problems == ([] if area == sizing.GATE_AREA_LIMIT else ["gate area 12.0 um2"])
+@pytest.mark.parametrize("rise, fall", [(5.0, 7.0), (7.0, 5.0)])
+def test_steady_delay_is_the_slower_edge_in_both_orders(rise, fall):
+    result = candidate(slow={"mirror_steady_rise_ns": rise, "mirror_steady_fall_ns": fall})
+    assert result.steady_delay(SLOW) == 7.0
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_best_prefers_the_stretch_vddl_then_the_faster(order):
-    low = candidate("low", slow_mv=260, delay=9e-9)
-    fast = candidate("fast", slow_mv=300, delay=2e-9)
-    faster = candidate("faster but past the stretch", slow_mv=310, delay=1e-9)
-    assert sizing.best([low, fast, faster][::order]).label == "fast"
+def test_fewer_missed_rows_rank_first(order):
+    faster_but_missing = candidate("fast", slow={"mirror_steady_rise_ns": 1.0, "mirror_rate_mhz": 3.0})
+    slower = candidate("slow", slow={"mirror_steady_rise_ns": 9.0, "mirror_steady_fall_ns": 9.0})
+    assert sizing.ranked([faster_but_missing, slower][::order])[0].label == "slow"
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_best_breaks_delay_ties_by_standby_then_area(order):
-    lean = candidate("lean", standby=1.0e-9, delay=4.2e-9)
-    leaky = candidate("leaky", standby=1.3e-9, delay=3.8e-9)
-    assert sizing.best([lean, leaky][::order]).label == "lean"
-    small = candidate("small", sizes=dict(circuit.SIZES, mp6=(500, 300)))
-    large = candidate("large", sizes=dict(circuit.SIZES, mp6=(2000, 300)))
-    assert sizing.best([large, small][::order]).label == "small"
+def test_worst_recent_ratio_ranks_before_slow_delay(order):
+    faster = candidate("faster", slow={"mirror_steady_fall_ns": 4.0, "mirror_recent_fall_ns": 40.0})
+    steadier = candidate("steadier", slow={"mirror_steady_fall_ns": 9.0})
+    assert faster.worst_ratio() == pytest.approx(1.6) and steadier.worst_ratio() == pytest.approx(1.2)
+    assert sizing.ranked([faster, steadier][::order])[0].label == "steadier"
 
 
-def test_best_fails_when_no_candidate_meets_the_limits():
-    with pytest.raises(SizingError, match="no candidate"):
-        sizing.best([candidate("c", standby=6e-9)])
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_ratio_is_taken_over_corners_and_senses(order):
+    typ_fall = candidate("typ fall", typ={"mirror_recent_fall_ns": 35.0})
+    slow_rise = candidate("slow rise", slow={"mirror_recent_rise_ns": 26.0})
+    assert typ_fall.worst_ratio() == pytest.approx(1.4) and slow_rise.worst_ratio() == pytest.approx(1.3)
+    assert sizing.ranked([typ_fall, slow_rise][::order])[0].label == "slow rise"
 
 
-def test_apply_keeps_the_unchanged_dimension():
-    sizes = sizing.apply(circuit.SIZES, {"mp2": (3000, None)})
-    assert sizes["mp2"] == (3000, circuit.SIZES["mp2"][1])
-    assert circuit.SIZES["mp2"] != sizes["mp2"]
+@pytest.mark.parametrize("order", [1, -1])
+def test_slow_steady_delay_ranks_before_energy(order):
+    faster = candidate("faster", slow={"mirror_steady_fall_ns": 5.0, "mirror_steady_energy_fj": 45.0})
+    leaner = candidate("leaner", slow={"mirror_steady_fall_ns": 6.0, "mirror_steady_energy_fj": 30.0})
+    assert sizing.ranked([faster, leaner][::order])[0].label == "faster"
 
 
-# VARIANTS
-def test_every_variant_passes_its_checks():
-    sizing.check_variants(sizing.VARIANTS)
+@pytest.mark.parametrize("order", [1, -1])
+def test_slow_energy_breaks_a_delay_tie(order):
+    lean = candidate("lean", slow={"mirror_steady_energy_fj": 35.0})
+    costly = candidate("costly", slow={"mirror_steady_energy_fj": 37.0})
+    assert sizing.ranked([lean, costly][::order])[0].label == "lean"
 
 
-def test_committed_sizes_are_matched_in_pairs():
-    for first, second, dimensions in sizing.MATCHED_PAIRS:
-        for dimension in dimensions:
-            index = "WL".index(dimension)
-            assert circuit.SIZES[first][index] == circuit.SIZES[second][index]
+@pytest.mark.parametrize("order", [1, -1])
+def test_typ_figures_then_stretch_then_area_break_later_ties(order):
+    typ_fast = candidate("typ fast", typ={"mirror_steady_fall_ns": 5.0})
+    assert sizing.ranked([typ_fast, candidate("typ slow")][::order])[0].label == "typ fast"
+
+    stretch = candidate("stretch", typ={"mirror_vddl_min_v": 0.15}, slow={"mirror_vddl_min_v": 0.30})
+    short = candidate("short", typ={"mirror_vddl_min_v": 0.15}, slow={"mirror_vddl_min_v": 0.31})
+    assert sizing.ranked([stretch, short][::order])[0].label == "stretch"
+
+    small = candidate("small", sizes=sizing.candidate_sizes(1000, 500))
+    large = candidate("large", sizes=sizing.candidate_sizes(2000, 500))
+    assert sizing.ranked([small, large][::order])[0].label == "small"
 
 
-@pytest.mark.parametrize("changes, message", [
-    ({"mn3": (2000, None), "mn4": (0, None)}, "mn4 W 0 nm is not above zero"),
-    ({"mn3": (0, None), "mn4": (0, None)}, "mn3 W 0 nm is not above zero"),
-    ({"mp6": (-1000, None)}, "mp6 W -1000 nm is not above zero"),
-    ({"mn5": (None, 0)}, "mn5 L 0 nm is not above zero"),
-    ({"mp6": (1000.0, None)}, "is not a whole number of nm"),
-    ({"mp6": ("1u", None)}, "is not a whole number of nm"),
-    ({"mp6": (1000,)}, "is not \\(W, L\\)"),
-    ({"mp6": None}, "is not \\(W, L\\)"),
-    ({"mn7": (1000, None)}, "no device mn7"),
-    ({}, "changes no device"),
-])
-def test_variant_with_a_bad_size_is_refused(changes, message):
-    with pytest.raises(SizingError, match=message):
-        sizing.check_variant("second stage W 2u", changes)
+# RUNS
 
-
-def test_smallest_size_is_accepted():
-    sizing.check_variant("small", {"mp6": (1, 1)})
-
-
-PAIRED = [(first, second, dimension) for first, second, dimensions in sizing.MATCHED_PAIRS
-          for dimension in dimensions]
-
-
-def size_change(dimension, value):
-    return (value, None) if dimension == "W" else (None, value)
-
-
-@pytest.mark.parametrize("first, second, dimension", PAIRED)
-def test_variant_that_changes_one_side_of_a_pair_is_refused(first, second, dimension):
-    wide, narrow = size_change(dimension, 2000), size_change(dimension, 1000)
-    for changes in ({first: wide}, {second: wide}, {first: wide, second: narrow},
-                    {first: narrow, second: wide}):
-        with pytest.raises(SizingError, match=f"changes {dimension} of {first} and {second} unalike"):
-            sizing.check_variant("unpaired", changes)
-    sizing.check_variant("paired", {first: wide, second: wide})
-
-
-def test_mirror_ratio_changes_one_width():
-    sizing.check_variant("mirror 1:3", {"mp2": (3000, None)})
-
-
-def test_apply_takes_no_size_as_keep():
-    sizes = sizing.apply(circuit.SIZES, {"mn3": (2000, None), "mn4": (2000, None)})
-    assert sizes["mn3"] == sizes["mn4"] == (2000, circuit.SIZES["mn3"][1])
-
-
-def test_run_with_a_bad_variant_fails_before_any_simulation(monkeypatch, tmp_path, capsys):
-    monkeypatch.setattr(sizing, "VARIANTS", (("second stage W 2u", {"mn3": (2000, None), "mn4": (0, None)}),))
+def test_run_without_an_extracted_netlist_fails_before_any_simulation(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(sizing, "EXTRACTED", tmp_path / "extracted")
     out = tmp_path / "sizing"
     assert sizing.main(["--out", str(out)]) == 1
-    assert "mn4 W 0 nm is not above zero" in capsys.readouterr().err
+    assert "missing extracted netlist" in capsys.readouterr().err
     assert not out.exists()
-    monkeypatch.setattr(sizing, "VARIANTS", ())
+
+
+def test_run_with_a_garbled_netlist_fails_before_any_simulation(monkeypatch, tmp_path, capsys):
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    (folder / f"{circuit.NAME}.spice").write_text(extracted(drop("mn5")))
+    (folder / f"{sizing.DRIVER}.spice").write_text(".subckt lift_inv_1 A Y VDD VSS\n.ends\n")
+    monkeypatch.setattr(sizing, "EXTRACTED", folder)
+    out = tmp_path / "sizing"
     assert sizing.main(["--out", str(out)]) == 1
-    assert "no variants" in capsys.readouterr().err
+    assert "no lift_shift_mirror_1 device drawn for mn5" in capsys.readouterr().err
+    assert not out.exists()
 
 
 # SUPPLIES
+
 def test_locked_corners_give_their_own_vddh():
     assert sizing.supplies(sizing.LIMITS) == VDDH
-
-
-def test_deck_runs_at_the_given_vddh():
-    deck = sizing.write_deck("models.lib", "mos_ss", -40, 1.08, circuit.SIZES, [540], "title")
-    assert ".param vddl=0.6 vddh=1.08\n" in deck
-    assert "targ v(x) val=0.54 rise=1" in deck
-    assert "targ v(x) val=0.54 fall=1" in deck
-
-
-def test_levels_are_read_just_before_each_edge_of_a():
-    # A toggles at 5, 10 and 15 us; X is read 10 ns before each edge and before the stop.
-    assert sizing.read_points() == pytest.approx([4.99, 9.99, 14.99, 19.99])
-    for index, point in enumerate(sizing.read_points()):
-        edge = (index + 1) * sizing.HALF_PERIOD_US
-        assert edge - point == pytest.approx(sizing.SETTLE_US)
-        assert point - sizing.STANDBY_WINDOW_US > index * sizing.HALF_PERIOD_US
-
-
-def test_deck_reads_at_the_read_points():
-    deck = sizing.write_deck("models.lib", "mos_tt", 25, 1.2, circuit.SIZES, [600], "title")
-    reads = {name: float(at) for name, at in re.findall(r"meas tran (\w+) find \S+ at=(\S+)u", deck)}
-    windows = {name: (float(start), float(end))
-               for name, start, end in re.findall(r"meas tran (\w+) avg \S+ from=(\S+)u to=(\S+)u", deck)}
-    stop = float(re.search(r"^  tran 1n (\S+)u$", deck, re.MULTILINE).group(1))
-    assert len(reads) == 3 * sizing.HALF_PERIODS
-    assert len(windows) == 2 * sizing.HALF_PERIODS
-    for index, point in enumerate(sizing.read_points()):
-        for key in "abx":
-            assert reads[f"{key}{index}"] == pytest.approx(point)
-        for key in "hl":
-            assert windows[f"{key}{index}"] == pytest.approx((point - sizing.STANDBY_WINDOW_US, point))
-        assert point < stop
-    assert stop == pytest.approx(sizing.HALF_PERIODS * sizing.HALF_PERIOD_US)
-
-    # A's first edge and its period, which the read points assume
-    delay, width, period = re.search(r"pulse\(0 \{vddl\} (\S+)u \S+ \S+ (\S+)u (\S+)u\)", deck).groups()
-    assert (float(delay), float(width), float(period)) == pytest.approx(
-        (sizing.HALF_PERIOD_US, sizing.HALF_PERIOD_US, 2 * sizing.HALF_PERIOD_US))
 
 
 @pytest.mark.parametrize("case, message", [
@@ -424,6 +299,7 @@ def test_run_without_vddh_fails_before_any_simulation(monkeypatch, tmp_path, cap
 
 
 # DEVICE SURVEY
+
 def survey_text(skip=None, garble=None):
     lines = []
     for length in sizing.SURVEY_LENGTHS_NM:
@@ -438,6 +314,7 @@ def survey_text(skip=None, garble=None):
 def test_survey_reads_every_point():
     table = sizing.parse_survey(survey_text())
     assert table[(1000, 0.4)] == (1e-9, 2e-10)
+    assert math.isclose(table[(130, 0.3)][0], 1e-9)
 
 
 @pytest.mark.parametrize("text, message", [

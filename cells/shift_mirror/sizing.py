@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import itertools
 import math
 import re
 import sys
@@ -10,8 +11,7 @@ from pathlib import Path
 from cells.shift_mirror import circuit
 from cells.shift_mirror.circuit import microns
 from keenlift.characterise import CharacteriseError, read_corners
-from keenlift.ngspice import (OPTIONS, SimulationError, kit_models, run_deck, run_folder,
-                              sizing_arguments)
+from keenlift.ngspice import SimulationError, kit_models, run_deck, run_folder, sizing_arguments
 
 # CORNERS
 # name: (process section, temperature C, corner VDDL V)
@@ -20,89 +20,48 @@ CORNERS = {
     "slow_0p54V_m40C": ("mos_ss", -40, 0.54),
 }
 LIMITS = Path("signoff/lift.limits.toml")  # VDDH of each corner
-LOAD = "5f"
+EXTRACTED = Path("build/extracted")
+DRIVER = "lift_inv_1"  # drives A in benches/rate.sp
 
-# STIMULUS
-# A starts low and toggles every half period; X is read at the end of each half period.
-HALF_PERIOD_US = 5.0
-HALF_PERIODS = 4
-EDGE = "1n"
-SETTLE_US = 0.01  # read this far before each edge
-STANDBY_WINDOW_US = 1.0
-RAIL_SHARE = 0.1  # X within 10% of a VDDH rail
+# BENCHES
+# The run simulates the project's own shifter benches, as signoff runs them, on the
+# extracted netlist with the candidate's gate lengths.
+BENCHES = {
+    "convert": Path("benches/convert.sp"),
+    "rate": Path("benches/rate.sp"),
+    "static": Path("benches/static_current.sp"),
+}
+FIGURES = {
+    "convert": ("mirror_vddl_min_v", "mirror_steady_rise_ns", "mirror_steady_fall_ns",
+                "mirror_steady_energy_fj", "mirror_rest_rise_ns", "mirror_rest_fall_ns",
+                "mirror_recent_rise_ns", "mirror_recent_fall_ns"),
+    "rate": ("mirror_rate_mhz",),
+    "static": ("mirror_idd_na",),
+}
+NODES = ("mirror_node_a_high_v", "mirror_node_b_high_v", "mirror_node_a_low_v", "mirror_node_b_low_v")
+SWEEP_FIGURES = NODES + ("mirror_steady_rise_ns", "mirror_steady_fall_ns", "mirror_steady_energy_fj")
+SWEEP_V = (0.15, 0.2, 0.3, 0.4, 0.5, 0.6)  # VDDL of the chosen candidate's convert runs
+PRINTED = re.compile(r"^(\w+)[ \t]*=[ \t]*(\S*)", re.MULTILINE)
+FAILURE = re.compile(r"^.*(\berror\b|fatal|interrupted|timestep too small|aborted).*$",
+                     re.IGNORECASE | re.MULTILINE)
 
-# SWEEP
-SWEEP_MV = tuple(range(150, 601, 50))
-RESOLUTION_MV = 10
-FLOOR_MV = 50  # taken to fail, as in benches/convert.sp
+# CANDIDATES
+# Only gate lengths change, because a width moves the drawn diffusion and its wiring.
+MIRROR_LENGTHS_NM = (1000, 1500, 2000, 3000)  # MP1 and MP2
+CROSS_LENGTHS_NM = (500, 750, 1000, 1500)  # MP4 and MP5
 
-RESULT = re.compile(r"^RESULT (.*)$")
-FIELD = re.compile(r"^([a-z_0-9]+)=(\S+)$")
-FAILURE = re.compile(r"\berror\b|fatal|interrupted|timestep too small", re.IGNORECASE)
-# A delay measure finds no crossing where X does not switch; the run is judged by its levels.
-MISSED_DELAY = re.compile(r"^Error: measure\s+(rise|fall)\s+trig\(TARG\) : out of interval$")
-UNMEASURED = -1.0  # sentinel a failed meas leaves behind
+# LIMITS
+# Locked rows, then rows of our own in signoff/lift.toml, at both corners.
+LOWEST_LIMIT_V = {"typ_0p60V_25C": 0.25, "slow_0p54V_m40C": 0.40}
+STRETCH_V = {"typ_0p60V_25C": 0.15, "slow_0p54V_m40C": 0.30}  # stretch rows, not gating
+STANDBY_LIMIT_NA = 5.0
+STEADY_ENERGY_LIMIT_FJ = 50.0
+RECENT_RATIO_LIMIT = 1.5
+RATE_LIMIT_MHZ = 10
 
 
 class SizingError(SimulationError):
     pass
-
-
-@dataclass(frozen=True)
-class Run:
-    """One transient at one VDDL."""
-    vddl_mv: int
-    node_a: tuple  # V at the end of each half period
-    node_b: tuple
-    x: tuple
-    idd: tuple  # A, VDDH plus VDDL, mean over the last microsecond of each half period
-    rise_delay: float  # s, or None where X never crossed
-    fall_delay: float
-
-    def converts(self, vddh):
-        for index, level in enumerate(self.x):
-            high = index % 2 == 1
-            if high and level < (1 - RAIL_SHARE) * vddh:
-                return False
-            if not high and level > RAIL_SHARE * vddh:
-                return False
-        return True
-
-    @property
-    def delay(self):
-        if self.rise_delay is None or self.fall_delay is None:
-            return None
-        return max(self.rise_delay, self.fall_delay)
-
-    @property
-    def standby(self):
-        """The worse of the two states, each at the end of its last half period."""
-        return max(self.idd[-2:])
-
-
-@dataclass
-class Sweep:
-    corner: str
-    vddh: float  # V
-    runs: dict = field(default_factory=dict)  # VDDL mV -> Run
-
-    def lowest(self):
-        """Lowest converting VDDL above which every swept VDDL converts, or None."""
-        ordered = sorted(self.runs)
-        lowest = None
-        for vddl_mv in reversed(ordered):
-            if not self.runs[vddl_mv].converts(self.vddh):
-                break
-            lowest = vddl_mv
-        return lowest
-
-    def bracket(self):
-        """The converting VDDL found so far and the failing one below it (FLOOR_MV untried)."""
-        lowest = self.lowest()
-        if lowest is None:
-            return None
-        below = [vddl for vddl in self.runs if vddl < lowest]
-        return (max(below) if below else FLOOR_MV, lowest)
 
 
 # SUPPLIES
@@ -119,129 +78,194 @@ def supplies(path):
         raise SizingError(str(error)) from None
 
 
-# DECK
+# NETLIST
 
-def stimulus():
-    half = HALF_PERIOD_US
-    return f"pulse(0 {{vddl}} {half}u {EDGE} {EDGE} {half}u {2 * half}u)"
-
-
-def read_points():
-    return [(index + 1) * HALF_PERIOD_US - SETTLE_US for index in range(HALF_PERIODS)]
+DEVICE_LINE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$", re.IGNORECASE)
+SIZE_FIELD = re.compile(r"\b([wl])=(\S+)")
+SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "m": 1e-3}
 
 
-def write_deck(library, section, temperature, vddh, sizes, vddls_mv, title):
-    half = HALF_PERIOD_US
-    stop = HALF_PERIODS * half
-    reads = []
-    for index, point in enumerate(read_points()):
-        reads += [
-            f"meas tran a{index} find v(xdut.node_a) at={point}u",
-            f"meas tran b{index} find v(xdut.node_b) at={point}u",
-            f"meas tran x{index} find v(x) at={point}u",
-            f"meas tran h{index} avg i(vh) from={point - STANDBY_WINDOW_US}u to={point}u",
-            f"meas tran l{index} avg i(vl) from={point - STANDBY_WINDOW_US}u to={point}u",
-        ]
-    fields = " ".join(
-        f"a{i}=$&a{i} b{i}=$&b{i} x{i}=$&x{i} h{i}=$&h{i} l{i}=$&l{i}" for i in range(HALF_PERIODS))
-    levels = " ".join(f"{mv / 1000:g}" for mv in vddls_mv)
-    reads_text = "\n".join(reads)
-    return f"""* {title}
-.lib {library} {section}
-.temp {temperature}
-.param vddl=0.6 vddh={vddh:g}
-.option {OPTIONS}
-{circuit.subcircuit(sizes)}
-vh vddh 0 {{vddh}}
-vl vddl 0 {{vddl}}
-va a 0 {stimulus()}
-xdut a x vddl vddh 0 {circuit.NAME}
-cx x 0 {LOAD}
-
-.control
-set num_threads=1
-foreach level {levels}
-  alterparam vddl = $level
-  reset
-  tran 1n {stop}u
-  let rise = {UNMEASURED}
-  let fall = {UNMEASURED}
-  meas tran rise trig v(a) val=$level/2 rise=1 targ v(x) val={vddh / 2:g} rise=1
-  meas tran fall trig v(a) val=$level/2 fall=1 targ v(x) val={vddh / 2:g} fall=1
-{reads_text}
-  echo "RESULT vddl=$level rise=$&rise fall=$&fall {fields}"
-end
-quit
-.endc
-.end
-"""
-
-
-# PARSING
-
-def parse_number(text, line):
+def nanometres(text, line):
+    match = re.fullmatch(r"([0-9.eE+-]+)([unpfm]?)", text)
     try:
-        value = float(text)
-    except ValueError:
-        raise SizingError(f"unparsed number {text!r} in line: {line!r}") from None
-    if not math.isfinite(value):
-        raise SizingError(f"non-finite number in line: {line!r}")
-    return value
+        value = float(match.group(1)) * SCALE[match.group(2)] * 1e9
+    except (AttributeError, ValueError):
+        raise SizingError(f"unparsed size {text!r} in line: {line!r}") from None
+    return round(value)
 
 
-def parse_runs(text, expected_mv):
-    runs = {}
-    for raw in text.splitlines():
-        line = raw.strip()
-        if FAILURE.search(line) and not MISSED_DELAY.match(line):
-            raise SizingError(f"ngspice reported: {line}")
-        match = RESULT.match(line)
-        if not match:
-            continue
+def schematic_device(kind, drain, gate, source):
+    """The schematic device with this kind, gate and pair of channel nets."""
+    channel = {drain.upper(), source.upper()}
+    found = [device for device in circuit.DEVICES
+             if device.kind == kind and device.gate == gate.upper()
+             and {device.drain, device.source} == channel]
+    if len(found) != 1:
+        return None
+    return found[0].name
 
-        values = {}
-        for word in match.group(1).split():
-            pair = FIELD.match(word)
-            if not pair:
-                raise SizingError(f"unparsed field {word!r} in line: {line!r}")
-            values[pair.group(1)] = parse_number(pair.group(2), line)
-        needed = ["vddl", "rise", "fall"] + [
-            f"{key}{index}" for index in range(HALF_PERIODS) for key in "abxhl"]
-        missing = [key for key in needed if key not in values]
-        if missing:
-            raise SizingError(f"missing {', '.join(missing)} in line: {line!r}")
 
-        vddl_mv = round(values["vddl"] * 1000)
-        if vddl_mv in runs:
-            raise SizingError(f"VDDL {vddl_mv} mV reported twice")
-        delays = []
-        for key in ("rise", "fall"):
-            delay = values[key]
-            if delay == UNMEASURED or delay >= HALF_PERIOD_US * 1e-6:
-                delays.append(None)
-            elif delay <= 0:
-                raise SizingError(f"{key} delay {delay} is not positive in line: {line!r}")
-            else:
-                delays.append(delay)
-        indices = range(HALF_PERIODS)
-        runs[vddl_mv] = Run(
-            vddl_mv,
-            node_a=tuple(values[f"a{i}"] for i in indices),
-            node_b=tuple(values[f"b{i}"] for i in indices),
-            x=tuple(values[f"x{i}"] for i in indices),
-            # supply currents flow out of the sources' positive nodes
-            idd=tuple(-(values[f"h{i}"] + values[f"l{i}"]) for i in indices),
-            rise_delay=delays[0],
-            fall_delay=delays[1],
-        )
+def resize(netlist, sizes):
+    """The extracted subcircuit with each device's length set from `sizes`. Every device of
+    the schematic must be found, and the drawn widths must add up to the schematic's."""
+    lines = []
+    widths = {name: 0 for name in circuit.SIZES}
+    in_cell = False
+    for line in netlist.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", circuit.NAME]:
+            in_cell = True
+        elif words[:1] == [".ends"]:
+            in_cell = False
+        match = DEVICE_LINE.match(line)
+        if in_cell and line[:1] in ("x", "X") and not match:
+            raise SizingError(f"unparsed device line: {line!r}")
+        if in_cell and match:
+            _, drain, gate, source, _, model, parameters = match.groups()
+            kind = model[-4]
+            name = schematic_device(kind, drain, gate, source)
+            if name is None:
+                raise SizingError(f"no schematic device for line: {line!r}")
+            found = dict(SIZE_FIELD.findall(parameters))
+            if set(found) != {"w", "l"}:
+                raise SizingError(f"no w and l in line: {line!r}")
+            widths[name] += nanometres(found["w"], line)
+            line = SIZE_FIELD.sub(
+                lambda field: f"l={microns(sizes[name][1])}" if field.group(1) == "l" else field.group(0),
+                line)
+        lines.append(line)
 
-    missing = sorted(set(expected_mv) - set(runs))
+    missing = [name for name, width in widths.items() if width == 0]
     if missing:
-        raise SizingError(f"no result for VDDL {', '.join(str(mv) for mv in missing)} mV")
-    unexpected = sorted(set(runs) - set(expected_mv))
-    if unexpected:
-        raise SizingError(f"unexpected result for VDDL {', '.join(str(mv) for mv in unexpected)} mV")
-    return runs
+        raise SizingError(f"no {circuit.NAME} device drawn for {', '.join(missing)}")
+    for name, width in widths.items():
+        if width != sizes[name][0]:
+            raise SizingError(f"{name} is drawn {width} nm wide, the candidate has {sizes[name][0]} nm")
+    return "\n".join(lines) + "\n"
+
+
+# DECKS
+
+def bench_deck(bench, library, section, temperature, vdd, vddh, cells):
+    """The bench as signoff runs it: models, temperature, supplies and cells after its title."""
+    lines = bench.read_text().splitlines()
+    header = [f".lib {library} {section}", f".temp {temperature}", f".param vdd={vdd:g}",
+              f".param vddh={vddh:g}", cells.rstrip("\n")]
+    return "\n".join([lines[0], *header, *lines[1:]]) + "\n"
+
+
+def parse_figures(text, names):
+    """The named figures that a bench printed, None for one it did not print. A repeated or
+    garbled value, or any ngspice error, fails."""
+    error = FAILURE.search(text)
+    if error:
+        raise SizingError(f"ngspice reported: {error.group(0).strip()}")
+    printed = {}
+    for name, value in PRINTED.findall(text):
+        printed.setdefault(name.lower(), []).append(value)
+
+    figures = {}
+    for name in names:
+        values = printed.get(name, [])
+        if len(values) > 1:
+            raise SizingError(f"{name} printed {len(values)} times")
+        if not values:
+            figures[name] = None
+            continue
+        try:
+            value = float(values[0])
+        except ValueError:
+            raise SizingError(f"unparsed value {name} = {values[0]!r}") from None
+        if not math.isfinite(value):
+            raise SizingError(f"non-finite value {name} = {values[0]!r}")
+        figures[name] = value
+    return figures
+
+
+# CANDIDATES
+
+def candidate_sizes(mirror_nm, cross_nm, base=circuit.SIZES):
+    sizes = dict(base)
+    for name in ("mp1", "mp2"):
+        sizes[name] = (base[name][0], mirror_nm)
+    for name in ("mp4", "mp5"):
+        sizes[name] = (base[name][0], cross_nm)
+    return sizes
+
+
+def gate_area(sizes):
+    return sum(width * length for width, length in sizes.values()) / 1e6
+
+
+@dataclass
+class Candidate:
+    label: str
+    sizes: dict
+    figures: dict = field(default_factory=dict)  # corner -> name -> value or None
+
+    def value(self, corner, name):
+        return self.figures[corner][name]
+
+    def steady_delay(self, corner):
+        values = [self.value(corner, f"mirror_steady_{sense}_ns") for sense in ("rise", "fall")]
+        return None if None in values else max(values)
+
+    def recent_ratio(self, corner, sense):
+        rest = self.value(corner, f"mirror_rest_{sense}_ns")
+        recent = self.value(corner, f"mirror_recent_{sense}_ns")
+        return None if rest is None or recent is None else recent / rest
+
+    def problems(self):
+        found = []
+        for corner in CORNERS:
+            short = corner.split("_")[0]
+            value = lambda name: self.value(corner, name)  # noqa: E731
+            checks = (
+                ("lowest VDDL", value("mirror_vddl_min_v"), lambda v: v <= LOWEST_LIMIT_V[corner], "V"),
+                ("standby", value("mirror_idd_na"), lambda v: v <= STANDBY_LIMIT_NA, "nA"),
+                ("steady energy", value("mirror_steady_energy_fj"), lambda v: v <= STEADY_ENERGY_LIMIT_FJ, "fJ"),
+                ("steady delay", self.steady_delay(corner), lambda v: True, "ns"),
+                ("recent rise ratio", self.recent_ratio(corner, "rise"), lambda v: v <= RECENT_RATIO_LIMIT, ""),
+                ("recent fall ratio", self.recent_ratio(corner, "fall"), lambda v: True, ""),
+                ("rate", value("mirror_rate_mhz"), lambda v: v >= RATE_LIMIT_MHZ, "MHz"),
+            )
+            for label, figure, meets, unit in checks:
+                if figure is None:
+                    found.append(f"{short} no {label}")
+                elif not meets(figure):
+                    found.append(f"{short} {label} {figure:.3g}{' ' + unit if unit else ''}")
+        return found
+
+    def stretch_met(self):
+        return all((self.value(corner, "mirror_vddl_min_v") or math.inf) <= limit
+                   for corner, limit in STRETCH_V.items())
+
+    def worst_ratio(self):
+        ratios = [self.recent_ratio(corner, sense) for corner in CORNERS for sense in ("rise", "fall")]
+        return None if None in ratios else max(ratios)
+
+    def rank(self):
+        """Fewest missed rows, then the worst recent-edge ratio to 0.1, then the slow corner's
+        steady delay to 0.5 ns and its steady energy to 1 fJ, then the same steady figures at
+        typ, then both stretch rows of the lowest VDDL, the standby current and gate area."""
+        def rounded(value, step):
+            return math.inf if value is None else round(value / step)
+
+        slow, typ = "slow_0p54V_m40C", "typ_0p60V_25C"
+        standby = [self.value(corner, "mirror_idd_na") for corner in CORNERS]
+        return (len(self.problems()),
+                rounded(self.worst_ratio(), 0.1),
+                rounded(self.steady_delay(slow), 0.5),
+                rounded(self.value(slow, "mirror_steady_energy_fj"), 1.0),
+                rounded(self.steady_delay(typ), 0.1),
+                rounded(self.value(typ, "mirror_steady_energy_fj"), 1.0),
+                not self.stretch_met(),
+                rounded(None if None in standby else max(standby), 0.1),
+                gate_area(self.sizes))
+
+
+def ranked(candidates):
+    return sorted(candidates, key=lambda candidate: candidate.rank())
 
 
 # RUNS
@@ -250,39 +274,58 @@ def pdk_paths():
     return kit_models([section for section, _, _ in CORNERS.values()])
 
 
-def simulate(folder, library, sizes, corner, vddh, vddls_mv, name):
-    section, temperature, _ = CORNERS[corner]
-    title = f"{circuit.NAME} sizing run {name}, {corner}"
-    deck = write_deck(library, section, temperature, vddh, sizes, vddls_mv, title)
-    output = run_deck(folder, name, deck)
-    try:
-        return parse_runs(output, vddls_mv)
-    except SizingError as error:
-        raise SizingError(f"{name}: {error}, see {folder / (name + '.log')}") from None
+def evaluate(pool, folder, library, vddh, netlists, candidates):
+    """Every bench at both corners for each candidate, one ngspice process per job."""
+    def one(job):
+        candidate, corner, bench = job
+        section, temperature, vddl = CORNERS[corner]
+        cells = resize(netlists[circuit.NAME], candidate.sizes)
+        if bench == "rate":
+            cells += netlists[DRIVER]
+        label = re.sub(r"[^a-z0-9]+", "_", candidate.label.lower()).strip("_")
+        name = f"{label}_{bench}_{corner}"
+        deck = bench_deck(BENCHES[bench], library, section, temperature, vddl, vddh[corner], cells)
+        output = run_deck(folder, name, deck)
+        try:
+            return parse_figures(output, FIGURES[bench])
+        except SizingError as error:
+            raise SizingError(f"{name}: {error}, see {folder / (name + '.log')}") from None
+
+    jobs = [(candidate, corner, bench) for candidate in candidates for corner in CORNERS
+            for bench in BENCHES]
+    for (candidate, corner, _), figures in zip(jobs, pool.map(one, jobs)):
+        candidate.figures.setdefault(corner, {}).update(figures)
+    return candidates
 
 
-def sweep(folder, library, sizes, corner, vddh, label, points=()):
-    """The corner's VDDL and the given points, then bisection to the resolution and a run
-    just below the result."""
-    top = round(CORNERS[corner][2] * 1000)
-    result = Sweep(corner, vddh)
-    result.runs.update(simulate(folder, library, sizes, corner, vddh, sorted({top, *points}),
-                                f"{label}_{corner}_sweep"))
-    step = 0
-    while True:
-        pair = result.bracket()
-        if pair is None:
-            return result
-        low, high = pair
-        if high - low <= RESOLUTION_MV:
-            if low in result.runs or high - RESOLUTION_MV < FLOOR_MV:
-                return result
-            middle = high - RESOLUTION_MV
-        else:
-            middle = max((low + high) // 2 // RESOLUTION_MV * RESOLUTION_MV, low + RESOLUTION_MV)
-        step += 1
-        result.runs.update(simulate(folder, library, sizes, corner, vddh, [middle],
-                                    f"{label}_{corner}_bisect{step}"))
+def sweep(pool, folder, library, vddh, netlists, chosen):
+    """The convert bench at each VDDL of SWEEP_V and both corners: inner nodes at the end of
+    each half of the fourth period, and the steady figures where it converts."""
+    cells = resize(netlists[circuit.NAME], chosen.sizes)
+
+    def one(job):
+        corner, level = job
+        section, temperature, _ = CORNERS[corner]
+        name = f"sweep_{corner}_{round(level * 1000)}mV"
+        deck = bench_deck(BENCHES["convert"], library, section, temperature, level, vddh[corner], cells)
+        output = run_deck(folder, name, deck)
+        try:
+            return parse_figures(output, SWEEP_FIGURES)
+        except SizingError as error:
+            raise SizingError(f"{name}: {error}, see {folder / (name + '.log')}") from None
+
+    jobs = [(corner, level) for corner in CORNERS for level in SWEEP_V]
+    return dict(zip(jobs, pool.map(one, jobs)))
+
+
+def read_netlists(folder):
+    netlists = {}
+    for cell in (circuit.NAME, DRIVER):
+        path = folder / f"{cell}.spice"
+        if not path.is_file():
+            raise SizingError(f"missing extracted netlist {path}; run make extract first")
+        netlists[cell] = path.read_text()
+    return netlists
 
 
 # DEVICE SURVEY
@@ -323,6 +366,16 @@ quit
 .endc
 .end
 """
+
+
+def parse_number(text, line):
+    try:
+        value = float(text)
+    except ValueError:
+        raise SizingError(f"unparsed number {text!r} in line: {line!r}") from None
+    if not math.isfinite(value):
+        raise SizingError(f"non-finite number in line: {line!r}")
+    return value
 
 
 def parse_survey(text):
@@ -367,201 +420,44 @@ def format_survey(corner, table):
     return "\n".join(lines)
 
 
-# CANDIDATES
-# Each variant changes one group of devices; a round tries every variant on the best
-# candidate so far.
-VARIANTS = (
-    ("mirror L 0.3u", {"mp1": (None, 300), "mp2": (None, 300)}),
-    ("mirror L 0.5u", {"mp1": (None, 500), "mp2": (None, 500)}),
-    ("mirror L 1u", {"mp1": (None, 1000), "mp2": (None, 1000)}),
-    ("mirror L 2u", {"mp1": (None, 2000), "mp2": (None, 2000)}),
-    ("mirror 1:1", {"mp2": (1000, None)}),
-    ("mirror 1:2", {"mp2": (2000, None)}),
-    ("mirror 1:3", {"mp2": (3000, None)}),
-    ("feedback W 0.5u", {"mp3": (500, None)}),
-    ("feedback W 2u", {"mp3": (2000, None)}),
-    ("feedback L 0.13u", {"mp3": (None, 130)}),
-    ("input pull-downs W 0.5u", {"mn1": (500, None), "mn2": (500, None)}),
-    ("input pull-downs W 2u", {"mn1": (2000, None), "mn2": (2000, None)}),
-    ("input pull-downs L 0.3u", {"mn1": (None, 300), "mn2": (None, 300)}),
-    ("input pull-downs L 1u", {"mn1": (None, 1000), "mn2": (None, 1000)}),
-    ("second stage W 0.3u", {"mn3": (300, None), "mn4": (300, None)}),
-    ("second stage W 1u", {"mn3": (1000, None), "mn4": (1000, None)}),
-    ("second stage W 2u", {"mn3": (2000, None), "mn4": (2000, None)}),
-    ("second stage L 0.3u", {"mn3": (None, 300), "mn4": (None, 300)}),
-    ("second stage L 1u", {"mn3": (None, 1000), "mn4": (None, 1000)}),
-    ("cross pair L 0.5u", {"mp4": (None, 500), "mp5": (None, 500)}),
-    ("cross pair L 2u", {"mp4": (None, 2000), "mp5": (None, 2000)}),
-    ("cross pair L 4u", {"mp4": (None, 4000), "mp5": (None, 4000)}),
-    ("input inverter P W 1u", {"mp6": (1000, None)}),
-    ("input inverter P W 4u", {"mp6": (4000, None)}),
-    ("input inverter N L 0.13u", {"mn5": (None, 130)}),
-    ("input inverter N L 1u", {"mn5": (None, 1000)}),
-    ("output inverter L 0.3u", {"mn6": (None, 300), "mp7": (None, 300)}),
-)
-ROUNDS = 4
-GATE_AREA_LIMIT = 12.0  # um2, about what the side strips and the island hold
-
-# MATCHED PAIRS
-# A variant must change both devices of a pair alike. The layout draws MN3 with MN4 and MP4
-# with MP5 as one strip each, from the first device's size. The mirror's widths set its
-# ratio, so only its lengths are paired.
-MATCHED_PAIRS = (
-    ("mn1", "mn2", "WL"),
-    ("mn3", "mn4", "WL"),
-    ("mp4", "mp5", "WL"),
-    ("mp1", "mp2", "L"),
-)
-
-# LOCKED LIMITS
-STANDBY_LIMIT = 5e-9  # A
-LOWEST_LIMIT_MV = {"typ_0p60V_25C": 250, "slow_0p54V_m40C": 400}
-STRETCH_MV = {"typ_0p60V_25C": 150, "slow_0p54V_m40C": 300}  # stretch rows, not gating
-
-
-def check_variant(label, changes):
-    """Refuse an unknown device, a size that is not a whole number of nm above zero, and a
-    change to one device of a matched pair that the other does not share."""
-    if not changes:
-        raise SizingError(f"variant {label!r} changes no device")
-    for name, size in changes.items():
-        if name not in circuit.SIZES:
-            raise SizingError(f"variant {label!r}: no device {name}")
-        if not isinstance(size, tuple) or len(size) != 2:
-            raise SizingError(f"variant {label!r}: {name} {size!r} is not (W, L)")
-        for dimension, value in zip("WL", size):
-            if value is None:
-                continue
-            if isinstance(value, bool) or not isinstance(value, int):
-                raise SizingError(f"variant {label!r}: {name} {dimension} {value!r} is not a whole number of nm")
-            if value <= 0:
-                raise SizingError(f"variant {label!r}: {name} {dimension} {value} nm is not above zero")
-
-    for first, second, dimensions in MATCHED_PAIRS:
-        for dimension in dimensions:
-            index = "WL".index(dimension)
-            values = [changes.get(name, (None, None))[index] for name in (first, second)]
-            if values[0] != values[1]:
-                raise SizingError(f"variant {label!r} changes {dimension} of {first} and {second} "
-                                  f"unalike ({values[0]} and {values[1]})")
-
-
-def check_variants(variants):
-    if not variants:
-        raise SizingError("no variants to try")
-    for label, changes in variants:
-        check_variant(label, changes)
-
-
-def apply(sizes, changes):
-    result = dict(sizes)
-    for name, (width, length) in changes.items():
-        old_width, old_length = result[name]
-        result[name] = (old_width if width is None else width,
-                        old_length if length is None else length)
-    return result
-
-
-def gate_area(sizes):
-    return sum(width * length for width, length in sizes.values()) / 1e6
-
-
-@dataclass
-class Candidate:
-    label: str
-    sizes: dict
-    sweeps: dict = field(default_factory=dict)  # corner -> Sweep
-
-    def lowest(self, corner):
-        return self.sweeps[corner].lowest()
-
-    def corner_run(self, corner):
-        return self.sweeps[corner].runs[round(CORNERS[corner][2] * 1000)]
-
-    def standby(self):
-        return max(self.corner_run(corner).standby for corner in CORNERS)
-
-    def delay(self):
-        delays = [self.corner_run(corner).delay for corner in CORNERS]
-        return None if None in delays else max(delays)
-
-    def problems(self):
-        found = []
-        for corner, limit in LOWEST_LIMIT_MV.items():
-            lowest = self.lowest(corner)
-            if lowest is None or lowest > limit:
-                found.append(f"{corner} lowest VDDL {lowest} mV")
-        if self.standby() > STANDBY_LIMIT:
-            found.append(f"standby {self.standby() * 1e9:.2f} nA")
-        if self.delay() is None:
-            found.append("no delay at a corner VDDL")
-        if gate_area(self.sizes) > GATE_AREA_LIMIT:
-            found.append(f"gate area {gate_area(self.sizes):.1f} um2")
-        return found
-
-    def stretch_met(self):
-        return all(self.lowest(corner) <= limit for corner, limit in STRETCH_MV.items())
-
-    def rank(self):
-        """The stretch lowest VDDL first, then delay to the ns, standby to 0.1 nA, and gate
-        area. A lower VDDL beyond the stretch row is not worth delay or area."""
-        return (not self.stretch_met(), round(self.delay() * 1e9),
-                round(self.standby() * 1e10), gate_area(self.sizes))
-
-
-def best(candidates):
-    fitting = [candidate for candidate in candidates if not candidate.problems()]
-    if not fitting:
-        raise SizingError("no candidate meets the locked limits")
-    return min(fitting, key=lambda candidate: candidate.rank())
-
-
-def evaluate(pool, folder, library, vddh, candidates, points=()):
-    """Both corners of every candidate, one ngspice process a corner at a time."""
-    def one(job):
-        candidate, corner = job
-        label = re.sub(r"[^a-z0-9]+", "_", candidate.label.lower())
-        return sweep(folder, library, candidate.sizes, corner, vddh[corner], label, points)
-
-    jobs = [(candidate, corner) for candidate in candidates for corner in CORNERS]
-    for (candidate, corner), result in zip(jobs, pool.map(one, jobs)):
-        candidate.sweeps[corner] = result
-    return candidates
-
-
 # REPORT
 
-def volts(mv):
-    return "none" if mv is None else f"{mv / 1000:.2f}"
-
-
-def nanoseconds(seconds):
-    return "-" if seconds is None else f"{seconds * 1e9:.1f}"
+def shown(value, digits=1):
+    return "-" if value is None else f"{value:.{digits}f}"
 
 
 def format_candidates(candidates):
-    lines = [f"{'candidate':<28} {'typ V':>6} {'slow V':>6} {'idd nA':>7} {'delay ns':>9} "
+    lines = [f"{'candidate':<22} {'corner':<6} {'steady ns':>9} {'fJ':>6} {'rest r/f ns':>13} "
+             f"{'recent r/f ns':>13} {'ratio r/f':>11} {'VDDL V':>6} {'MHz':>4} {'idd nA':>6} "
              f"{'gate um2':>8}  problems"]
     for candidate in candidates:
-        lines.append(
-            f"{candidate.label:<28} {volts(candidate.lowest('typ_0p60V_25C')):>6} "
-            f"{volts(candidate.lowest('slow_0p54V_m40C')):>6} {candidate.standby() * 1e9:7.2f} "
-            f"{nanoseconds(candidate.delay()):>9} {gate_area(candidate.sizes):8.2f}  "
-            + ("; ".join(candidate.problems()) or "-"))
+        problems = "; ".join(candidate.problems()) or "-"
+        for corner in CORNERS:
+            value = lambda name: candidate.value(corner, name)  # noqa: E731
+            rest = f"{shown(value('mirror_rest_rise_ns'))}/{shown(value('mirror_rest_fall_ns'))}"
+            recent = f"{shown(value('mirror_recent_rise_ns'))}/{shown(value('mirror_recent_fall_ns'))}"
+            ratios = "/".join(shown(candidate.recent_ratio(corner, sense), 2) for sense in ("rise", "fall"))
+            rate = value("mirror_rate_mhz")
+            lines.append(
+                f"{candidate.label:<22} {corner.split('_')[0]:<6} {shown(candidate.steady_delay(corner), 2):>9} "
+                f"{shown(value('mirror_steady_energy_fj')):>6} {rest:>13} {recent:>13} {ratios:>11} "
+                f"{shown(value('mirror_vddl_min_v'), 2):>6} {'-' if rate is None else f'{rate:g}':>4} "
+                f"{shown(value('mirror_idd_na'), 2):>6} {gate_area(candidate.sizes):8.2f}  "
+                + (problems if corner == "typ_0p60V_25C" else ""))
     return "\n".join(lines)
 
 
-def format_sweep(result):
-    lines = [f"{result.corner}: lowest converting VDDL {volts(result.lowest())} V",
-             f"{'VDDL':>5} {'conv':>4} {'NODE_A at end of half period':>28} "
-             f"{'NODE_B at end of half period':>28} {'idd nA':>7} {'rise ns':>8} {'fall ns':>8}"]
-    for vddl_mv, run in sorted(result.runs.items()):
-        node_a = " ".join(f"{value:6.3f}" for value in run.node_a)
-        node_b = " ".join(f"{value:6.3f}" for value in run.node_b)
+def format_sweep(results):
+    lines = ["Chosen candidate over VDDL: NODE_A and NODE_B at the end of A's high and low halves "
+             "of the fourth 100 kHz period",
+             f"{'corner':<6} {'VDDL V':>6} {'A high: NODE_A':>14} {'NODE_B':>7} {'A low: NODE_A':>13} "
+             f"{'NODE_B':>7} {'rise ns':>8} {'fall ns':>8} {'fJ':>6}"]
+    for (corner, level), figures in results.items():
         lines.append(
-            f"{vddl_mv / 1000:5.2f} {'yes' if run.converts(result.vddh) else 'no':>4} {node_a:>28} "
-            f"{node_b:>28} {run.standby * 1e9:7.2f} {nanoseconds(run.rise_delay):>8} "
-            f"{nanoseconds(run.fall_delay):>8}")
+            f"{corner.split('_')[0]:<6} {level:6.2f} {shown(figures['mirror_node_a_high_v'], 3):>14} "
+            f"{shown(figures['mirror_node_b_high_v'], 3):>7} {shown(figures['mirror_node_a_low_v'], 3):>13} "
+            f"{shown(figures['mirror_node_b_low_v'], 3):>7} {shown(figures['mirror_steady_rise_ns'], 2):>8} "
+            f"{shown(figures['mirror_steady_fall_ns'], 2):>8} {shown(figures['mirror_steady_energy_fj']):>6}")
     return "\n".join(lines)
 
 
@@ -573,49 +469,54 @@ def format_sizes(sizes):
     return "\n".join(lines)
 
 
+RANKING = ("Ranking: fewest missed rows (lowest VDDL, standby, steady energy, recent-rise ratio, "
+           "10 MHz, at both corners), then the worst ratio of an edge 100 ns after the opposite one "
+           "to the same edge from rest, over both corners and senses, to 0.1, because the Liberty "
+           "holds only the edge from rest; then the slow corner's steady delay to 0.5 ns and steady "
+           "energy to 1 fJ, then the typical corner's steady delay to 0.1 ns and energy to 1 fJ, then "
+           "both stretch rows of the lowest VDDL, the standby current to 0.1 nA and the gate area.")
+
+
 def main(argv=None):
-    arguments = sizing_arguments(f"Size {circuit.NAME} at both corners.",
+    arguments = sizing_arguments(f"Size {circuit.NAME} on its extracted wiring at both corners.",
                                  "build/sizing/shift_mirror", argv)
     start = time.monotonic()
     try:
-        check_variants(VARIANTS)
         vddh = supplies(LIMITS)
+        netlists = read_netlists(EXTRACTED)
+        for cell in BENCHES.values():
+            if not cell.is_file():
+                raise SizingError(f"missing bench {cell}")
+        candidates = [Candidate("drawn", dict(circuit.SIZES))]
+        for mirror_nm, cross_nm in itertools.product(MIRROR_LENGTHS_NM, CROSS_LENGTHS_NM):
+            sizes = candidate_sizes(mirror_nm, cross_nm)
+            if sizes != circuit.SIZES:
+                candidates.append(Candidate(f"mirror {microns(mirror_nm)} cross {microns(cross_nm)}", sizes))
+        for candidate in candidates:
+            resize(netlists[circuit.NAME], candidate.sizes)
+
         library, spiceinit = pdk_paths()
         folder = run_folder(arguments.out, spiceinit, fresh=True)
-
-        tried = []
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-            surveys = dict(zip(CORNERS, pool.map(lambda corner: survey(folder, library, corner),
-                                                 CORNERS)))
-            current = evaluate(pool, folder, library, vddh,
-                               [Candidate("start", dict(circuit.SIZES))])[0]
-            tried.append(current)
-            for round_number in range(1, ROUNDS + 1):
-                variants = [Candidate(f"r{round_number} {label}", apply(current.sizes, changes))
-                            for label, changes in VARIANTS]
-                variants = [variant for variant in variants if variant.sizes != current.sizes]
-                tried += evaluate(pool, folder, library, vddh, variants)
-                chosen = best([current] + variants)
-                if chosen is current:
-                    break
-                current = chosen
-            final = evaluate(pool, folder, library, vddh,
-                             [Candidate(f"{current.label}, swept", current.sizes)], SWEEP_MV)[0]
-            tried.append(final)
-        runs = sum(len(candidate.sweeps[corner].runs) for candidate in tried for corner in CORNERS)
+            surveys = dict(zip(CORNERS, pool.map(lambda corner: survey(folder, library, corner), CORNERS)))
+            evaluate(pool, folder, library, vddh, netlists, candidates)
+            order = ranked(candidates)
+            swept = sweep(pool, folder, library, vddh, netlists, order[0])
     except SimulationError as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
 
     levels = ", ".join(f"{vddh[corner]:g} V at {corner}" for corner in CORNERS)
     report = "\n\n".join([
-        f"{circuit.NAME} sizing, VDDH {levels}, {LOAD}F on X, "
-        f"{1 / (2 * HALF_PERIOD_US):g} MHz square wave on A",
+        f"{circuit.NAME} sizing on {EXTRACTED / (circuit.NAME + '.spice')}, VDDH {levels}; "
+        f"benches {', '.join(str(path) for path in BENCHES.values())}",
         *(format_survey(corner, table) for corner, table in surveys.items()),
-        format_candidates(tried),
-        f"chosen: {current.label}\n" + format_sizes(current.sizes),
-        *(format_sweep(final.sweeps[corner]) for corner in CORNERS),
-        f"{len(tried)} candidates, {runs} transient runs, {time.monotonic() - start:.0f} s",
+        RANKING,
+        "Candidates, best first\n" + format_candidates(order),
+        f"chosen: {order[0].label}\n" + format_sizes(order[0].sizes),
+        format_sweep(swept),
+        f"{len(candidates)} candidates, {len(candidates) * len(CORNERS) * len(BENCHES) + len(swept)} bench runs, "
+        f"{time.monotonic() - start:.0f} s",
     ]) + "\n"
     (folder / "sizing.txt").write_text(report)
     print(report, end="")
