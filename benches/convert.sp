@@ -176,6 +176,9 @@ end
 * corner's VDDL. Each edge is taken from rest (the operating point) and 100 ns after the
 * opposite edge, A's crossings of VDDL/2 being 100 ns apart. Before its second edge A
 * must have moved X to within 10% of the far rail, or the recent figure is not printed.
+* X is also read just before A first moves and must then be within 10% of the rail it
+* starts from. Without that read an X held at one rail left the delay measure without a
+* crossing, and the error voided every figure of the run.
 alterparam edge = 45n
 alterparam start = 1u
 alterparam period = 100u
@@ -194,10 +197,11 @@ let rail = v(vddh)[0]
 let level = $top/100
 let a_mid = level/2
 let x_mid = rail/2
+meas tran x_start find v(x) at=0.99u
 meas tran x_before find v(x) at=1.1u
 meas tran x_after find v(x) at=2.99u
-if x_after >= 0.9*rail
-  meas tran edge_delay trig v(a) val=$&a_mid rise=1 targ v(x) val=$&x_mid rise=1
+if x_start <= 0.1*rail & x_after >= 0.9*rail
+  meas tran edge_delay trig v(a) val=$&a_mid rise=1 targ v(x) val=$&x_mid rise=1 td=0.99u
   let edge_ns = edge_delay*1e9
   set rest_rise = "$&edge_ns"
 end
@@ -212,9 +216,10 @@ let rail = v(vddh)[0]
 let level = $top/100
 let a_mid = level/2
 let x_mid = rail/2
+meas tran x_start find v(x) at=0.99u
 meas tran x_before find v(x) at=1.1u
 meas tran x_after find v(x) at=2.99u
-if x_before >= 0.9*rail & x_after <= 0.1*rail
+if x_start <= 0.1*rail & x_before >= 0.9*rail & x_after <= 0.1*rail
   meas tran edge_delay trig v(a) val=$&a_mid fall=1 td=1.1u targ v(x) val=$&x_mid fall=1 td=1.1u
   let edge_ns = edge_delay*1e9
   set recent_fall = "$&edge_ns"
@@ -230,10 +235,11 @@ let rail = v(vddh)[0]
 let level = $top/100
 let a_mid = level/2
 let x_mid = rail/2
+meas tran x_start find v(x) at=0.99u
 meas tran x_before find v(x) at=1.1u
 meas tran x_after find v(x) at=2.99u
-if x_after <= 0.1*rail
-  meas tran edge_delay trig v(a) val=$&a_mid fall=1 targ v(x) val=$&x_mid fall=1
+if x_start >= 0.9*rail & x_after <= 0.1*rail
+  meas tran edge_delay trig v(a) val=$&a_mid fall=1 targ v(x) val=$&x_mid fall=1 td=0.99u
   let edge_ns = edge_delay*1e9
   set rest_fall = "$&edge_ns"
 end
@@ -248,9 +254,10 @@ let rail = v(vddh)[0]
 let level = $top/100
 let a_mid = level/2
 let x_mid = rail/2
+meas tran x_start find v(x) at=0.99u
 meas tran x_before find v(x) at=1.1u
 meas tran x_after find v(x) at=2.99u
-if x_before <= 0.1*rail & x_after >= 0.9*rail
+if x_start >= 0.9*rail & x_before <= 0.1*rail & x_after >= 0.9*rail
   meas tran edge_delay trig v(a) val=$&a_mid rise=1 td=1.1u targ v(x) val=$&x_mid rise=1 td=1.1u
   let edge_ns = edge_delay*1e9
   set recent_rise = "$&edge_ns"
