@@ -141,8 +141,7 @@ end
 
 * STEADY STATE
 * The fourth period at the corner's VDDL. The first period starts from the operating
-* point, which no later period returns to. NODE_A and NODE_B are read at the end of A's
-* high and low halves.
+* point, which no later period returns to.
 let level = $top/100
 alterparam vlow = $&level
 reset
@@ -152,10 +151,6 @@ let level = $top/100
 meas tran steady_x1 find v(x) at=34.99u
 meas tran steady_x2 find v(x) at=39.99u
 meas tran steady_x3 find v(x) at=44.99u
-meas tran mirror_node_a_high_v find v(xdut.node_a) at=39.99u
-meas tran mirror_node_b_high_v find v(xdut.node_b) at=39.99u
-meas tran mirror_node_a_low_v find v(xdut.node_a) at=44.99u
-meas tran mirror_node_b_low_v find v(xdut.node_b) at=44.99u
 if steady_x1 <= 0.1*rail & steady_x2 >= 0.9*rail & steady_x3 <= 0.1*rail
   let a_mid = level/2
   let x_mid = rail/2

@@ -111,8 +111,25 @@ def test_bench_deck_puts_the_corner_after_the_title(tmp_path):
     assert lines[7] == "xdut a x vddl vddh 0 cell"
 
 
+def test_node_reads_follow_the_steady_reads():
+    deck = sizing.with_node_reads(sizing.BENCHES["convert"].read_text())
+    lines = deck.splitlines()
+    anchor = lines.index(sizing.STEADY_ANCHOR)
+    assert lines[anchor + 1:anchor + 5] == list(sizing.NODE_READS)
+    assert lines[anchor - 1] == "meas tran steady_x2 find v(x) at=39.99u"
+
+
+@pytest.mark.parametrize("text", ["* bench\n.end\n", f"* bench\n{sizing.STEADY_ANCHOR}\n{sizing.STEADY_ANCHOR}\n"])
+def test_node_reads_need_exactly_one_anchor(text):
+    with pytest.raises(SizingError, match="not once"):
+        sizing.with_node_reads(text)
+
+
 def test_benches_print_every_figure_read():
-    for bench, names in [*sizing.FIGURES.items(), ("convert", sizing.SWEEP_FIGURES)]:
+    text = sizing.with_node_reads(sizing.BENCHES["convert"].read_text())
+    for name in sizing.SWEEP_FIGURES:
+        assert name in text
+    for bench, names in sizing.FIGURES.items():
         text = sizing.BENCHES[bench].read_text()
         for name in names:
             assert name in text, f"{sizing.BENCHES[bench]} prints no {name}"

@@ -41,6 +41,17 @@ FIGURES = {
 NODES = ("mirror_node_a_high_v", "mirror_node_b_high_v", "mirror_node_a_low_v", "mirror_node_b_low_v")
 SWEEP_FIGURES = NODES + ("mirror_steady_rise_ns", "mirror_steady_fall_ns", "mirror_steady_energy_fj")
 SWEEP_V = (0.15, 0.2, 0.3, 0.4, 0.5, 0.6)  # VDDL of the chosen candidate's convert runs
+
+# The sweep reads the inner nodes at the end of A's high and low halves of the steady
+# period. The bench itself reads only ports, so that a stand-in or a faulted extraction
+# without these nets still runs.
+STEADY_ANCHOR = "meas tran steady_x3 find v(x) at=44.99u"
+NODE_READS = (
+    "meas tran mirror_node_a_high_v find v(xdut.node_a) at=39.99u",
+    "meas tran mirror_node_b_high_v find v(xdut.node_b) at=39.99u",
+    "meas tran mirror_node_a_low_v find v(xdut.node_a) at=44.99u",
+    "meas tran mirror_node_b_low_v find v(xdut.node_b) at=44.99u",
+)
 PRINTED = re.compile(r"^(\w+)[ \t]*=[ \t]*(\S*)", re.MULTILINE)
 FAILURE = re.compile(r"^.*(\berror\b|fatal|interrupted|timestep too small|aborted).*$",
                      re.IGNORECASE | re.MULTILINE)
@@ -152,6 +163,14 @@ def bench_deck(bench, library, section, temperature, vdd, vddh, cells):
     header = [f".lib {library} {section}", f".temp {temperature}", f".param vdd={vdd:g}",
               f".param vddh={vddh:g}", cells.rstrip("\n")]
     return "\n".join([lines[0], *header, *lines[1:]]) + "\n"
+
+
+def with_node_reads(text):
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines) if line.strip() == STEADY_ANCHOR]
+    if len(found) != 1:
+        raise SizingError(f"the convert bench holds {STEADY_ANCHOR!r} {len(found)} times, not once")
+    return "\n".join(lines[:found[0] + 1] + list(NODE_READS) + lines[found[0] + 1:]) + "\n"
 
 
 def parse_figures(text, names):
@@ -308,7 +327,7 @@ def sweep(pool, folder, library, vddh, netlists, chosen):
         section, temperature, _ = CORNERS[corner]
         name = f"sweep_{corner}_{round(level * 1000)}mV"
         deck = bench_deck(BENCHES["convert"], library, section, temperature, level, vddh[corner], cells)
-        output = run_deck(folder, name, deck)
+        output = run_deck(folder, name, with_node_reads(deck))
         try:
             return parse_figures(output, SWEEP_FIGURES)
         except SizingError as error:
