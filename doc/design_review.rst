@@ -314,6 +314,20 @@ column names a run.
        condition.
      - ``tests/test_liberty_writer.py`` with the inputs declared in both orders, and on the
        committed views, at commit 3da9395.
+   * - 29
+     - At the slow corner (ss, -40 C, VDDL 0.54 V, VDDH 1.08 V) the extracted shifter rose in
+       17.7 ns from rest but 25.8 ns in steady 100 kHz operation, took 106 fJ per conversion
+       (135 fJ steady), and rose in 296 ns instead of 134 ns when A fell 100 ns before (27 ns
+       input slew). Driven by lift_inv_1 with 10 fF on X it converted at 3 MHz but not at
+       10 MHz. The cross pair fought for about 8 ns (113 of 131 fJ from VDDH), because NODE_A
+       and NODE_B stop near P, and P recovers through MP1 in weak inversion.
+     - serious
+     - MP1 and MP2 at L = 2 um and MP4 and MP5 at L = 1 um, chosen by the sizing run on the
+       extracted wiring, which ranks missed rows, the recent-edge ratio and the steady delay
+       and energy at both corners. The cell is redrawn in its 19 sites.
+     - The convert bench's steady and recent-edge figures and the rate bench, with rows of
+       our own on steady energy (50 fJ), the recent-rise ratio (1.5) and 10 MHz at both
+       corners, FIGURES_PENDING
    * - 30
      - Random four-row blocks of our cells, run through the kit's DRC, failed pSD.b (0.22 um
        against 0.31 um) where lift_tap stands in the lower row against a shifter's VDDL end
