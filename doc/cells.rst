@@ -76,10 +76,13 @@ lift_shift_mirror_1 is shown below, and ``doc/shifter.rst`` describes its layout
 
 Devices come from the kit's SG13_dev nmos and pmos PCells, one finger each. Where two gates
 share a diffusion it is 0.38 um wide, so that their contact columns coincide (0.51 um gate
-pitch at L = 0.13 um). Each gate of a strip may have a length of its own. The
-engine flattens them and keeps Activ, GatPoly, Cont, Metal1, pSD and NWell. The PCells'
-pin, text, HeatTrans and Substrate shapes are dropped, as the kit's own standard cells have
-none of them.
+pitch at L = 0.13 um). Each gate of a strip may have a length of its own, and a width of
+its own of 0.30 um or more. A narrower device then sits at one side of the strip, and the
+diffusion between two widths is 0.41 um, so that the narrow gate's end cap keeps Gat.d from
+the wider Activ. Only the wider device's contacts are drawn there, because the narrower
+one's would sit 0.03 um off them. The engine flattens the devices and keeps Activ, GatPoly,
+Cont, Metal1, pSD and NWell. The PCells' pin, text, HeatTrans and Substrate shapes are
+dropped, as the kit's own standard cells have none of them.
 
 lift_inv_1
 ----------

@@ -139,7 +139,6 @@ def build(stick, out_dir):
     layout = db.Layout()
     layout.dbu = template.DBU
     layout.technology_name = "sg13g2"
-    top = layout.create_cell(stick.name)
     regions = {spec: db.Region() for spec in KEPT_LAYERS}
     marks = {template.METAL1_PIN: [], template.METAL1_TEXT: [], template.METAL2_PIN: [], template.METAL2_TEXT: []}
 
@@ -147,25 +146,44 @@ def build(stick, out_dir):
         regions[spec].insert(_um(layout, box))
 
     # DEVICES
+    # Each device is flattened on its own, so that the narrower of two widths that share a
+    # diffusion can lose its contacts there. They would sit 0.03 um off the wider device's.
     for strip in stick.strips:
+        widths = strip.widths
         for index, gate in enumerate(strip.gates):
+            size = widths[index]
             device = layout.create_cell(strip.kind, "SG13_dev", {
-                "w": f"{strip.w:.3f}u", "l": f"{strip.lengths[index]:.3f}u", "ng": "1"})
+                "w": f"{size:.3f}u", "l": f"{strip.lengths[index]:.3f}u", "ng": "1"})
             if device is None:
                 raise StickError(f"{stick.name}: the kit's {strip.kind} PCell could not be placed")
-            offset = strip.offset(index)
+            along = round((strip.y if strip.rotated else strip.x) + strip.offset(index), 3)
+            low, high = strip.across(index)
             if strip.rotated:
-                origin = db.Trans(db.Trans.R90, round((strip.x + strip.span) / template.DBU),
-                                  round((strip.y + offset) / template.DBU))
+                # R90 turns the width towards -x, M45 towards +x
+                side = db.Trans.M45 if strip.flipped else db.Trans.R90
+                corner = low if strip.flipped else high
+                origin = db.Trans(side, round((strip.x + corner) / template.DBU), round(along / template.DBU))
             else:
-                origin = db.Trans(round((strip.x + offset) / template.DBU), round(strip.y / template.DBU))
-            top.insert(db.CellInstArray(device.cell_index(), origin))
-    top.flatten(-1, True)
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        if (info.layer, info.datatype) in regions:
-            regions[(info.layer, info.datatype)].insert(top.shapes(index))
-        top.shapes(index).clear()
+                # M0 turns the width towards -y
+                side = db.Trans.M0 if strip.flipped else db.Trans.R0
+                corner = high if strip.flipped else low
+                origin = db.Trans(side, round(along / template.DBU), round((strip.y + corner) / template.DBU))
+
+            shapes = {}
+            for layer in layout.layer_indexes():
+                info = layout.get_info(layer)
+                spec = (info.layer, info.datatype)
+                if spec in regions:
+                    shapes[spec] = db.Region(device.begin_shapes_rec(layer)).transformed(origin)
+            source = strip.offset(index)
+            drain = round(source + strip.end + strip.lengths[index], 3)
+            for neighbour, start in ((index - 1, source), (index + 1, drain)):
+                if 0 <= neighbour < len(widths) and widths[neighbour] > size:
+                    cut = db.Region(_um(layout, strip.box((start, start + strip.end), (low, high))))
+                    for spec in (template.CONT, template.METAL1):
+                        shapes[spec] -= cut
+            for spec, region in shapes.items():
+                regions[spec].insert(region)
 
     # BARE DIFFUSIONS
     # The PCell contacts both ends of each device; a bare diffusion loses its contacts and
@@ -196,7 +214,6 @@ def build(stick, out_dir):
         add(template.METAL1, (contact.x - 0.13, contact.y - 0.13, contact.x + 0.13, contact.y + 0.13))
         joined = contact.on_wire
         for strip in stick.strips:
-            x1, y1, x2, y2 = activ_box(strip)
             for index, gate in enumerate(strip.gates):
                 g1, h1, g2, h2 = strip.gate_box(index)
                 if gate != contact.net:
@@ -204,11 +221,11 @@ def build(stick, out_dir):
                 if strip.rotated:
                     if h2 <= pad[1] or h1 >= pad[3]:
                         continue
-                    wire = (x2, h1, pad[2], h2) if x2 <= pad[0] else (pad[0], h1, x1, h2)
+                    wire = (g2, h1, pad[2], h2) if g2 <= pad[0] else (pad[0], h1, g1, h2)
                 else:
                     if g2 <= pad[0] or g1 >= pad[2]:
                         continue
-                    wire = (g1, y2, g2, pad[3]) if y2 <= pad[1] else (g1, pad[1], g2, y1)
+                    wire = (g1, h2, g2, pad[3]) if h2 <= pad[1] else (g1, pad[1], g2, h1)
                 # A gate behind another device is joined by a drawn wire instead.
                 if any(other is not strip and not apart(wire, activ_box(other), 0.0) for other in stick.strips):
                     continue

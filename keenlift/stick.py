@@ -6,6 +6,7 @@ KINDS = ("nmos", "pmos")
 RAIL_NETS = {"nmos": "VSS", "pmos": "VDD"}
 TIE_NETS = ("VDD", "VSS", "VDDH")
 DOGBONE_WIDTH = 0.30  # the PCell widens a narrower device to this at its contacts
+MIXED_SHARED = 0.41  # between gates of two widths, so that the narrow gate's end cap keeps Gat.d
 
 
 class StickError(ValueError):
@@ -22,11 +23,12 @@ class Strip:
     kind: str
     x: float  # left edge of Activ
     y: float  # bottom edge of Activ
-    w: float
+    w: float  # or one width per gate
     nets: list
     l: float = 0.13  # or one length per gate
     rotated: bool = False
     bare: tuple = ()  # indices of inner diffusions drawn without contacts, such as a series node
+    flipped: bool = False  # a narrower gate sits at the left (rotated) or top edge instead
 
     @property
     def gates(self):
@@ -37,14 +39,20 @@ class Strip:
         return self.nets[0::2]
 
     @property
+    def widths(self):
+        if isinstance(self.w, (tuple, list)):
+            return tuple(self.w)
+        return (self.w,) * len(self.gates)
+
+    @property
     def span(self):
         """Activ extent across the strip."""
-        return max(self.w, DOGBONE_WIDTH)
+        return max(max(self.widths), DOGBONE_WIDTH)
 
     @property
     def end(self):
         """Contacted diffusion at either end, up to the gate."""
-        return 0.37 if self.w < DOGBONE_WIDTH else 0.34
+        return 0.37 if min(self.widths) < DOGBONE_WIDTH else 0.34
 
     @property
     def lengths(self):
@@ -57,13 +65,26 @@ class Strip:
         """Diffusion between two gates."""
         return round(2 * self.end - DOGBONE_WIDTH, 3)
 
+    def junction(self, index):
+        """Diffusion between gate INDEX - 1 and gate INDEX, or after the last gate."""
+        widths = self.widths
+        if 0 < index < len(widths) and widths[index - 1] != widths[index]:
+            return MIXED_SHARED
+        return self.shared
+
     def offset(self, index):
         """Start of device INDEX along the strip; INDEX equal to the gate count gives the last diffusion."""
-        return round(sum(length + self.shared for length in self.lengths[:index]), 3)
+        return round(sum(self.lengths[k] + self.junction(k + 1) for k in range(index)), 3)
 
     @property
     def length(self):
         return round(self.offset(len(self.gates)) - self.shared + 2 * self.end, 3)
+
+    def across(self, index):
+        """Extent of device INDEX across the strip, measured from x (rotated) or y."""
+        extent = max(self.widths[index], DOGBONE_WIDTH)
+        low = self.rotated == self.flipped
+        return (0.0, extent) if low else (round(self.span - extent, 3), self.span)
 
     def box(self, along, across):
         """A box given in the strip's own frame, in cell coordinates."""
@@ -74,7 +95,7 @@ class Strip:
 
     def gate_box(self, index):
         start = self.end + self.offset(index)
-        return self.box((start, start + self.lengths[index]), (0.0, self.span))
+        return self.box((start, start + self.lengths[index]), self.across(index))
 
 
 @dataclass
@@ -235,7 +256,7 @@ def check(stick):
             raise StickError(f"{what}: not a Strip: {strip!r}")
         if strip.kind not in KINDS:
             raise StickError(f"{what}: kind {strip.kind!r} is not one of {KINDS}")
-        for name in ("x", "y", "w"):
+        for name in ("x", "y"):
             _number(getattr(strip, name), f"{what}.{name}")
         if not isinstance(strip.nets, (list, tuple)) or len(strip.nets) < 3 or len(strip.nets) % 2 == 0:
             raise StickError(f"{what}: nets must alternate diffusion and gate, starting and ending on diffusion")
@@ -243,10 +264,17 @@ def check(stick):
             _net(net, what)
         if isinstance(strip.l, (tuple, list)) and len(strip.l) != len(strip.gates):
             raise StickError(f"{what}: {len(strip.l)} gate lengths for {len(strip.gates)} gates")
+        if isinstance(strip.w, (tuple, list)) and len(strip.w) != len(strip.gates):
+            raise StickError(f"{what}: {len(strip.w)} gate widths for {len(strip.gates)} gates")
         for length in strip.lengths:
             _number(length, f"{what}.l")
-        if strip.w < 0.15:
+        for size in strip.widths:
+            _number(size, f"{what}.w")
+        if min(strip.widths) < 0.15:
             raise StickError(f"{what}: w {strip.w} um is below the device minimum of Act.a (0.15 um)")
+        if len(set(strip.widths)) > 1 and min(strip.widths) < DOGBONE_WIDTH:
+            raise StickError(f"{what}: a strip of several widths cannot hold a device narrower than "
+                             f"{DOGBONE_WIDTH} um, whose PCell draws a dogbone")
         if min(strip.lengths) < 0.13:
             raise StickError(f"{what}: l {strip.l} um is below the device minimum of Gat.a (0.13 um)")
         if not isinstance(strip.bare, (tuple, list)):
@@ -377,12 +405,27 @@ def neighbour_bands(stick):
 
 def gate_poly_box(strip):
     """GatPoly of the gates of a strip, with the PCell's end caps of 0.18 um past the channel."""
-    margin = (strip.span - strip.w) / 2  # a dogbone's channel is narrower than its Activ
-    return strip.box((strip.end, strip.length - strip.end), (margin - 0.18, strip.span - margin + 0.18))
+    boxes = []
+    for index, width in enumerate(strip.widths):
+        low, high = strip.across(index)
+        margin = (high - low - width) / 2  # a dogbone's channel is narrower than its Activ
+        start = strip.end + strip.offset(index)
+        boxes.append(strip.box((start, start + strip.lengths[index]), (low + margin - 0.18, high - margin + 0.18)))
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
 
 
 def column_box(strip, index):
-    """Metal1 of the contacted diffusion INDEX of a strip, as the kit's PCell draws it."""
+    """Metal1 of the contacted diffusion INDEX of a strip, as the kit's PCell draws it.
+
+    Where two gates of different widths share a diffusion, the wider device's contacts are
+    the ones drawn.
+    """
+    widths = strip.widths
+    device = min(index, len(widths) - 1)
     start = 0.07 + strip.offset(index)
-    across = (0.02, 0.28) if strip.w < DOGBONE_WIDTH else (0.0, strip.w)
-    return strip.box((start, start + 0.16), across)
+    if 0 < index < len(widths) and widths[index - 1] > widths[index]:
+        device = index - 1
+        start = strip.offset(device) + strip.end + strip.lengths[device] + 0.11
+    low, high = strip.across(device)
+    across = (low + 0.02, low + 0.28) if widths[device] < DOGBONE_WIDTH else (low, low + widths[device])
+    return strip.box((round(start, 3), round(start + 0.16, 3)), across)

@@ -264,8 +264,9 @@ def test_nmos_beside_neighbour_band_fails(root, monkeypatch, tmp_path):
 def test_pmos_outside_every_well_fails(root, monkeypatch, tmp_path):
     monkeypatch.chdir(root)
     stick = shifter()
-    index = next(n for n, strip in enumerate(stick.strips) if strip.nets == ["VDDH", "ZB", "X"])
-    refused(shifter(strips=replaced(stick.strips, index, x=3.63)), tmp_path, "inside every well")
+    index = next(n for n, strip in enumerate(stick.strips) if strip.nets == ["VDDH", "P", "P"])
+    # MP1 reaches the island's 0.31 um margin at the right; 0.01 um further fails
+    refused(shifter(strips=replaced(stick.strips, index, x=5.95)), tmp_path, "inside every well")
 
 
 def test_vddh_tie_on_a_rail_fails(root, monkeypatch, tmp_path):
@@ -467,8 +468,8 @@ def test_substrate_tie_psd_room(tmp_path, rect, match):
     ("straps", "VSS", (0.31, -0.005, 0.47, 0.90), "outside the cell"),
     ("straps", "VSS", (8.85, 5.05, 9.01, 6.72), None),
     ("straps", "VSS", (8.85, 5.05, 9.01, 6.725), "outside the cell"),
-    ("metal2", "ZB", (8.78, 0.92, 9.015, 4.60), None),
-    ("metal2", "ZB", (8.78, 0.92, 9.02, 4.60), "M2.b"),
+    ("metal2", "Z", (8.78, 1.25, 9.015, 4.83), None),
+    ("metal2", "Z", (8.78, 1.25, 9.02, 4.83), "M2.b"),
     ("metal2", "A", (0.105, 1.30, 0.305, 3.00), None),
     ("metal2", "A", (0.10, 1.30, 0.305, 3.00), "M2.b"),
 ])
@@ -693,6 +694,55 @@ def test_strip_with_two_gate_lengths():
     assert column_box(strip, 2) == (1.48, 0.0, 1.64, 0.78)
 
 
+# GATE WIDTHS
+
+def merged(flipped):
+    return Strip("pmos", x=1.0, y=1.0, w=(0.8, 2.0), l=(0.13, 1.0), nets=["X", "G", "S", "P", "D"], rotated=True,
+                 flipped=flipped)
+
+
+def test_strip_with_two_gate_widths():
+    strip = merged(flipped=True)
+    assert strip.span == 2.0
+    assert strip.offset(1) == 0.54  # 0.41 um of shared diffusion between the two widths
+    assert activ_box(strip) == (1.0, 1.0, 3.0, 3.22)
+    assert strip.gate_box(0) == (1.0, 1.34, 1.8, 1.47)
+    assert strip.gate_box(1) == (1.0, 1.88, 3.0, 2.88)
+    # the shared diffusion keeps the wider device's contacts
+    assert column_box(strip, 1) == (1.0, 1.61, 3.0, 1.77)
+    assert column_box(strip, 0) == (1.0, 1.07, 1.8, 1.23)
+
+
+def test_narrow_gate_sits_at_the_right_unless_flipped():
+    assert merged(flipped=False).gate_box(0) == (2.2, 1.34, 3.0, 1.47)
+    flat = Strip("pmos", x=1.0, y=1.0, w=(0.5, 1.0), nets=["A", "G", "B", "H", "C"])
+    assert flat.gate_box(0) == (1.34, 1.0, 1.47, 1.5)
+    assert dataclasses.replace(flat, flipped=True).gate_box(0) == (1.34, 1.5, 1.47, 2.0)
+
+
+@pytest.mark.parametrize("flipped", [False, True])
+def test_shared_diffusion_of_two_widths_has_one_set_of_contacts(tmp_path, flipped):
+    strip = dataclasses.replace(merged(flipped), x=3.0, y=2.0)
+    path = build(dataclasses.replace(island((1.87, 0.94, 7.25, 5.78)), strips=[strip]), tmp_path)
+    contacts = list(shapes_over(path, template.CONT, (3.0, 2.47, 5.0, 2.88)).each())
+    # the wide PCell's six contacts across 2 um, none of the narrow one's 0.03 um off them
+    assert len(contacts) == 6
+    assert all(polygon.bbox().width() == polygon.bbox().height() == 160 for polygon in contacts)
+    narrow = strip.gate_box(0)
+    activ = shapes_over(path, template.ACTIV, (narrow[0], 2.0, narrow[2], 2.47))
+    assert activ.area() == pytest.approx(800 * 470)
+
+
+@pytest.mark.parametrize("w, match", [
+    ((0.15, 0.8), "dogbone"),
+    ((0.8,), "gate widths"),
+    ((0.8, "2"), "expected a number"),
+])
+def test_garbled_gate_widths_fail(tmp_path, w, match):
+    strip = dataclasses.replace(merged(False), x=3.0, y=2.0, w=w)
+    refused(dataclasses.replace(island((1.87, 0.94, 7.25, 5.78)), strips=[strip]), tmp_path, match)
+
+
 def test_one_length_for_every_gate_equals_a_list():
     single = Strip("nmos", x=0.0, y=0.0, w=0.78, nets=["VSS", "A", "X", "B", "Y"], l=0.3)
     listed = dataclasses.replace(single, l=(0.3, 0.3))
@@ -813,6 +863,8 @@ def tie_metal(path, stick, tie):
     assert not contacts.is_empty()
     cover = contacts.bbox().enlarged(50, 50)
     expected = db.Region(cover)
+    for box in stick.straps.get(tie.net, []):  # the diagram's own straps onto the tie
+        expected.insert(db.DBox(*box).to_itype(template.DBU))
     if tie.rail:
         x1, y1, x2, y2 = tie.rect
         rail = round(min(stick.rails(tie.net), key=lambda level: abs(level - (y1 + y2) / 2)) / template.DBU)
