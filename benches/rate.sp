@@ -21,7 +21,7 @@ set num_threads=1
 set rate_mhz = 0
 set slower_converts = 1
 
-foreach mhz 1 3 10
+foreach mhz 1 3 10 20
   let rate_value = $mhz*1e6
   alterparam rate = $&rate_value
   reset

@@ -224,6 +224,15 @@ def test_fewer_missed_rows_rank_first(order):
 
 
 @pytest.mark.parametrize("order", [1, -1])
+def test_slow_rate_ranks_before_the_recent_ratio(order):
+    quicker = candidate("quicker", slow={"mirror_rate_mhz": 20.0, "mirror_recent_fall_ns": 40.0})
+    steadier = candidate("steadier")
+    assert sizing.ranked([quicker, steadier][::order])[0].label == "quicker"
+    typ_quicker = candidate("typ quicker", typ={"mirror_rate_mhz": 20.0, "mirror_recent_fall_ns": 40.0})
+    assert sizing.ranked([typ_quicker, steadier][::order])[0].label == "steadier"
+
+
+@pytest.mark.parametrize("order", [1, -1])
 def test_worst_recent_ratio_ranks_before_slow_delay(order):
     faster = candidate("faster", slow={"mirror_steady_fall_ns": 4.0, "mirror_recent_fall_ns": 40.0})
     steadier = candidate("steadier", slow={"mirror_steady_fall_ns": 9.0})

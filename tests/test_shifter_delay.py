@@ -49,6 +49,9 @@ def run_hand_deck(folder, deck):
 def test_shifter_delay_against_a_hand_deck(root, cases, tmp_path, monkeypatch):
     monkeypatch.setattr(characterise, "SLEW_INDEX_NS", (0.35, SLEW_NS))
     monkeypatch.setattr(characterise, "LOAD_INDEX_FF", (LOAD_FF, 8.0))
+    # The short index starts the probe at 0.17 us instead of 4.5 us. More doublings let it
+    # reach the span of the full index, because the energy after a fall settles over microseconds.
+    monkeypatch.setattr(characterise, "PROBE_WIDENINGS", characterise.PROBE_WIDENINGS + 5)
     corner = read_corners(root / "signoff" / "lift.limits.toml")[0]
     assert corner.name == "typ_0p60V_25C"
     netlists = root / "views" / "spice"

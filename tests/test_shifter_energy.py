@@ -77,8 +77,9 @@ echo "PERIOD $&charge_h $&charge_l $&x_high $&x_low"
     return {"VDDH": -charge_h * vddh * 1e15, "VDD": -charge_l * corner.vdd * 1e15}
 
 
-# Listed miss: at slow_0p54V_m40C the simulated period takes about 15% more from VDDH than
-# the Liberty gives, most of it on the falling edge (doc/shifter.rst, Open points).
+# Listed miss: at slow_0p54V_m40C the simulated period takes about 16% more from VDDH than
+# the Liberty gives (80.8 against 69.8 fJ with MP1 and MP2 at L = 2 um), because its fall
+# comes 5 us after the rise and the Liberty's runs start from rest (doc/shifter.rst, Open points).
 SLOW_MISS = pytest.mark.xfail(strict=True, reason="listed miss: slow-corner period energy above the Liberty's")
 
 

@@ -15,7 +15,7 @@ CONVERT = ROOT / "benches" / "convert.sp"
 RATE = ROOT / "benches" / "rate.sp"
 SCHEMATICS = ROOT / "views" / "spice"
 TYPICAL, SLOW = "typ_0p60V_25C", "slow_0p54V_m40C"
-RATES_MHZ = (1, 3, 10)  # the rates of benches/rate.sp
+RATES_MHZ = (1, 3, 10, 20)  # the rates of benches/rate.sp
 
 STEADY = ["mirror_steady_rise_ns", "mirror_steady_fall_ns", "mirror_steady_delay_ns", "mirror_steady_energy_fj"]
 EDGES = ["mirror_rest_rise_ns", "mirror_recent_rise_ns", "mirror_recent_rise_ratio",
@@ -221,9 +221,9 @@ def test_rate_at_its_limit(tmp_path, short):
 
 # A window of 150 to 170 ns after each edge of A holds the 3 MHz read alone.
 @pytest.mark.parametrize("options, flags, rate", [
-    ({"flipped_ns": (150, 170)}, (1, 0, 1), 1),
-    ({"held": 0}, (0, 0, 0), 0),
-    ({"held": 1}, (0, 0, 0), 0),
+    ({"flipped_ns": (150, 170)}, (1, 0, 1, 1), 1),
+    ({"held": 0}, (0, 0, 0, 0), 0),
+    ({"held": 1}, (0, 0, 0, 0), 0),
 ])
 def test_rate_needs_every_slower_rate(tmp_path, options, flags, rate):
     corner = locked_corner(TYPICAL)
@@ -387,7 +387,7 @@ def test_rest_and_recent_edges_against_separate_copies(bench_figures, tmp_path, 
 
 # RATE
 
-@pytest.mark.parametrize("mhz", [3, 10])
+@pytest.mark.parametrize("mhz", [3, 10, 20])
 def test_rate_flags_against_the_raw_waveform(bench_figures, tmp_path, mhz):
     corner = locked_corner(SLOW)
     vdd, vddh = corner.vdd, corner.supply("VDDH")

@@ -264,15 +264,17 @@ class Candidate:
         return None if None in ratios else max(ratios)
 
     def rank(self):
-        """Fewest missed rows, then the worst recent-edge ratio to 0.1, then the slow corner's
-        steady delay to 0.5 ns and its steady energy to 1 fJ, then the same steady figures at
-        typ, then both stretch rows of the lowest VDDL, the standby current and gate area."""
+        """Fewest missed rows, then the highest rate at slow, then the worst recent-edge ratio to
+        0.1, then the slow corner's steady delay to 0.5 ns and its steady energy to 1 fJ, then
+        the same steady figures at typ, then both stretch rows of the lowest VDDL, the standby
+        current and gate area."""
         def rounded(value, step):
             return math.inf if value is None else round(value / step)
 
         slow, typ = "slow_0p54V_m40C", "typ_0p60V_25C"
         standby = [self.value(corner, "mirror_idd_na") for corner in CORNERS]
         return (len(self.problems()),
+                -(self.value(slow, "mirror_rate_mhz") or 0),
                 rounded(self.worst_ratio(), 0.1),
                 rounded(self.steady_delay(slow), 0.5),
                 rounded(self.value(slow, "mirror_steady_energy_fj"), 1.0),
@@ -489,7 +491,8 @@ def format_sizes(sizes):
 
 
 RANKING = ("Ranking: fewest missed rows (lowest VDDL, standby, steady energy, recent-rise ratio, "
-           "10 MHz, at both corners), then the worst ratio of an edge 100 ns after the opposite one "
+           "10 MHz, at both corners), then the highest rate at slow with lift_inv_1 driving A, then "
+           "the worst ratio of an edge 100 ns after the opposite one "
            "to the same edge from rest, over both corners and senses, to 0.1, because the Liberty "
            "holds only the edge from rest; then the slow corner's steady delay to 0.5 ns and steady "
            "energy to 1 fJ, then the typical corner's steady delay to 0.1 ns and energy to 1 fJ, then "

@@ -17,7 +17,7 @@ module lift_shift_mirror_1 (
   assign X = A;
 `endif
   specify
-    (A => X) = (1.968, 1.902);
+    (A => X) = (2.235, 2.589);
   endspecify
 endmodule
 `endcelldefine

@@ -24,7 +24,7 @@ in `views/`.
 | lift_nand2_1 | Y = !(A & B) | 4 | 6.4512 | A 2.381, B 2.15 | 17.34 |
 | lift_tie | HI = 1, LO = 0 | 4 | 6.4512 | none | 0.6282 |
 | lift_tap | none | 2 | 3.2256 | none | none |
-| lift_shift_mirror_1 | X = A, level shifter VDD to VDDH | 19 (2 rows) | 61.2864 | A 8.048 | 744.8, sum of VDD and VDDH |
+| lift_shift_mirror_1 | X = A, level shifter VDD to VDDH | 19 (2 rows) | 61.2864 | A 8.083 | 730.9, sum of VDD and VDDH |
 | lift_fill_1 | none | 1 | 1.6128 | none | none |
 | lift_fill_2 | none | 2 | 3.2256 | none | none |
 | lift_fill_4 | none | 4 | 6.4512 | none | none |
