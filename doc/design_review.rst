@@ -93,9 +93,11 @@ Plan review
      - serious
      - MP1 and MP3 wide and short, MN3 and MN4 sized for about 0.5 V on their gates, the
        sizing bench reports NODE_A.
-     - The sizing run reports NODE_A at the end of every half period (``doc/shifter.rst``).
-       With a 1:2 mirror of L = 1 um, NODE_A ends its high half periods at 0.71 V at the
-       slow corner's lowest VDDL (0.28 V) and at 1.20 V at 0.54 V (commit a468cf4). Spec
+     - The sizing run reports NODE_A and NODE_B at the end of A's high and low halves over
+       a VDDL sweep (``doc/shifter.rst``). With a 1:2 mirror of L = 1 um, NODE_A ended its
+       high half periods at 0.71 V at the slow corner's lowest VDDL (0.28 V) and at 1.20 V at
+       0.54 V on the schematic (commit a468cf4). With the mirror at L = 2 um, extracted, it
+       ends at 0.71 V with VDDL at 0.30 V and 1.08 V at 0.40 V and above (commit 1c5b4fb). Spec
        lowest_vddl_slow is met at 0.28 V on the schematic and at 0.29 V after extraction
        (commit 2821cfa).
    * - 10
@@ -327,7 +329,10 @@ column names a run.
        and energy at both corners. The cell is redrawn in its 19 sites.
      - The convert bench's steady and recent-edge figures and the rate bench, with rows of
        our own on steady energy (50 fJ), the recent-rise ratio (1.5) and 10 MHz at both
-       corners, FIGURES_PENDING
+       corners, met in ``signoff run signoff/lift.toml`` at commit 1c5b4fb (at slow 7.97 ns
+       and 40.5 fJ steady, a recent-rise ratio of 1.22, 20 MHz), where signoff arcs at slow
+       passes too. signoff's logic check at slow, with A stepped every 19.5 ns, fails and is
+       pending (``doc/shifter.rst``, Open points).
    * - 30
      - Random four-row blocks of our cells, run through the kit's DRC, failed pSD.b (0.22 um
        against 0.31 um) where lift_tap stands in the lower row against a shifter's VDDL end

@@ -137,8 +137,8 @@ def test_lowest_vddl_against_separate_runs(root, corners, tmp_path, corner_name)
     "typ_0p60V_25C",
     pytest.param("slow_0p54V_m40C", marks=pytest.mark.xfail(
         strict=True, reason="listed miss: at slow the 20 us states of benches/static_current.sp end "
-                            "long before the standby current settles, and the bench reads 3.7 times the "
-                            "operating point's standby current")),
+                            "long before the standby current settles; with MP1 and MP2 at L = 2 um the "
+                            "bench reads 0.0181 nA with A high against 0.0052 nA at the operating point")),
 ])
 def test_standby_currents_against_the_operating_point(root, corners, tmp_path, corner_name):
     corner = corners[corner_name]

@@ -7,7 +7,7 @@ from keenlift.liberty_reader import parse_liberty, read_table
 from conftest import batch, figure, printed_figures
 
 # One delay of lift_shift_mirror_1 from the characteriser, on a two by two grid, against a
-# deck written here by hand. Both simulate the schematic netlist at typ_0p60V_25C.
+# deck written apart from it. Both simulate the schematic netlist at typ_0p60V_25C.
 
 CELL = "lift_shift_mirror_1"
 SLEW_NS, LOAD_FF = 1.0, 4.0
@@ -16,7 +16,7 @@ SLEW_NS, LOAD_FF = 1.0, 4.0
 def hand_deck(corner, netlist, vddh):
     full = SLEW_NS / 0.6
     library, _ = pdk_files()
-    return f"""* {CELL} delay by hand, {SLEW_NS} ns input slew (20 to 80%), {LOAD_FF} fF
+    return f"""* {CELL} delay from a separate deck, {SLEW_NS} ns input slew (20 to 80%), {LOAD_FF} fF
 .lib {library} mos_{corner.process}
 .temp {corner.temp}
 .include {netlist}

@@ -342,9 +342,9 @@ def at_rail(level, high):
     return level >= 0.9 if high else level <= 0.1
 
 
-# At slow the schematic's X is still at VSS when A's second ramp starts, because its rise
-# from rest takes 83 ns, so the recent fall and its ratio must be missing there.
-@pytest.mark.parametrize("corner_name, unsettled", [(TYPICAL, []), (SLOW, ["recent_fall"])])
+# Every edge settles on the schematic at both corners. The stand-in case above leaves a
+# recent fall unsettled, which must then be missing with its ratio.
+@pytest.mark.parametrize("corner_name, unsettled", [(TYPICAL, []), (SLOW, [])])
 def test_rest_and_recent_edges_against_separate_copies(bench_figures, tmp_path, corner_name, unsettled):
     corner = locked_corner(corner_name)
     vddl, vddh = corner.vdd, corner.supply("VDDH")
