@@ -914,17 +914,22 @@ Every output of every cell carries a power_down_function over its cell's power a
 pins, "!VDD + VSS" on the row cells. The tap and the fill cells are dont_use and dont_touch,
 and the tie is dont_use. A library that holds a shifter adds the VDDH voltage_map to the header. ``tests/test_shifter_delay.py``
 characterises the shifter's schematic on a two by two grid at typ_0p60V_25C and compares
-the 1 ns, 4 fF point with a deck written by hand, to 1% for the delays and 3% for the
-slews.
+the 1 ns, 4 fF point with a deck written apart from the characteriser, to 1% for the
+delays and 3% for the slews. Its two-point index starts the settling probe at 0.17 us instead
+of the 4.5 us of the full index, so the test allows the probe five more doublings, because
+the energy after a fall of the redrawn shifter settles over microseconds.
 
-The shifter's tables below come from ``make lib`` (``python -m keenlift.characterise -j 8``,
-62.6 s for all three cells) in ``.ci/run`` on a fresh clone at commit 8a4ad8b, on the
-netlist that ``signoff extract`` wrote from the layout. signoff's rebuilt check found them equal to the
-committed files. Some points of the shifter's tables were run again at the finer step, and
-no point failed to settle. OpenSTA 3.1.0 and Yosys 0.69 read both libraries in signoff's
-liberty check without a warning.
+The shifter's tables below come from ``make JOBS=4 lib`` (``python -m keenlift.characterise
+-j 4``, 179 s for all cells) at commit 1c5b4fb, on the netlist that ``signoff extract`` wrote
+from the redrawn layout (MP1 and MP2 at L = 2 um, MP4 and MP5 at L = 1 um). signoff's rebuilt
+check found them equal to the committed files. Some points of the shifter's tables were run
+again at the finer step, and no point failed to settle. At slow the settling probe of the
+fall needs the longest window the characteriser allows (288 us), and the energy drifted by
+0.36 fJ over its second half, against a bound of 0.37 fJ, so a small change of the cell or
+its wiring can make the characteriser stop there. OpenSTA 3.1.0 and Yosys 0.69 read both
+libraries in signoff's liberty check without a warning.
 
-.. list-table:: lift_shift_mirror_1, fastest and slowest table points, extracted, commit 8a4ad8b
+.. list-table:: lift_shift_mirror_1, fastest and slowest table points, extracted, commit 1c5b4fb
    :header-rows: 1
 
    * - Corner
@@ -932,19 +937,19 @@ liberty check without a warning.
      - cell_fall
      - Leakage, A low and high (VDD plus VDDH)
    * - typ_0p60V_25C
-     - 1.48 to 6.43 ns, 1.97 ns at 1 ns and 4 fF
-     - 1.35 to 9.75 ns, 1.90 ns at 1 ns and 4 fF
-     - 29.1 + 715.7 pW, 7.2 + 380.7 pW
+     - 1.71 to 8.01 ns, 2.23 ns at 1 ns and 4 fF
+     - 2.01 to 10.48 ns, 2.59 ns at 1 ns and 4 fF
+     - 29.1 + 701.7 pW, 7.2 + 378.6 pW
    * - slow_0p54V_m40C
-     - 16.9 to 134.5 ns, 17.2 ns at 1 ns and 4 fF
-     - 6.15 to 23.4 ns, 6.44 ns at 1 ns and 4 fF
-     - 0.29 + 11.17 pW, 0.30 + 4.50 pW
+     - 4.39 to 23.57 ns, 5.04 ns at 1 ns and 4 fF
+     - 4.53 to 22.5 ns, 5.16 ns at 1 ns and 4 fF
+     - 0.29 + 11.55 pW, 0.30 + 5.34 pW
 
-With VDDH at 1.08 V the slow corner's rise is three to four times slower than it was at
-1.2 V (4.62 to 36.0 ns in the tables of commit 2821cfa). The slowest rise, 134.5 ns, is
-that of the 27 ns input edge, whose output starts only long after the input has settled.
-signoff's arcs check simulates that point after A fell 100 ns earlier, and then the output
-rises later still, so the point is on the pending list (``doc/shifter.rst``, Open points).
+The cell drawn at commit 8a4ad8b, with the mirror at L = 1 um and the cross pair at 0.5 um,
+rose in 16.9 to 134.5 ns at slow, and signoff's arcs check, which lets A fall 100 ns before
+the rise, found its slowest rise later still. The redrawn cell passes the arcs check at both
+corners, and an edge soon after the opposite one is covered by the convert bench
+(``doc/shifter.rst``).
 
 The per-pin split is checked once in ``tests/test_shifter_energy.py`` against a separate
 deck with the stimulus of ``benches/convert.sp`` (a 100 kHz square wave with 1 ns edges on
@@ -971,11 +976,22 @@ period) the sum is within 5%, and each pin within 10%.
      - 1.66 fJ
      - 178.4 fJ
      - 210.2 fJ
+   * - typ_0p60V_25C, redrawn, commit 1c5b4fb
+     - 2.31 fJ
+     - 2.26 fJ
+     - 95.9 fJ
+     - 97.4 fJ
+   * - slow_0p54V_m40C, redrawn, commit 1c5b4fb
+     - 1.63 fJ
+     - 1.68 fJ
+     - 69.8 fJ
+     - 80.8 fJ
 
-At typ the energy per conversion is 40.7 fJ from the Liberty against 41.2 fJ from the
-deck, and the convert bench reports the same 41.2 fJ. At slow the deck takes 15% more
-from VDDH than the Liberty gives, and the test case is a listed miss. Most of the gap is on
-the falling edge, and its cause is not explained yet (``doc/shifter.rst``, Open points).
+At typ the redrawn cell's energy per conversion is 49.1 fJ from the Liberty against 49.8 fJ
+from the deck, and the convert bench reports the same 49.8 fJ. At slow the deck takes 16%
+more from VDDH than the Liberty gives (15% on the cell of commit 8a4ad8b), and the test case
+is a listed miss. The deck's fall comes 5 us after a rise, and the Liberty's runs start from
+rest (``doc/shifter.rst``, Open points).
 
 LEF
 ---
@@ -1050,7 +1066,9 @@ Sign-off
      - 61.2864 um\ :sup:`2`
      - pass (abutment in the double-height rows)
      - pass
-     - logic and liberty pass at both corners; arcs pass at typ, and at slow fail at one
-       point (delay and slew of the rise from a 27 ns edge), which is pending
+     - at commit 8a4ad8b logic and liberty passed at both corners, and arcs at typ, with one
+       slow point pending (the rise from a 27 ns edge). Redrawn, at commit 1c5b4fb, liberty
+       and arcs pass at both corners and logic at typ. Logic at slow fails and is pending,
+       because a fall 19.5 ns after a rise takes 23 ns (``doc/shifter.rst``, Open points).
 
 The views' rebuilt check passes for the SPICE, LEF, Liberty and Verilog files.
