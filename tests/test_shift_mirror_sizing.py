@@ -79,7 +79,7 @@ def drop(name):
     (drop("mp7") + ["X99 X zb VDDH VDDH sg13_lv_pmos w=0.4u l=0.13u"], "mp7 is drawn 400 nm wide, the candidate has 800 nm"),
     (drop("mp7") + [extracted_line(99, circuit.DEVICES[-1], width=1600)], "mp7 is drawn 1600 nm wide"),
     (drop("mp7") + ["X99 X node_a VDDH VDDH sg13_lv_pmos w=0.8u l=0.13u"], "no schematic device"),
-    (drop("mp7") + ["X99 X zb VDDH VDDH sg13_lv_pmos w=0.8x l=0.13u"], "unparsed size '0.8x'"),
+    (drop("mp7") + ["X99 X zb VDDH VDDH sg13_lv_pmos w=0.8x l=0.13u"], "size '0.8x' has no SI prefix"),
     (drop("mp7") + ["X99 X zb VDDH VDDH sg13_lv_pmos l=0.13u"], "no w and l"),
     (drop("mp7") + ["X99 X zb VDDH sg13_lv_pmos w=0.8u l=0.13u"], "unparsed device line"),
 ])

@@ -12,6 +12,7 @@ from cells.shift_mirror import circuit
 from cells.shift_mirror.circuit import microns
 from keenlift.characterise import CharacteriseError, read_corners
 from keenlift.ngspice import SimulationError, kit_models, run_deck, run_folder, sizing_arguments
+from keenlift.spice import SpiceError, size_metres
 
 # CORNERS
 # name: (process section, temperature C, corner VDDL V)
@@ -93,16 +94,11 @@ def supplies(path):
 
 DEVICE_LINE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$", re.IGNORECASE)
 SIZE_FIELD = re.compile(r"\b([wl])=(\S+)")
-SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "m": 1e-3}
-
-
 def nanometres(text, line):
-    match = re.fullmatch(r"([0-9.eE+-]+)([unpfm]?)", text)
     try:
-        value = float(match.group(1)) * SCALE[match.group(2)] * 1e9
-    except (AttributeError, ValueError):
-        raise SizingError(f"unparsed size {text!r} in line: {line!r}") from None
-    return round(value)
+        return round(size_metres(text, f"line {line!r}") * 1e9)
+    except SpiceError as error:
+        raise SizingError(str(error)) from None
 
 
 def schematic_device(kind, drain, gate, source):
