@@ -948,8 +948,13 @@ libraries in signoff's liberty check without a warning.
 The cell drawn at commit 8a4ad8b, with the mirror at L = 1 um and the cross pair at 0.5 um,
 rose in 16.9 to 134.5 ns at slow, and signoff's arcs check, which lets A fall 100 ns before
 the rise, found its slowest rise later still. The redrawn cell passes the arcs check at both
-corners, and an edge soon after the opposite one is covered by the convert bench
-(``doc/shifter.rst``).
+corners, and an edge soon after the opposite one is slower than these tables
+(``doc/shifter.rst``, Open points).
+
+The shifter switches near the top of A's swing, so behind a real VDDL cell, whose edge has a
+slow tail, its delay is longer than these tables give for a straight ramp of the same 20 to
+80% time. The difference is largest at slow, and a path into a shifter is timed with margin
+there.
 
 The per-pin split is checked once in ``tests/test_shifter_energy.py`` against a separate
 deck with the stimulus of ``benches/convert.sp`` (a 100 kHz square wave with 1 ns edges on

@@ -212,8 +212,8 @@ column names a run.
        off.
      - ``tests/test_views_liberty.py`` reads the committed Liberty files, and
        ``tests/test_liberty_writer.py`` the writer's text. The static bench's VDDL-off rows
-       give 6.0 uA at typ and 14.0 uA at slow with X at VDDH (``signoff run`` in ``.ci/run`` on
-       a fresh clone at commit 8a4ad8b), and stay pending. The study's VDDL-off rows are not run yet: the
+       give 4.6 uA at typ and 8.0 uA at slow (VDDH 1.08 V) with X at VDDH (``signoff run``
+       at commit 1c5b4fb), and stay pending. The study's VDDL-off rows are not run yet: the
        study will run them.
    * - 18
      - ABC read the typ Liberty and kept the shifter as a mappable buffer (function A,

@@ -82,10 +82,19 @@ The shifters need more care than the row cells:
 - X must drive its VDDH output directly. Port buffering must be off and the X nets
   dont_touch, because every other cell runs from VDDL.
 - Shifters, taps, ties and fill are dont_use, so synthesis never maps logic onto them.
-- A shifter draws microamps while VDDL is off and VDDH is up: 6.0 uA at typ and 14.0 uA at
-  slow, with X at VDDH (`signoff run signoff/lift.toml` in `.ci/run` on a fresh clone at commit 8a4ad8b). The Liberty
-  marks X with power_down_function "!VDD + !VDDH + VSS", and X needs an isolation cell on
-  the VDDH side while VDDL is off.
+- A shifter draws microamps while VDDL is off and VDDH is up: 4.6 uA at typ and 8.0 uA at
+  slow (VDDH 1.08 V), with X at VDDH (`signoff run signoff/lift.toml` at commit 1c5b4fb).
+  The Liberty marks X with power_down_function "!VDD + !VDDH + VSS", and X needs an
+  isolation cell on the VDDH side while VDDL is off.
+- The Liberty and Verilog delays hold for an edge from rest. At slow an edge soon after the
+  opposite one is slower, most of all a fall after a rise with a sharp input: X falls 23 ns
+  after A when A rose 19.5 ns before (signoff's logic check at commit 1c5b4fb, 0.16 ns
+  edges), against 4.5 to 5.1 ns in the slow cell_fall table for input slews up to 0.35 ns.
+  A path through a shifter at slow must be timed with that in mind.
+- The shifter switches near the top of A's swing, so behind a real VDDL cell, whose edge has
+  a slow tail, its delay is longer than the tables give for a straight ramp of the same 20
+  to 80% time. The difference is largest at slow, and a path into a shifter needs margin
+  there.
 
 The routed block `lift_block` (`doc/block.rst`) follows these rules. Its ORFS
 configuration, floorplan, grid and VDDH scripts under `block/` serve as an example.
