@@ -390,7 +390,9 @@ def leakage_job(cell, corner, netlist, library, work):
     states = list(itertools.product((0, 1), repeat=len(inputs)))
     drives = {pin: "{level_" + pin.lower() + "}" for pin in inputs}
     body = bench_body(cell, corner, netlist, library, drives, {})
-    body.insert(4, ".param " + " ".join(f"level_{pin.lower()}=0" for pin in inputs))
+    # ngspice 45 reads past the end of a bare .param line and fails now and then
+    if inputs:
+        body.insert(4, ".param " + " ".join(f"level_{pin.lower()}=0" for pin in inputs))
     runs = []
     for index, state in enumerate(states):
         parameters = {f"level_{pin.lower()}": pin_voltage(spec, corner, pin) * level

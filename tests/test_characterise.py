@@ -275,6 +275,13 @@ def test_shifter_leakage_states_drive_a_at_vdd(tmp_path, root):
     assert power["VDDH"] * 1e12 == pytest.approx(1.2 * 200)
 
 
+def test_leakage_deck_of_a_cell_without_inputs_has_no_bare_param_line(tmp_path, root):
+    job, states = characterise.leakage_job("lift_tie", TYP, root / "views" / "spice" / "lift_tie.spice",
+                                           "models.lib", tmp_path)
+    assert states == [()]
+    assert not [line for line in job.deck().splitlines() if line.strip() == ".param"]
+
+
 # MISSING VDDH
 
 def test_corner_without_vddh_fails_before_any_simulation(tmp_path, cases, capsys):
