@@ -68,6 +68,15 @@ included (NW.f). A tie's Activ is at least 0.30 um each way, so that its contact
 Cnt.c. Gate poly ends 0.18 um past Activ and must stay 0.09 um, half of Gat.b, inside the
 cell, so that two abutted cells keep the poly spacing.
 
+Metal1 keeps 0.09 um, half of M1.b, from a side edge. Beside a line wider than 0.30 um over
+a run of more than 1.0 um the space is 0.22 um (M1.e), so a wide line must keep 0.13 um
+from a side edge, because a neighbour's Metal1 may stand 0.09 um beyond it. The kit's deck
+measures M1.e with a shielded separation, under which two wide lines facing each other are
+not reported, and signoff's abutment check passes such a pair. ``tests/test_wide_spacing.py``
+measures every facing pair under M1.e and M2.e to M5.e, with every cell beside every other
+in each flip (a row cell beside a shifter in both of the shifter's rows) and every row cell
+over every other across a shared rail.
+
 The pictures of this page are drawn from the GDS under ``build/gds`` by ``make pictures``.
 lift_shift_mirror_1 is shown below, and ``doc/shifter.rst`` describes its layout.
 
@@ -89,7 +98,9 @@ lift_inv_1
 
 The inverter is three sites wide (1.44 um, 4.84 um\ :sup:`2`). Its gate is contacted
 between the two diffusions, at the 0.72 um column on the 1.47 um track. Y is a strap on the
-1.20 um column that joins both drains and reaches the 1.05, 1.47 and 1.89 um tracks.
+1.20 um column that joins both drains and reaches the 1.05, 1.47 and 1.89 um tracks. The
+strap is 0.29 um wide and ends 0.12 um from the right edge, so that it is no wide line under
+M1.e beside a mirrored copy of the cell.
 
 .. image:: pictures/lift_inv_1.png
    :alt: Layout of lift_inv_1

@@ -1,3 +1,4 @@
+import json
 import os
 import re
 import subprocess
@@ -17,6 +18,14 @@ SWITCHES = {"thr": "1", "threads": "1", "run_mode": "flat", "log": os.devnull, "
 DECKS = {
     "main": ("ihp-sg13g2.drc", {"NW.b", "NW.b1", "Act.b", "M1.b", "LU.b"}),
     "maximal": ("rule_decks/sg13g2_maximal.drc", {"NW.a", "NW.c", "NW.d", "pSD.b", "LU.a"}),
+}
+# Rules on the space beside a wide line, by their keys in the kit's rule values
+WIDE_RULES = {
+    "M1.e": ((8, 0), "M1_e"),
+    "M2.e": ((10, 0), "Mn_e"),
+    "M3.e": ((30, 0), "Mn_e"),
+    "M4.e": ((50, 0), "Mn_e"),
+    "M5.e": ((67, 0), "Mn_e"),
 }
 FINISHED = re.compile(r"(tables '[\w ]+'|maximum ruleSet) completed")
 POINT = re.compile(r"(?<=[(;/])(-?\d[\d.e+-]*),(-?\d[\d.e+-]*)")
@@ -155,6 +164,11 @@ def in_rows(rows, sites):
 
 # DRC
 
+def _kit_drc(pdk_root):
+    return Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / \
+        "tech" / "drc"
+
+
 def read_report(path, top):
     """(declared rules, violations) of a KLayout report database on TOP."""
     try:
@@ -181,8 +195,7 @@ def run_decks(gds, folder, pdk_root=None):
 
     A deck that stops early, leaves no report or did not run its rules raises ArrangeError.
     """
-    root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / \
-        "tech" / "drc"
+    root = _kit_drc(pdk_root)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     violations = []
@@ -210,6 +223,51 @@ def run_decks(gds, folder, pdk_root=None):
         if expected - rules:
             raise ArrangeError(f"{deck} did not run {', '.join(sorted(expected - rules))}")
         violations += found
+    return violations
+
+
+def wide_rules(pdk_root=None):
+    """(space, width, run) in um of each rule in WIDE_RULES, from the kit's rule values."""
+    path = _kit_drc(pdk_root) / "rule_decks" / "sg13g2_tech_default.json"
+    try:
+        values = json.loads(path.read_text())["drc_rules"]
+        return {rule: tuple(float(values[f"{key}{suffix}"]) for suffix in ("", "_w", "_cr"))
+                for rule, (_, key) in WIDE_RULES.items()}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ArrangeError(f"{path}: no wide-line spacing values: {error!r}") from None
+
+
+def wide_spacing(gds, top=TOP, pdk_root=None):
+    """Violations of the space beside a wide line (M1.e, Mn.e) on the top cell of GDS.
+
+    The kit's deck measures these rules with a shielded separation, in which a wide line's
+    own edge hides the line it faces, so two wide lines closer than the rule are never
+    reported. Every facing pair is measured here instead.
+    """
+    rules = wide_rules(pdk_root)
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise ArrangeError(f"{gds}: cannot read: {error}") from None
+    cell = layout.cell(top)
+    if cell is None:
+        raise ArrangeError(f"{gds}: no top cell {top}")
+
+    violations = []
+    for rule, (layer, _) in WIDE_RULES.items():
+        space, width, run = (round(value / layout.dbu) for value in rules[rule])
+        index = layout.find_layer(*layer)
+        if index is None:
+            continue
+        metal = db.Region(cell.begin_shapes_rec(index))
+        metal.merge()
+        wide = metal.sized(-width // 2).sized(width // 2)
+        pairs = metal.separation_check(wide, space, False, db.Metrics.Euclidian, None, run + 1, None, False)
+        for pair in pairs.each():
+            box = pair.bbox()
+            violations.append(Violation(rule, tuple(round(value * layout.dbu, 3) for value in
+                                                    (box.left, box.bottom, box.right, box.top))))
     return violations
 
 

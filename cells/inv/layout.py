@@ -14,7 +14,7 @@ CELLS = [
         poly=[PolyContact("A", x=0.72, y=1.47)],
         pins={
             "A": [(0.10, 1.28, 0.85, 1.66)],
-            "Y": [(1.03, 0.905, 1.35, 2.035), column_box(nmos, 1), column_box(pmos, 1)],
+            "Y": [(1.03, 0.905, 1.32, 2.035), column_box(nmos, 1), column_box(pmos, 1)],
         },
     ),
 ]

@@ -16,7 +16,7 @@ module lift_inv_1 (
   assign Y = ~A;
 `endif
   specify
-    (A => Y) = (0.806, 0.822);
+    (A => Y) = (0.805, 0.822);
   endspecify
 endmodule
 `endcelldefine
