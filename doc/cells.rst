@@ -185,7 +185,7 @@ the mean of the Liberty's two states (5%). The Liberty gives 9.77 pW against the
 with known edge delays check that delay_ratio takes each cell's worse edge, in all four
 orders.
 
-.. list-table:: ``signoff run signoff/lift.toml --only spec`` (bench inv) at commit 2a68ca5
+.. list-table:: ``signoff run signoff/lift.toml`` (bench inv) at commit 8d617cb
    :header-rows: 1
 
    * - Corner
@@ -196,9 +196,9 @@ orders.
      - Leakage
    * - typ_0p60V_25C
      - lift_inv_1
-     - 676.4 ps
-     - 671.4 ps
-     - 2.410 fJ
+     - 676.3 ps
+     - 671.3 ps
+     - 2.409 fJ
      - 9.660 pW
    * - typ_0p60V_25C
      - sg13g2_inv_1
@@ -208,9 +208,9 @@ orders.
      - 10.95 pW
    * - slow_0p54V_m40C
      - lift_inv_1
-     - 5308 ps
-     - 5508 ps
-     - 1.969 fJ
+     - 5306 ps
+     - 5507 ps
+     - 1.968 fJ
      - 0.0333 pW
    * - slow_0p54V_m40C
      - sg13g2_inv_1
@@ -219,7 +219,7 @@ orders.
      - 1.999 fJ
      - 0.0410 pW
 
-Worked out from the table, our inverter takes 1.3% (typ) and 1.5% (slow) less energy and
+Worked out from the table, our inverter takes 1.4% (typ) and 1.5% (slow) less energy and
 12 to 19% less leakage. Its worse edge, the fall at typ and the rise at slow, is 2.9% (typ)
 and 10.2% (slow) slower than the kit cell's worse edge, which is the fall at both corners.
 At typ the ratio therefore sets fall against fall, and the kit's wider PMOS (1.12 um

@@ -367,6 +367,37 @@ column names a run.
        dd1fe5f, and the fault ``tests/faults/tie_without_diode.patch``, which still fails
        tie_powerup.
 
+Wide Metal1 across an abutment
+------------------------------
+
+The library at commit d0341cd was run through a check outside the project, which reported
+the case below as lift:abutment:rows_3.36um/M1.e. signoff's abutment check passed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - lift_inv_1 beside a mirrored copy of itself. The two Y straps, 0.32 um wide over
+       1.13 um and 0.09 um from the shared edge, face each other 0.18 um apart, under M1.e
+       (0.22 um beside a line wider than 0.30 um over a run of more than 1.0 um). The kit's
+       deck measures M1.e with a shielded separation, in which two wide lines facing each
+       other are not reported.
+     - serious
+     - The strap is 0.29 um wide (x 1.03 to 1.32 um), so it is no wide line, and ends
+       0.12 um from the edge. Size, pins and Via1 landings are unchanged. The Liberty's
+       delays and slews of lift_inv_1 moved by 0.21% or less.
+     - ``tests/test_wide_spacing.py`` measures every facing pair under M1.e and M2.e to
+       M5.e, with every cell beside every other in each flip (a row cell beside a shifter in
+       both of its rows) and every row cell over every other across a shared rail, and finds
+       none at commit 8d617cb. It has cases just past
+       each limit in both orders, and the earlier strap is a planted case that fails.
+
 Open questions
 --------------
 
