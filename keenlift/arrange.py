@@ -240,9 +240,9 @@ def wide_rules(pdk_root=None):
 def wide_spacing(gds, top=TOP, pdk_root=None):
     """Violations of the space beside a wide line (M1.e, Mn.e) on the top cell of GDS.
 
-    The kit's deck measures these rules with a shielded separation, in which a wide line's
-    own edge hides the line it faces, so two wide lines closer than the rule are never
-    reported. Every facing pair is measured here instead.
+    The kit's deck measures these rules with a shielded separation, in which two wide lines
+    facing each other closer than the rule are not reported. Every facing pair is measured
+    here instead.
     """
     rules = wide_rules(pdk_root)
     layout = db.Layout()
